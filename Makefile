@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, tests, conversion run and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+BUILD   := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS    ?= $(shell nproc)
+
+RTL       := rtl/adc_ctrl.sv
+VVP       := $(BUILD)/rtl/adc_ctrl.vvp
+LOGIC_NET := $(BUILD)/logic/adc_ctrl_cells.spice
+SETUP     := $(BUILD)/.setup
+
+.PHONY: all setup tools test convert signoff check clean
+
+all: $(VVP) $(LOGIC_NET)
+
+# ----------------------------------------------------------------------------
+# set-up
+# ----------------------------------------------------------------------------
+
+tools:
+	@for tool in ngspice iverilog yosys signoff $(PYTHON); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+
+$(SETUP): requirements.txt | tools
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(BUILD) && touch $@
+
+setup: $(SETUP)
+
+# ----------------------------------------------------------------------------
+# logic
+# ----------------------------------------------------------------------------
+
+$(VVP): $(RTL) rtl/adc_ctrl_cosim.sv | tools
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s adc_ctrl_cosim $(RTL) rtl/adc_ctrl_cosim.sv
+
+$(LOGIC_NET): $(RTL) scripts/gen_logic_spice.py $(SETUP)
+	$(PYTHON) scripts/gen_logic_spice.py $(RTL) --top adc_ctrl --out $@
+
+# ----------------------------------------------------------------------------
+# runs
+# ----------------------------------------------------------------------------
+
+test: all $(SETUP)
+	$(PYTHON) -m pytest -q tests
+
+convert: all $(SETUP)
+	signoff sim signoff/adc.toml dc_quarter --corner tt
+	@cat $(BUILD)/signoff/adc.sim.dc_quarter/spec/dc_quarter/tt/post.log
+
+signoff: all $(SETUP)
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

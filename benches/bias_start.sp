@@ -1,0 +1,92 @@
+bias_start: supply ramp with PD low, then a power-down pulse
+* ----------------------------------------------------------------------------
+* bias_start.sp  bias_gen start-up, bias-ready and power-down testbench
+* ----------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Targets
+* ---------------------------------------------------------------------------
+* VCM and VHALF are held to 1% of their design values. The bias current is
+* held to a window (2.5 to 6.5 uA) that covers the process and temperature
+* spread of the constant-gm current but excludes a core stuck near zero.
+.param t_ramp   = 1u
+.param t_pd_on  = 3u
+.param t_pd_off = 4u
+.csparam vcm_target   = {(vrefp+vrefn)/2}
+.csparam vhalf_target = {vdd/2}
+.csparam ib_low       = 2.5e-6
+.csparam ib_high      = 6.5e-6
+.csparam t_pd_on      = {t_pd_on}
+.csparam t_pd_off     = {t_pd_off}
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+VDDB  VDDB 0 pwl(0 0 {t_ramp} {vdd})
+VDDA  VDDA 0 pwl(0 0 {t_ramp} {vdd})
+VPD   PDS  0 pwl(0 0 {t_pd_on} 0 {t_pd_on+0.2n} {vdd} {t_pd_off} {vdd} {t_pd_off+0.2n} 0)
+RPD   PDS  PD 50
+VRP   RPS  0 {vrefp}
+VRN   RNS  0 {vrefn}
+RRP   RPS  VREFP 50
+RRN   RNS  VREFN 50
+
+* ---------------------------------------------------------------------------
+* Device under test and its ota load
+* ---------------------------------------------------------------------------
+XBIAS VDDB 0 PD VREFP VREFN VCM VHALF IBO BIAS_OK bias_gen
+VIB   IBO  IBA 0
+VINP  SI   0 {(vrefp+vrefn)/2}
+RINP  SI   INP 100
+RINN  SI   INN 100
+XOTA  VDDA 0 PD IBA VHALF INP INN OUTP OUTN ota
+XLOG  BIAS_OK 0 0 VDDB VDDB OKL sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(vcm) v(vhalf) v(bias_ok) i(vib) i(vddb) i(vrp) i(vrn) v(vddb)
+tran 2n 5.5u
+
+* ---------------------------------------------------------------------------
+* Ramp figures
+* ---------------------------------------------------------------------------
+let vcm_ok   = abs(v(vcm)/vcm_target - 1) le 0.01
+let vhalf_ok = abs(v(vhalf)/vhalf_target - 1) le 0.01
+let ib_ok    = (i(vib) ge ib_low) and (i(vib) le ib_high)
+let rdy_ok   = v(bias_ok) ge v(vddb)/2
+let all_ok   = (vcm_ok and vhalf_ok and ib_ok and rdy_ok) or (time ge t_pd_on)
+let pre_ok   = rdy_ok or (time ge t_pd_on)
+let t_a = t_pd_on - 0.2u
+let t_b = t_pd_on - 1n
+meas tran t_all  when all_ok=0.5 rise=last
+meas tran t_rdy  when pre_ok=0.5 rise=last
+meas tran ib_set avg i(vib)  from=$&t_a to=$&t_pd_on
+meas tran idd_on avg i(vddb) from=$&t_a to=$&t_pd_on
+meas tran ok_end find all_ok at=$&t_b
+if ok_end gt 0.5
+  let startup_us = t_all*1e6
+  let bias_ok_us = t_rdy*1e6
+  let ib_ua = ib_set*1e6
+  let idd_ua = -idd_on*1e6
+  echo "startup_us = $&startup_us"
+  echo "bias_ok_us = $&bias_ok_us"
+  echo "ib_ua = $&ib_ua"
+  echo "idd_bias_ua = $&idd_ua"
+else
+  echo "error: a bias never settled or BIAS_OK never rose"
+end
+
+* ---------------------------------------------------------------------------
+* Power-down figures
+* ---------------------------------------------------------------------------
+let t_c = t_pd_off - 0.2u
+let v_mid = vhalf_target
+meas tran ipd avg i(vddb) from=$&t_c to=$&t_pd_off
+meas tran irp avg i(vrp)  from=$&t_c to=$&t_pd_off
+meas tran t_wake when v(bias_ok)=$&v_mid rise=1 from=$&t_pd_off
+let ipd_na = -(ipd+irp)*1e9
+let wake_ok_us = (t_wake-t_pd_off)*1e6
+echo "ipd_bias_na = $&ipd_na"
+echo "pd_release_us = $&wake_ok_us"
+.endc
+.end

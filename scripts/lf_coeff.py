@@ -1,0 +1,322 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# lf_coeff.py  loop filter trim search and coefficient extraction
+# ----------------------------------------------------------------------------
+"""Trim the loop filter at 27 C and 1.8 V, then extract k1 and k2 at the corner.
+
+The trim deck is the corner's own header with its `.temp` and `.param vdd` lines
+rewritten to 27 C and 1.8 V. The corner deck uses the header unchanged. Both
+decks carry the same netlist, so a mismatch sample draws the same devices.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Loop constants
+# ----------------------------------------------------------------------------
+TS            = 250e-9
+K1_TARGET     = 1.007
+TRIM_TEMP     = 27.0
+TRIM_VDD      = 1.8
+TRIM_CODES    = 16
+UNITS         = 15
+FIT_FMIN      = 20e3
+FIT_FMAX      = 1e6
+FIT_POINTS    = 20          # per decade
+MAX_RESIDUAL  = 0.05        # rms of the relative fit error
+NGSPICE_LIMIT = 600         # seconds a deck
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Fitting
+# ----------------------------------------------------------------------------
+def _solve(freq, h, numerator):
+    """Levy's linearized least squares for h = N(x) / (1 + c1 x + c2 x^2).
+
+    N is a sum of the given numerator terms with real weights. Each point is
+    weighted by 1/|h|, and real and imaginary parts are fitted together.
+    Returns the numerator weights, c1, c2 and the rms relative error.
+    """
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq.size < 6 or freq.size != h.size:
+        raise BenchError(f"need at least 6 matching points, got {freq.size} and {h.size}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
+        raise BenchError("response holds a non-finite value")
+    if np.any(np.abs(h) == 0) or np.any(freq <= 0):
+        raise BenchError("response is zero, or a frequency is not positive")
+    x = 1 / (2j * np.pi * freq * TS)
+    basis = [term(x) for term in numerator] + [-x * h, -x ** 2 * h]
+    weight = 1 / np.abs(h)
+    columns = [b * weight for b in basis]
+    matrix = np.vstack([np.column_stack([c.real for c in columns]),
+                        np.column_stack([c.imag for c in columns])])
+    target = np.concatenate([(h * weight).real, (h * weight).imag])
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    weights, (c1, c2) = solution[:-2], solution[-2:]
+    model = sum(value * term(x) for value, term in zip(weights, numerator))
+    model = model / (1 + c1 * x + c2 * x ** 2)
+    residual = float(np.sqrt(np.mean(np.abs(model - h) ** 2 / np.abs(h) ** 2)))
+    return [float(value) for value in weights], float(c1), float(c2), residual
+
+
+def fit_dac_path(freq, h):
+    """Fit H = -(k2/2 x + k1/2 x^2) / (1 + c1 x + c2 x^2), x = 1/(s Ts).
+
+    The denominator holds the op-amp's finite DC gain, which flattens the
+    double integration at the bottom of the band. Returns k1, k2, c1, c2 and
+    the residual.
+    """
+    (k1, k2), c1, c2, residual = _solve(freq, h, [lambda x: -0.5 * x ** 2, lambda x: -0.5 * x])
+    return k1, k2, c1, c2, residual
+
+
+def fit_input_path(freq, h):
+    """Fit H = (a2 x^2 + a1 x) / (1 + c1 x + c2 x^2). Returns a2, a1 and the residual."""
+    (a2, a1), _, _, residual = _solve(freq, h, [lambda x: x ** 2, lambda x: x])
+    return a2, a1, residual
+
+
+def pick_trim_code(results, target=K1_TARGET):
+    """Code whose k1 lies closest to the target. results: (code, k1) pairs."""
+    pairs = [(int(code), float(k1)) for code, k1 in results]
+    if not pairs:
+        raise BenchError("no trim results")
+    for code, k1 in pairs:
+        if not math.isfinite(k1):
+            raise BenchError(f"k1 of code {code} is not finite")
+    return min(pairs, key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
+
+
+# ----------------------------------------------------------------------------
+# ngspice files
+# ----------------------------------------------------------------------------
+def read_response(path):
+    """Read a wrdata file with columns frequency, real, imaginary."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing ngspice output {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path} holds no data")
+    header, rows = lines[0], lines[1:]
+    if len(header) != 3 or header[0].lower() != "frequency":
+        raise BenchError(f"{path}: unexpected header {' '.join(header)}")
+    try:
+        table = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise BenchError(f"{path}: unparsed line ({error})") from None
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise BenchError(f"{path}: rows do not have 3 columns")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: non-finite value")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def header_at(text, temp, vdd):
+    """Rewrite the header's .temp and .param vdd lines, each exactly once."""
+    rules = [(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}"),
+             (r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}")]
+    for pattern, line in rules:
+        text, count = re.subn(pattern, line, text)
+        if count != 1:
+            raise BenchError(f"header: expected one line for '{line.split()[0]} ...', found {count}")
+    return text
+
+
+def run_ngspice(deck, log):
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                                timeout=NGSPICE_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out on {deck}") from None
+    except FileNotFoundError:
+        raise BenchError("ngspice not found") from None
+    pathlib.Path(log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "aborted" in line.lower():
+            raise BenchError(f"ngspice: {line.strip()} ({log})")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def netlist(header, cells):
+    dp = " ".join(f"dp{i}" for i in range(UNITS))
+    dn = " ".join(f"dn{i}" for i in range(UNITS))
+    low = " ".join("tlo" for _ in range(UNITS))
+    return f"""lf_coeff loop filter with op-amp, bias and DAC
+.include {header}
+.include {cells}
+
+* supplies and references
+vdd   vdd    0   {{vdd}}
+vpd   pd     0   0
+vrst  rst    0   0
+vbp   brefp  0   {{vrefp}}
+vbn   brefn  0   {{vrefn}}
+rbp   brefp  bvrefp 50
+rbn   brefn  bvrefn 50
+
+* trim pins, set by the control block
+vtr0  trim0  0   0
+vtr1  trim1  0   0
+vtr2  trim2  0   0
+vtr3  trim3  0   0
+
+* inputs at the reference common mode, 100 ohm a side
+vinp  sinp   0   dc {{(vrefp + vrefn) / 2}} ac 0
+vinn  sinn   0   dc {{(vrefp + vrefn) / 2}} ac 0 180
+rinp  sinp   inp 100
+rinn  sinn   inn 100
+
+* DAC references carry the AC stimulus; code 0 puts every DP on VREFP
+vdrp  sdrefp 0   dc {{vrefp}} ac 0.5
+vdrn  sdrefn 0   dc {{vrefn}} ac 0.5 180
+rdrp  sdrefp drefp 50
+rdrn  sdrefn drefn 50
+ven   en     0   {{vdd}}
+vtlo  tlo    0   0
+
+* blocks
+xbias vdd 0 pd bvrefp bvrefn vcm vhalf ibota biasok bias_gen
+xota  vdd 0 pd ibota vhalf vgp vgn outp outn ota
+xnet  vdd 0 inp inn vgp vgn outp outn trim0 trim1 trim2 trim3 rst
++     {dp}
++     {dn} lf_net
+xdac  vdd 0 drefp drefn en {low}
++     {dp}
++     {dn} fb_dac
+
+* quantizer load stand-in, about 1 pF of sampling array a side
+xlp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xln   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* The integrators have no DC path, so the operating point is held by 1 MH from
+* each output to its virtual ground. It is open at every fitted frequency.
+lfp   outn vgp 1meg
+lfn   outp vgn 1meg
+"""
+
+
+def control_block(lines):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option noinit", *lines, ".endc", ".end", ""])
+
+
+def ac_lines(code, vdd, name, directory):
+    lines = [f"alter vtr{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(4)]
+    lines += [f"ac dec {FIT_POINTS} {FIT_FMIN:g} {FIT_FMAX:g}",
+              "let hd = (v(outp) - v(outn)) / (v(drefp) - v(drefn))",
+              "let hr = real(hd)",
+              "let hi = imag(hd)",
+              f"wrdata {directory}/{name}.txt hr hi",
+              "destroy all"]
+    return lines
+
+
+def input_lines(directory):
+    return ["alter vdrp acmag = 0",
+            "alter vdrn acmag = 0",
+            "alter vinp acmag = 0.5",
+            "alter vinn acmag = 0.5",
+            f"ac dec {FIT_POINTS} {FIT_FMIN:g} {FIT_FMAX:g}",
+            "let hs = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+            "let hr = real(hs)",
+            "let hi = imag(hs)",
+            f"wrdata {directory}/input.txt hr hi",
+            "destroy all"]
+
+
+def dac_response(path):
+    """Normalize to the DAC level y: all units on, y = -(15/16) (VREFP - VREFN)."""
+    freq, h = read_response(path)
+    return freq, h / (-UNITS / 16)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("environment lacks " + ", ".join(missing))
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, cells):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    directory.mkdir(parents=True, exist_ok=True)
+    return header, cells, directory, float(os.environ["SIGNOFF_VDD"])
+
+
+def main():
+    header, cells, directory, vdd = environment()
+
+    # trim search at 27 C and 1.8 V
+    trim_header = directory / "header_trim.spice"
+    trim_header.write_text(header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
+    lines = []
+    for code in range(TRIM_CODES):
+        lines += ac_lines(code, TRIM_VDD, f"trim{code:02d}", directory)
+    deck = directory / "lf_coeff_trim.sp"
+    deck.write_text(netlist(trim_header, cells) + control_block(lines))
+    run_ngspice(deck, directory / "lf_coeff_trim.log")
+    trim = []
+    for code in range(TRIM_CODES):
+        k1, k2, _, _, residual = fit_dac_path(*dac_response(directory / f"trim{code:02d}.txt"))
+        if residual > MAX_RESIDUAL:
+            raise BenchError(f"trim code {code}: fit residual {residual:.3g} above {MAX_RESIDUAL}")
+        trim.append((code, k1))
+        print(f"  code {code:2d}  k1 {k1:.4f}  k2 {k2:.4f}  residual {residual:.4f}", file=sys.stderr)
+    code = pick_trim_code(trim)
+    k1_trim = dict(trim)[code]
+
+    # coefficients at the corner with the code held
+    lines = ac_lines(code, vdd, "dac", directory) + input_lines(directory)
+    deck = directory / "lf_coeff_corner.sp"
+    deck.write_text(netlist(header, cells) + control_block(lines))
+    run_ngspice(deck, directory / "lf_coeff_corner.log")
+    k1, k2, c1, c2, residual = fit_dac_path(*dac_response(directory / "dac.txt"))
+    if residual > MAX_RESIDUAL:
+        raise BenchError(f"corner fit residual {residual:.3g} above {MAX_RESIDUAL}")
+    a2, a1, input_residual = fit_input_path(*read_response(directory / "input.txt"))
+    if input_residual > MAX_RESIDUAL:
+        raise BenchError(f"input path fit residual {input_residual:.3g} above {MAX_RESIDUAL}")
+
+    # The s-term left on the input path, as a share of the plain resonator's k2/2.
+    stf_zero_residual = a1 / (k2 / 2)
+    stf_gain = a2 / (k1 / 2)
+
+    print(f"trim_code = {code}")
+    print(f"k1_trim = {k1_trim:.4f}")
+    print(f"k1 = {k1:.4f}")
+    print(f"k2 = {k2:.4f}")
+    print(f"leak_c1 = {c1:.4g}")
+    print(f"leak_c2 = {c2:.4g}")
+    print(f"fit_residual = {residual:.4f}")
+    print(f"stf_zero_residual = {stf_zero_residual:.4f}")
+    print(f"stf_gain = {stf_gain:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"lf_coeff: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -116,7 +116,28 @@ def net_names(module, ports):
     return names
 
 
-def write_netlist(design, top, orders, out_path, source_names):
+def liberty_outputs(path):
+    """Output pins of every cell in a Liberty file."""
+    outputs, cell, pin = {}, None, None
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r'\s*cell\s*\(\s*"?([\w]+)"?\s*\)', line)
+            if match:
+                cell = match.group(1)
+                outputs.setdefault(cell, set())
+                continue
+            match = re.match(r'\s*pin\s*\(\s*"?([\w]+)"?\s*\)', line)
+            if match:
+                pin = match.group(1)
+                continue
+            if cell and pin and re.match(r"\s*direction\s*:\s*\"?output", line):
+                outputs[cell].add(pin)
+    if not outputs:
+        raise GenerateError("%s holds no cell" % path)
+    return outputs
+
+
+def write_netlist(design, top, orders, out_path, source_names, outputs):
     if top not in design["modules"]:
         raise GenerateError("top module %s is not in the synthesised design" % top)
     module = design["modules"][top]
@@ -140,6 +161,9 @@ def write_netlist(design, top, orders, out_path, source_names):
                 continue
             bits = cell["connections"].get(pin)
             if not bits:
+                if pin in outputs.get(kind, ()):
+                    nodes.append("n_open_%d_%s" % (index, pin))
+                    continue
                 raise GenerateError("pin %s of %s (%s) is unconnected" % (pin, instance, kind))
             bit = bits[0]
             if isinstance(bit, str):
@@ -178,7 +202,8 @@ def main(argv=None):
         with tempfile.TemporaryDirectory() as workdir:
             design = synthesise(args.sources, args.top, liberty, workdir)
         counts = write_netlist(design, args.top, orders, args.out,
-                               [os.path.basename(source) for source in args.sources])
+                               [os.path.basename(source) for source in args.sources],
+                               liberty_outputs(liberty))
     except GenerateError as error:
         print("gen_logic_spice: %s" % error, file=sys.stderr)
         return 1

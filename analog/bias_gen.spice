@@ -24,7 +24,7 @@ XN2A  PG  NG  NR  VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 XN2B  PG  NG  NR  VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XN2C  PG  NG  NR  VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XN2D  PG  NG  NR  VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR0   NR  VSS VSS sky130_fd_pr__res_high_po w=1 l=61
+XR0   NR  VSS VSS sky130_fd_pr__res_high_po w=1 l=86
 * wide pfets at low density keep the diode under 1.15 V at ss_cold
 XP1   NG  PG  VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XP2   PG  PG  VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -34,9 +34,9 @@ XP2   PG  PG  VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 
 * ---------------------------------------------------------------------------
 * XS2 is a weak always-on pull-up, about 0.1 uA once XS3 holds ST low
 XS2   ST  PD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3   ST  NG  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3   ST  NG  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS4   ST  PD  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1   PG  ST  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1   PG  ST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Bias output
@@ -50,10 +50,10 @@ XP3   IB_OTA PG VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.5
 * the 1.25/4 copy from XP5 until the core current is near its working value.
 XP5   U   PG  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XD1   U   NG  ND0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRD1  ND0 ND1 VSS sky130_fd_pr__res_high_po w=1 l=61
-XRD2  ND1 ND2 VSS sky130_fd_pr__res_high_po w=1 l=61
-XRD3  ND2 ND3 VSS sky130_fd_pr__res_high_po w=1 l=61
-XRD4  ND3 VSS VSS sky130_fd_pr__res_high_po w=1 l=61
+XRD1  ND0 ND1 VSS sky130_fd_pr__res_high_po w=1 l=86
+XRD2  ND1 ND2 VSS sky130_fd_pr__res_high_po w=1 l=86
+XRD3  ND2 ND3 VSS sky130_fd_pr__res_high_po w=1 l=86
+XRD4  ND3 VSS VSS sky130_fd_pr__res_high_po w=1 l=86
 XU1   U   ST  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU2   U   PD  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1   U   VSS VSS VDD VDD UN sky130_fd_sc_hd__inv_1

@@ -11,7 +11,7 @@ bias_start: supply ramp with PD low, then a power-down pulse
 * spread of the constant-gm current but excludes a core stuck near zero.
 .param t_ramp   = 1u
 .param t_pd_on  = 3u
-.param t_pd_off = 4u
+.param t_pd_off = 4.5u
 .csparam vcm_target   = {(vrefp+vrefn)/2}
 .csparam vhalf_target = {vdd/2}
 .csparam ib_low       = 2.5e-6
@@ -45,7 +45,7 @@ XLOG  BIAS_OK 0 0 VDDB VDDB OKL sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vcm) v(vhalf) v(bias_ok) i(vib) i(vddb) i(vrp) i(vrn) v(vddb)
-tran 2n 5.5u
+tran 2n 6u
 
 * ---------------------------------------------------------------------------
 * Ramp figures

@@ -6,7 +6,9 @@ sample_diff: sampled top-plate difference against ideal charge sharing
 * The ideal top-plate difference is g (-32 OUT + q Vr), with q = 2T + 2c - 31
 * from the start code T = 8. The array's own gain g = C_u/C_total is taken from
 * the step that B3 makes on edge 2 of the same sample, so parasitics of the top
-* plates cancel and only sampling errors remain.
+* plates cancel and only sampling errors remain. sample_error_pct is read just
+* before edge 2. edge1_error_pct is read at edge 1, where the comparator
+* decides, and adds the recovery of the references through the bench's 50 ohm.
 
 .param tclk   = 15.625n
 .param tedge0 = 120n
@@ -67,28 +69,40 @@ set num_threads=1
 save v(topp) v(topn) v(vrp_s) v(vrn_s)
 tran 0.05n 700n
 let vd = v(topp) - v(topn)
-meas tran v1_0 find vd at=135.3n
-meas tran v2_0 find vd at=166.5n
-meas tran v1_1 find vd at=385.3n
-meas tran v2_1 find vd at=416.5n
-meas tran v1_2 find vd at=635.3n
-meas tran v2_2 find vd at=666.5n
 let vref = v(vrp_s) - v(vrn_s)
 meas tran vr find vref at=1n
-let g0 = -(v2_0 - v1_0)/(16*vr)
-let g1 = -(v2_1 - v1_1)/(16*vr)
-let g2 = -(v2_2 - v1_2)/(16*vr)
+
+* Top-plate difference at edge 1, before edge 2 and before edge 3
+meas tran early0 find vd at=135.3n
+meas tran late0  find vd at=150.7n
+meas tran step0  find vd at=166.5n
+meas tran early1 find vd at=385.3n
+meas tran late1  find vd at=400.7n
+meas tran step1  find vd at=416.5n
+meas tran early2 find vd at=635.3n
+meas tran late2  find vd at=650.7n
+meas tran step2  find vd at=666.5n
+
+* Array gain from the B3 step
+let g0 = -(step0 - late0)/(16*vr)
+let g1 = -(step1 - late1)/(16*vr)
+let g2 = -(step2 - late2)/(16*vr)
+
+* Ideal from charge sharing, q = -15, 15 and -5
 let ideal0 = g0*(-32*0.3 - 15*vr)
 let ideal1 = g1*(32*0.3 + 15*vr)
 let ideal2 = g2*(-32*0.2 - 5*vr)
-let e0 = 100*(v1_0 - ideal0)/ideal0
-let e1 = 100*(v1_1 - ideal1)/ideal1
-let e2 = 100*(v1_2 - ideal2)/ideal2
-let worst = max(abs(e0), max(abs(e1), abs(e2)))
+
+let sample0 = 100*(late0 - ideal0)/ideal0
+let sample1 = 100*(late1 - ideal1)/ideal1
+let sample2 = 100*(late2 - ideal2)/ideal2
+let settle0 = 100*(early0 - ideal0)/ideal0
+let settle1 = 100*(early1 - ideal1)/ideal1
+let settle2 = 100*(early2 - ideal2)/ideal2
+let sample_worst = max(abs(sample0), max(abs(sample1), abs(sample2)))
+let settle_worst = max(abs(settle0), max(abs(settle1), abs(settle2)))
 echo "array_gain = $&g0"
-echo "sample_error_pct_0 = $&e0"
-echo "sample_error_pct_1 = $&e1"
-echo "sample_error_pct_2 = $&e2"
-echo "sample_error_pct = $&worst"
+echo "sample_error_pct = $&sample_worst"
+echo "edge1_error_pct = $&settle_worst"
 .endc
 .end

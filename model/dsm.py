@@ -47,15 +47,18 @@ def quantize(q):
 def simulate(u, params=LoopParams(), hold=0, start_code=MID_CODE):
     """Codes for the input sequence u (one value per sample, held over it).
 
-    The first `hold` samples run with both integrators shorted, as the
-    integrator reset does after power-down release. The code register starts
-    at `start_code`.
+    The logic's first edge after reset is edge 9, so the first code is the
+    code register's reset value and no conversion. The first `hold` samples
+    run with both integrators shorted, and the reset is released at the DAC
+    update of the last of them, as the logic does on edge 9.
     """
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or len(u) == 0:
         raise ValueError("input must be a non-empty 1-D sequence")
     if params.steps < 4 or not 0.0 <= params.delay < 1.0:
         raise ValueError("steps must be >= 4 and the delay within one sample")
+    if not 0 <= start_code < LEVELS:
+        raise ValueError("start code outside 0..15")
 
     h = 1.0 / params.steps
     switch_step = int(round(params.delay * params.steps))
@@ -69,15 +72,18 @@ def simulate(u, params=LoopParams(), hold=0, start_code=MID_CODE):
             w1 = w2 = 0.0
 
         # sample and convert
-        v = params.k2 * w1 + params.k1 * w2
-        code = quantize(v - params.k0 * code_to_level(code_prev))
+        if n == 0:
+            code = start_code
+        else:
+            v = params.k2 * w1 + params.k1 * w2
+            code = quantize(v - params.k0 * code_to_level(code_prev))
         codes.append(code)
 
         # integrate over the sample, DAC moves at the loop delay
         for step in range(params.steps):
             if step == switch_step:
                 y_now = code_to_level(code)
-            if n < hold:
+            if n < hold - 1 or (n == hold - 1 and step < switch_step):
                 continue
             w2 += h * w1
             w1 += h * (un - y_now)

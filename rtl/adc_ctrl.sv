@@ -43,8 +43,8 @@ module adc_ctrl (
     assign reset_n = reset_sync[1];
 
     // Edge counter
-    // Reset to 8, so the first edge is edge 9 and the array tracks until the
-    // first sampling edge, as it does in reset.
+    // Reset to 8, so the first edge is edge 9 and the first sample gets a
+    // whole tracking phase.
     logic [3:0] phase;
     logic [3:0] next_phase;
 
@@ -62,9 +62,11 @@ module adc_ctrl (
 
     // Tracking switches
     // Retimed on the falling edge, so the tracking switches open half a clock
-    // after the top-plate switch and close half a clock after it.
+    // after the top-plate switch and close half a clock after it. They are
+    // open in reset, which keeps the bootstrap capacitors charged for the first
+    // sample. Tracking starts half a clock after reset is released.
     always_ff @(negedge clock or negedge reset_n)
-        if (!reset_n) TRACK <= 1'b1;
+        if (!reset_n) TRACK <= 1'b0;
         else          TRACK <= TOPRST;
 
     // Comparator clock, high after edges 1, 3, 5 and 7

@@ -112,7 +112,7 @@ def release_time(wave, name, vdd, rising=False, after=0.0):
 # ----------------------------------------------------------------------------
 
 def bias_settle_time(time, traces, start):
-    """Last time after `start` at which any trace lies outside its window.
+    """Last time after `start` at which any trace lies outside its 1% band.
 
     traces is a list of (name, samples, expected). Each expected value is a
     fixed design value, never the end of the run.
@@ -130,6 +130,22 @@ def bias_settle_time(time, traces, start):
         if len(late):
             settle = max(settle, float(late[-1]))
     return settle
+
+
+def windowed_targets(wave, windows):
+    """Expected values of biases that vary over corners.
+
+    windows maps a name to (low, high). Such a bias settles to 1% of its own
+    end value, which must lie inside the fixed window, so a dead bias fails.
+    """
+    targets = {}
+    for name, (low, high) in windows.items():
+        final = float(wave[name][-1])
+        if not low <= final <= high:
+            raise MeasureError("bias %s ends at %.4g, outside its window %.4g to %.4g"
+                               % (name, final, low, high))
+        targets[name] = final
+    return targets
 
 
 def live_codes(codes, reset_release):
@@ -182,7 +198,7 @@ def env_float(name):
         raise MeasureError("%s=%r is not a number" % (name, value))
 
 
-def wake_figures(wave, bias_names, expected, vdd, samples=12):
+def wake_figures(wave, bias_names, expected, vdd, samples=12, windows=None):
     pd_release = release_time(wave, "pd", vdd, rising=False)
     if pd_release is None:
         raise MeasureError("PD never falls")
@@ -200,7 +216,9 @@ def wake_figures(wave, bias_names, expected, vdd, samples=12):
     codes = [(t, c) for t, c in strobe_codes(wave, vdd) if pd_release < t <= end]
     live = live_codes(codes, reset_release)
 
-    traces = [(name, wave[name], expected[name]) for name in bias_names]
+    targets = dict(expected)
+    targets.update(windowed_targets(wave, windows or {}))
+    traces = [(name, wave[name], targets[name]) for name in list(bias_names) + list(windows or {})]
     bias_time = bias_settle_time(wave["time"], traces, pd_release)
     code_time = code_settle_time(live)
     return {
@@ -259,6 +277,9 @@ def main(argv=None):
     parser.add_argument("--file", default="waves.txt", help="wrdata file in $SIGNOFF_DIR")
     parser.add_argument("--bias", action="append", default=[],
                         help="NAME=EXPRESSION, a bias column and its fixed expected value")
+    parser.add_argument("--window", action="append", default=[],
+                        help="NAME=LOW:HIGH, a bias column settling to its end value, "
+                             "which must lie in the window")
     parser.add_argument("--dc", type=float, default=0.25, help="input in units of Vr")
     parser.add_argument("--delay", type=float, default=None, help="model loop delay in Ts")
     parser.add_argument("--start-code", type=int, default=8, help="code register after reset")
@@ -280,9 +301,20 @@ def main(argv=None):
                 raise MeasureError("expected value of %s is not finite" % name)
             bias_names.append(name)
             expected[name] = value
-        wave = read_wrdata(os.path.join(folder, args.file), list(WAVE_NAMES) + bias_names)
+        windows = {}
+        for item in args.window:
+            name, _, bounds = item.partition("=")
+            try:
+                low, high = (float(value) for value in bounds.split(":"))
+            except ValueError:
+                raise MeasureError("window %r is not NAME=LOW:HIGH" % item)
+            if not low < high:
+                raise MeasureError("window of %s is empty" % name)
+            windows[name] = (low, high)
+        wave = read_wrdata(os.path.join(folder, args.file),
+                           list(WAVE_NAMES) + bias_names + list(windows))
         if args.bench == "wake":
-            figures, codes = wake_figures(wave, bias_names, expected, vdd)
+            figures, codes = wake_figures(wave, bias_names, expected, vdd, windows=windows)
         else:
             figures, codes = dc_figures(wave, vdd, args.dc, delay=args.delay,
                                         start_code=args.start_code)

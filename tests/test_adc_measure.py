@@ -189,3 +189,25 @@ def test_cli_fails_without_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert am.main(["wake", "--bias", "vcm=0.9"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# biases that vary over corners
+# ----------------------------------------------------------------------------
+
+def slow_gate(time):
+    return np.where(time < 900e-9, 0.2, 0.6)
+
+
+def test_window_bias_sets_wake_time():
+    codes = [7, 8] * 6
+    wave = record(codes, biases={"vcm": live_bias, "ibota": slow_gate})
+    figures, _ = am.wake_figures(wave, ["vcm"], {"vcm": 0.9}, VDD,
+                                 windows={"ibota": (0.4, 0.8)})
+    assert figures["bias_settle_us"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_window_bias_outside_window_fails():
+    wave = record([7, 8] * 6, biases={"vcm": live_bias, "ibota": slow_gate})
+    with pytest.raises(am.MeasureError):
+        am.wake_figures(wave, ["vcm"], {"vcm": 0.9}, VDD, windows={"ibota": (0.7, 0.8)})

@@ -1,0 +1,31 @@
+dc_quarter: whole modulator at +FS/4 from power-down release, RTL logic
+* ----------------------------------------------------------------------------
+* dc_quarter.sp  whole modulator, quarter-scale DC input
+* ----------------------------------------------------------------------------
+
+.param tclk      = 15.625n
+.param t_release = 0.3u
+.param t_stop    = {t_release + 22*250n + 150n}
+.param vcm_in    = {(vrefp + vrefn)/2}
+.param u_in      = {(vrefp - vrefn)/4}
+.param trim_code = 8
+
+.include benches/modulator_rtl.spice
+
+.tran 0.5n {t_stop}
+
+.control
+set num_threads=1
+save v(pd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
++ v(xcore.outp) v(xcore.outn)
+run
+wrdata waves.txt v(pd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
+
+* Output swing of the op-amp
+let out_diff = v(xcore.outp) - v(xcore.outn)
+meas tran out_peak max out_diff
+meas tran out_trough min out_diff
+echo "out_diff_max = $&out_peak"
+echo "out_diff_min = $&out_trough"
+.endc
+.end

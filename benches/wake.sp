@@ -1,0 +1,25 @@
+wake: whole modulator from power-down release with idle input, RTL logic
+* ----------------------------------------------------------------------------
+* wake.sp  wake-up time and idle codes after power-down release
+* ----------------------------------------------------------------------------
+
+.param tclk      = 15.625n
+.param t_release = 0.3u
+.param t_stop    = {t_release + 12*250n + 50n}
+.param vcm_in    = {(vrefp + vrefn)/2}
+.param u_in      = 0
+.param trim_code = 8
+
+.include benches/modulator_rtl.spice
+
+.tran 0.5n {t_stop}
+
+.control
+set num_threads=1
+save v(pd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
++ v(vcm) v(vhalf) v(xcore.ibota)
+run
+wrdata waves.txt v(pd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
++ v(vcm) v(vhalf) v(xcore.ibota)
+.endc
+.end

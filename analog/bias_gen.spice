@@ -63,10 +63,17 @@ XI3   OKI VSS VSS VDD VDD BIAS_OK sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * Dividers
 * ---------------------------------------------------------------------------
-XRV1  VREFP VCM VSS sky130_fd_pr__res_high_po w=0.35 l=119.4
-XRV2  VCM   NV  VSS sky130_fd_pr__res_high_po w=0.35 l=119.4
+* VCM legs of about 30 kohm (13 uA from the references) so that VCM settles
+* within 0.3 us of PD release and the top-plate resets move it by under 1%
+XRV1  VREFP VCM VSS sky130_fd_pr__res_high_po w=1 l=94
+XRV2  VCM   NV  VSS sky130_fd_pr__res_high_po w=1 l=94
 XSV   NV    PDB VREFN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCV   VCM   VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* 7.3 pF on VCM besides the array's own 1.8 pF, so that the top-plate resets
+* of the CDAC kick it by about 4 mV, under 1%
+XCV1  VCM   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV2  VCM   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV3  VCM   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV4  VCM   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRH1  VDD   VHALF VSS sky130_fd_pr__res_high_po w=0.35 l=298.6
 XRH2  VHALF NH    VSS sky130_fd_pr__res_high_po w=0.35 l=298.6
 XSH   NH    PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * modulator_rtl.spice  whole modulator with RTL logic and bench sources
 * ----------------------------------------------------------------------------
-* Decks that include this file set tclk, t_release, vcm_in, u_in and trim_code.
+* Decks that include this file drive vdd and pd, and set tclk, vcm_in, u_in and
+* trim_code.
 
 .include analog/adc_core.spice
 .include rtl/adc_ctrl_rtl.spice
@@ -9,7 +10,6 @@
 * ----------------------------------------------------------------------------
 * Supplies, references and input
 * ----------------------------------------------------------------------------
-vdd     vdd     0       {vdd}
 vrp     vrp_s   0       {vrefp}
 rrp     vrp_s   vrefp   50
 vrn     vrn_s   0       {vrefn}
@@ -20,12 +20,10 @@ vinn    inn_s   0       {vcm_in - u_in/2}
 rinn    inn_s   inn     100
 
 * ----------------------------------------------------------------------------
-* Clock, power-down and trim pins
+* Clock and trim pins
 * ----------------------------------------------------------------------------
 vclk    clk_s   0       pulse(0 {vdd} 2n 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 rclk    clk_s   clk     50
-vpd     pd_s    0       pwl(0 {vdd} {t_release} {vdd} {t_release + 0.2n} 0)
-rpd     pd_s    pd      50
 vtr0    trim0   0       {vdd*(trim_code - 2*floor(trim_code/2))}
 vtr1    trim1   0       {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
 vtr2    trim2   0       {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}

@@ -12,6 +12,10 @@ wake: whole modulator from power-down release with idle input, RTL logic
 
 .include benches/modulator_rtl.spice
 
+vdd     vdd     0       {vdd}
+vpd     pd_s    0       pwl(0 {vdd} {t_release} {vdd} {t_release + 0.2n} 0)
+rpd     pd_s    pd      50
+
 .tran 0.5n {t_stop}
 
 .control

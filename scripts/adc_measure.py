@@ -263,6 +263,25 @@ def dc_figures(wave, vdd, dc_input, first=6, last=21, delay=None, start_code=8):
     }, codes
 
 
+def ramp_figures(wave, vdd, samples=12):
+    """Idle codes after a supply ramp with PD held low."""
+    bias_ok = release_time(wave, "bias_ok", vdd, rising=True)
+    if bias_ok is None:
+        raise MeasureError("BIAS_OK never rises after the supply ramp")
+    reset_release = release_time(wave, "rst_int", vdd, rising=False, after=bias_ok)
+    if reset_release is None:
+        raise MeasureError("the integrator reset is never released")
+    codes = [(t, c) for t, c in strobe_codes(wave, vdd) if t > bias_ok][:samples]
+    if len(codes) < samples:
+        raise MeasureError("only %d codes after BIAS_OK, %d needed" % (len(codes), samples))
+    live = live_codes(codes, reset_release)
+    return {
+        "ramp_idle_code_error": idle_code_error(live),
+        "bias_ok_us": bias_ok * 1e6,
+        "live_codes": len(live),
+    }, codes
+
+
 def print_figures(figures, codes):
     print("codes: " + " ".join(str(c) for _, c in codes))
     for name, value in figures.items():
@@ -273,7 +292,7 @@ def print_figures(figures, codes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["wake", "dc_quarter"])
+    parser.add_argument("bench", choices=["wake", "dc_quarter", "supply_ramp"])
     parser.add_argument("--file", default="waves.txt", help="wrdata file in $SIGNOFF_DIR")
     parser.add_argument("--bias", action="append", default=[],
                         help="NAME=EXPRESSION, a bias column and its fixed expected value")
@@ -311,9 +330,13 @@ def main(argv=None):
             if not low < high:
                 raise MeasureError("window of %s is empty" % name)
             windows[name] = (low, high)
-        wave = read_wrdata(os.path.join(folder, args.file),
-                           list(WAVE_NAMES) + bias_names + list(windows))
-        if args.bench == "wake":
+        names = list(WAVE_NAMES) + bias_names + list(windows)
+        if args.bench == "supply_ramp":
+            names[0] = "vdd"
+        wave = read_wrdata(os.path.join(folder, args.file), names)
+        if args.bench == "supply_ramp":
+            figures, codes = ramp_figures(wave, vdd)
+        elif args.bench == "wake":
             figures, codes = wake_figures(wave, bias_names, expected, vdd, windows=windows)
         else:
             figures, codes = dc_figures(wave, vdd, args.dc, delay=args.delay,

@@ -211,3 +211,28 @@ def test_window_bias_outside_window_fails():
     wave = record([7, 8] * 6, biases={"vcm": live_bias, "ibota": slow_gate})
     with pytest.raises(am.MeasureError):
         am.wake_figures(wave, ["vcm"], {"vcm": 0.9}, VDD, windows={"ibota": (0.7, 0.8)})
+
+
+# ----------------------------------------------------------------------------
+# supply ramp with PD low
+# ----------------------------------------------------------------------------
+
+def test_ramp_known_answer():
+    codes = [8, 7, 8, 7, 9, 12, 8, 7, 8, 7, 8, 10, 3]
+    wave = record(codes, end=600e-9 + 15 * TS)
+    figures, _ = am.ramp_figures(wave, VDD)
+    # the thirteenth code is past the twelve samples and does not count
+    assert figures["ramp_idle_code_error"] == pytest.approx(2.5)
+    assert figures["live_codes"] == 9
+
+
+def test_ramp_without_bias_ok_fails():
+    wave = record([7, 8] * 7, end=600e-9 + 15 * TS)
+    wave["bias_ok"] = np.zeros_like(wave["time"])
+    with pytest.raises(am.MeasureError):
+        am.ramp_figures(wave, VDD)
+
+
+def test_ramp_short_record_fails():
+    with pytest.raises(am.MeasureError):
+        am.ramp_figures(record([7, 8] * 5), VDD)

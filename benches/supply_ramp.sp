@@ -1,0 +1,27 @@
+supply_ramp: whole modulator from a supply ramp with PD low, RTL logic
+* ----------------------------------------------------------------------------
+* supply_ramp.sp  power-on through BIAS_OK, idle codes after the ramp
+* ----------------------------------------------------------------------------
+
+.param tclk      = 15.625n
+.param t_ramp    = 1u
+.param t_stop    = {t_ramp + 13*250n}
+.param vcm_in    = {(vrefp + vrefn)/2}
+.param u_in      = 0
+.param trim_code = 8
+
+.include benches/modulator_rtl.spice
+
+* References and input are present from the start; only the supply ramps.
+vdd     vdd     0       pwl(0 0 {t_ramp} {vdd})
+vpd     pd      0       0
+
+.tran 0.5n {t_stop}
+
+.control
+set num_threads=1
+save v(vdd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
+run
+wrdata waves.txt v(vdd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
+.endc
+.end

@@ -57,12 +57,17 @@ xrup14  DP14  VGP VSS res_unit
 * ----------------------------------------------------------------------------
 * Integrator capacitors, VGP side
 * ----------------------------------------------------------------------------
+* C1 is 6.72 pF fixed plus a binary bank of 0.327 pF units, and C2 is twice
+* each. With the wiring and the op-amp's bandwidth loss, codes 0 to 15 span
+* 1.7 in C, the RC spread of the process corners plus a code at each end.
+* The trim at 27 C lands ss on code 1, tt on 6 and ff on 14. A step moves k1
+* by 9% at code 0 and 5% at code 15.
 * Bottom plates (c1, metal3) face VGP and OUTN, the nodes held by the op-amp.
-xc2pf      XP       VGP      sky130_fd_pr__cap_mim_m3_1 w=56.60 l=56.60  $ C2 fixed, half
-xc2pg      XP       VGP      sky130_fd_pr__cap_mim_m3_1 w=56.60 l=56.60  $ C2 fixed, half
-xc1pf      XP       OUTN     sky130_fd_pr__cap_mim_m3_1 w=56.60 l=56.60  $ C1 fixed
-cbpp2 VGP      VSS 128.8f  $ estimate: metal3 bottom plate of C2, 1% of C
-cbpp1 OUTN     VSS 64.4f  $ estimate: metal3 bottom plate of C1, 1% of C
+xc2pf      XP       VGP      sky130_fd_pr__cap_mim_m3_1 w=57.81 l=57.81  $ C2 fixed, half of 13.44 pF
+xc2pg      XP       VGP      sky130_fd_pr__cap_mim_m3_1 w=57.81 l=57.81  $ C2 fixed, half of 13.44 pF
+xc1pf      XP       OUTN     sky130_fd_pr__cap_mim_m3_1 w=57.81 l=57.81  $ C1 fixed, 6.72 pF
+cbpp2 VGP      VSS 134.4f  $ estimate: metal3 bottom plate of C2, 1% of C
+cbpp1 OUTN     VSS 67.2f   $ estimate: metal3 bottom plate of C1, 1% of C
 
 * ----------------------------------------------------------------------------
 * Trim banks, VGP side
@@ -72,50 +77,50 @@ cbpp1 OUTN     VSS 64.4f  $ estimate: metal3 bottom plate of C1, 1% of C
 * are lvt transmission gates with their bodies at the switched node (isolated
 * p-well in deep n-well) because plain devices do not conduct at mid-rail at
 * 1.62 V and -20 C.
-xc1pt0     XP       m1p0     sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68  $ C1 bit 0, 1 units
-cbp1pt0 m1p0     VSS 2.80f  $ estimate: bottom plate, 1% of C
+xc1pt0     XP       m1p0     sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63  $ C1 bit 0, 1 unit
+cbp1pt0 m1p0     VSS 3.26f  $ estimate: bottom plate, 1% of C
 xs1p0n     m1p0     trim0i OUTN   OUTN   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58    $ series, R x C near 1 ns
 xs1p0p     m1p0     trimb0 OUTN   OUTN   sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58  
 xh1p0n     m1p0     trimb0 XP     XP     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh1p0p     m1p0     trim0i XP     XP     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc1pt1     XP       m1p1     sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58  $ C1 bit 1, 2 units
-cbp1pt1 m1p1     VSS 5.60f  $ estimate: bottom plate, 1% of C
+xc1pt1     XP       m1p1     sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92  $ C1 bit 1, 2 units
+cbp1pt1 m1p1     VSS 6.53f  $ estimate: bottom plate, 1% of C
 xs1p1n     m1p1     trim1i OUTN   OUTN   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58    $ series, R x C near 1 ns
 xs1p1p     m1p1     trimb1 OUTN   OUTN   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58 
 xh1p1n     m1p1     trimb1 XP     XP     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh1p1p     m1p1     trim1i XP     XP     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc1pt2     XP       m1p2     sky130_fd_pr__cap_mim_m3_1 w=23.51 l=23.51  $ C1 bit 2, 4 units
-cbp1pt2 m1p2     VSS 11.20f  $ estimate: bottom plate, 1% of C
+xc1pt2     XP       m1p2     sky130_fd_pr__cap_mim_m3_1 w=25.40 l=25.40  $ C1 bit 2, 4 units
+cbp1pt2 m1p2     VSS 13.06f  $ estimate: bottom plate, 1% of C
 xs1p2n     m1p2     trim2i OUTN   OUTN   sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58   $ series, R x C near 1 ns
 xs1p2p     m1p2     trimb2 OUTN   OUTN   sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58 
 xh1p2n     m1p2     trimb2 XP     XP     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh1p2p     m1p2     trim2i XP     XP     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc1pt3     XP       m1p3     sky130_fd_pr__cap_mim_m3_1 w=33.32 l=33.32  $ C1 bit 3, 8 units
-cbp1pt3 m1p3     VSS 22.40f  $ estimate: bottom plate, 1% of C
+xc1pt3     XP       m1p3     sky130_fd_pr__cap_mim_m3_1 w=35.98 l=35.98  $ C1 bit 3, 8 units
+cbp1pt3 m1p3     VSS 26.11f  $ estimate: bottom plate, 1% of C
 xs1p3n     m1p3     trim3i OUTN   OUTN   sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58   $ series, R x C near 1 ns
 xs1p3p     m1p3     trimb3 OUTN   OUTN   sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 ad=9.28   as=9.28   pd=64.58  ps=64.58 
 xh1p3n     m1p3     trimb3 XP     XP     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh1p3p     m1p3     trim3i XP     XP     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc2pt0     XP       m2p0     sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58  $ C2 bit 0, 2 units
-cbp2pt0 m2p0     VSS 5.60f  $ estimate: bottom plate, 1% of C
+xc2pt0     XP       m2p0     sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92  $ C2 bit 0, 2 units
+cbp2pt0 m2p0     VSS 6.53f  $ estimate: bottom plate, 1% of C
 xs2p0n     m2p0     trim0i VGP    VGP    sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58    $ series, R x C near 1 ns
 xs2p0p     m2p0     trimb0 VGP    VGP    sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58 
 xh2p0n     m2p0     trimb0 XP     XP     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh2p0p     m2p0     trim0i XP     XP     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc2pt1     XP       m2p1     sky130_fd_pr__cap_mim_m3_1 w=23.51 l=23.51  $ C2 bit 1, 4 units
-cbp2pt1 m2p1     VSS 11.20f  $ estimate: bottom plate, 1% of C
+xc2pt1     XP       m2p1     sky130_fd_pr__cap_mim_m3_1 w=25.40 l=25.40  $ C2 bit 1, 4 units
+cbp2pt1 m2p1     VSS 13.06f  $ estimate: bottom plate, 1% of C
 xs2p1n     m2p1     trim1i VGP    VGP    sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58   $ series, R x C near 1 ns
 xs2p1p     m2p1     trimb1 VGP    VGP    sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58 
 xh2p1n     m2p1     trimb1 XP     XP     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh2p1p     m2p1     trim1i XP     XP     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc2pt2     XP       m2p2     sky130_fd_pr__cap_mim_m3_1 w=33.32 l=33.32  $ C2 bit 2, 8 units
-cbp2pt2 m2p2     VSS 22.40f  $ estimate: bottom plate, 1% of C
+xc2pt2     XP       m2p2     sky130_fd_pr__cap_mim_m3_1 w=35.98 l=35.98  $ C2 bit 2, 8 units
+cbp2pt2 m2p2     VSS 26.11f  $ estimate: bottom plate, 1% of C
 xs2p2n     m2p2     trim2i VGP    VGP    sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58   $ series, R x C near 1 ns
 xs2p2p     m2p2     trimb2 VGP    VGP    sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 ad=9.28   as=9.28   pd=64.58  ps=64.58 
 xh2p2n     m2p2     trimb2 XP     XP     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh2p2p     m2p2     trim2i XP     XP     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc2pt3     XP       m2p3     sky130_fd_pr__cap_mim_m3_1 w=47.18 l=47.18  $ C2 bit 3, 16 units
-cbp2pt3 m2p3     VSS 44.80f  $ estimate: bottom plate, 1% of C
+xc2pt3     XP       m2p3     sky130_fd_pr__cap_mim_m3_1 w=50.95 l=50.95  $ C2 bit 3, 16 units
+cbp2pt3 m2p3     VSS 52.22f  $ estimate: bottom plate, 1% of C
 xs2p3n     m2p3     trim3i VGP    VGP    sky130_fd_pr__nfet_01v8_lvt w=32    l=0.15 ad=9.28   as=9.28   pd=64.58  ps=64.58   $ series, R x C near 1 ns
 xs2p3p     m2p3     trimb3 VGP    VGP    sky130_fd_pr__pfet_01v8_lvt w=64    l=0.35 ad=18.56  as=18.56  pd=128.6  ps=128.6 
 xh2p3n     m2p3     trimb3 XP     XP     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
@@ -172,12 +177,13 @@ xrun14  DN14  VGN VSS res_unit
 * ----------------------------------------------------------------------------
 * Integrator capacitors, VGN side
 * ----------------------------------------------------------------------------
+* Sized as on the VGP side.
 * Bottom plates (c1, metal3) face VGN and OUTP, the nodes held by the op-amp.
-xc2nf      XN       VGN      sky130_fd_pr__cap_mim_m3_1 w=56.60 l=56.60  $ C2 fixed, half
-xc2ng      XN       VGN      sky130_fd_pr__cap_mim_m3_1 w=56.60 l=56.60  $ C2 fixed, half
-xc1nf      XN       OUTP     sky130_fd_pr__cap_mim_m3_1 w=56.60 l=56.60  $ C1 fixed
-cbpn2 VGN      VSS 128.8f  $ estimate: metal3 bottom plate of C2, 1% of C
-cbpn1 OUTP     VSS 64.4f  $ estimate: metal3 bottom plate of C1, 1% of C
+xc2nf      XN       VGN      sky130_fd_pr__cap_mim_m3_1 w=57.81 l=57.81  $ C2 fixed, half of 13.44 pF
+xc2ng      XN       VGN      sky130_fd_pr__cap_mim_m3_1 w=57.81 l=57.81  $ C2 fixed, half of 13.44 pF
+xc1nf      XN       OUTP     sky130_fd_pr__cap_mim_m3_1 w=57.81 l=57.81  $ C1 fixed, 6.72 pF
+cbpn2 VGN      VSS 134.4f  $ estimate: metal3 bottom plate of C2, 1% of C
+cbpn1 OUTP     VSS 67.2f   $ estimate: metal3 bottom plate of C1, 1% of C
 
 * ----------------------------------------------------------------------------
 * Trim banks, VGN side
@@ -187,50 +193,50 @@ cbpn1 OUTP     VSS 64.4f  $ estimate: metal3 bottom plate of C1, 1% of C
 * are lvt transmission gates with their bodies at the switched node (isolated
 * p-well in deep n-well) because plain devices do not conduct at mid-rail at
 * 1.62 V and -20 C.
-xc1nt0     XN       m1n0     sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68  $ C1 bit 0, 1 units
-cbp1nt0 m1n0     VSS 2.80f  $ estimate: bottom plate, 1% of C
+xc1nt0     XN       m1n0     sky130_fd_pr__cap_mim_m3_1 w=12.63 l=12.63  $ C1 bit 0, 1 unit
+cbp1nt0 m1n0     VSS 3.26f  $ estimate: bottom plate, 1% of C
 xs1n0n     m1n0     trim0i OUTP   OUTP   sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58    $ series, R x C near 1 ns
 xs1n0p     m1n0     trimb0 OUTP   OUTP   sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58  
 xh1n0n     m1n0     trimb0 XN     XN     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh1n0p     m1n0     trim0i XN     XN     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc1nt1     XN       m1n1     sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58  $ C1 bit 1, 2 units
-cbp1nt1 m1n1     VSS 5.60f  $ estimate: bottom plate, 1% of C
+xc1nt1     XN       m1n1     sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92  $ C1 bit 1, 2 units
+cbp1nt1 m1n1     VSS 6.53f  $ estimate: bottom plate, 1% of C
 xs1n1n     m1n1     trim1i OUTP   OUTP   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58    $ series, R x C near 1 ns
 xs1n1p     m1n1     trimb1 OUTP   OUTP   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58 
 xh1n1n     m1n1     trimb1 XN     XN     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh1n1p     m1n1     trim1i XN     XN     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc1nt2     XN       m1n2     sky130_fd_pr__cap_mim_m3_1 w=23.51 l=23.51  $ C1 bit 2, 4 units
-cbp1nt2 m1n2     VSS 11.20f  $ estimate: bottom plate, 1% of C
+xc1nt2     XN       m1n2     sky130_fd_pr__cap_mim_m3_1 w=25.40 l=25.40  $ C1 bit 2, 4 units
+cbp1nt2 m1n2     VSS 13.06f  $ estimate: bottom plate, 1% of C
 xs1n2n     m1n2     trim2i OUTP   OUTP   sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58   $ series, R x C near 1 ns
 xs1n2p     m1n2     trimb2 OUTP   OUTP   sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58 
 xh1n2n     m1n2     trimb2 XN     XN     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh1n2p     m1n2     trim2i XN     XN     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc1nt3     XN       m1n3     sky130_fd_pr__cap_mim_m3_1 w=33.32 l=33.32  $ C1 bit 3, 8 units
-cbp1nt3 m1n3     VSS 22.40f  $ estimate: bottom plate, 1% of C
+xc1nt3     XN       m1n3     sky130_fd_pr__cap_mim_m3_1 w=35.98 l=35.98  $ C1 bit 3, 8 units
+cbp1nt3 m1n3     VSS 26.11f  $ estimate: bottom plate, 1% of C
 xs1n3n     m1n3     trim3i OUTP   OUTP   sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58   $ series, R x C near 1 ns
 xs1n3p     m1n3     trimb3 OUTP   OUTP   sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 ad=9.28   as=9.28   pd=64.58  ps=64.58 
 xh1n3n     m1n3     trimb3 XN     XN     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh1n3p     m1n3     trim3i XN     XN     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc2nt0     XN       m2n0     sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58  $ C2 bit 0, 2 units
-cbp2nt0 m2n0     VSS 5.60f  $ estimate: bottom plate, 1% of C
+xc2nt0     XN       m2n0     sky130_fd_pr__cap_mim_m3_1 w=17.92 l=17.92  $ C2 bit 0, 2 units
+cbp2nt0 m2n0     VSS 6.53f  $ estimate: bottom plate, 1% of C
 xs2n0n     m2n0     trim0i VGN    VGN    sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58    $ series, R x C near 1 ns
 xs2n0p     m2n0     trimb0 VGN    VGN    sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58 
 xh2n0n     m2n0     trimb0 XN     XN     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh2n0p     m2n0     trim0i XN     XN     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc2nt1     XN       m2n1     sky130_fd_pr__cap_mim_m3_1 w=23.51 l=23.51  $ C2 bit 1, 4 units
-cbp2nt1 m2n1     VSS 11.20f  $ estimate: bottom plate, 1% of C
+xc2nt1     XN       m2n1     sky130_fd_pr__cap_mim_m3_1 w=25.40 l=25.40  $ C2 bit 1, 4 units
+cbp2nt1 m2n1     VSS 13.06f  $ estimate: bottom plate, 1% of C
 xs2n1n     m2n1     trim1i VGN    VGN    sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58   $ series, R x C near 1 ns
 xs2n1p     m2n1     trimb1 VGN    VGN    sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58 
 xh2n1n     m2n1     trimb1 XN     XN     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh2n1p     m2n1     trim1i XN     XN     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc2nt2     XN       m2n2     sky130_fd_pr__cap_mim_m3_1 w=33.32 l=33.32  $ C2 bit 2, 8 units
-cbp2nt2 m2n2     VSS 22.40f  $ estimate: bottom plate, 1% of C
+xc2nt2     XN       m2n2     sky130_fd_pr__cap_mim_m3_1 w=35.98 l=35.98  $ C2 bit 2, 8 units
+cbp2nt2 m2n2     VSS 26.11f  $ estimate: bottom plate, 1% of C
 xs2n2n     m2n2     trim2i VGN    VGN    sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58   $ series, R x C near 1 ns
 xs2n2p     m2n2     trimb2 VGN    VGN    sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 ad=9.28   as=9.28   pd=64.58  ps=64.58 
 xh2n2n     m2n2     trimb2 XN     XN     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate
 xh2n2p     m2n2     trim2i XN     XN     sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58  
-xc2nt3     XN       m2n3     sky130_fd_pr__cap_mim_m3_1 w=47.18 l=47.18  $ C2 bit 3, 16 units
-cbp2nt3 m2n3     VSS 44.80f  $ estimate: bottom plate, 1% of C
+xc2nt3     XN       m2n3     sky130_fd_pr__cap_mim_m3_1 w=50.95 l=50.95  $ C2 bit 3, 16 units
+cbp2nt3 m2n3     VSS 52.22f  $ estimate: bottom plate, 1% of C
 xs2n3n     m2n3     trim3i VGN    VGN    sky130_fd_pr__nfet_01v8_lvt w=32    l=0.15 ad=9.28   as=9.28   pd=64.58  ps=64.58   $ series, R x C near 1 ns
 xs2n3p     m2n3     trimb3 VGN    VGN    sky130_fd_pr__pfet_01v8_lvt w=64    l=0.35 ad=18.56  as=18.56  pd=128.6  ps=128.6 
 xh2n3n     m2n3     trimb3 XN     XN     sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58    $ shunt, only holds the plate

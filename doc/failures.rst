@@ -30,3 +30,22 @@ With the faster divider, wake_us still read 2.61 us at tt. VCM dipped by up to
 
 The quantizer bench stopped in ngspice's control block, where ``>`` and ``!=``
 are output redirection and not comparisons. The bench uses ``gt`` and ``ne``.
+
+4. Trim sweeps on a transient operating point
+=============================================
+
+Each trim sweep of ``lf_coeff`` took about a minute and gave a railed result.
+Every operating point failed and fell back to a transient one, which the 1 MH
+chokes from the outputs to the virtual grounds left far from DC. A plain choke
+also tied the two common modes, and Newton found a latched state with the
+outputs at 3 mV. The DC hold is now a choke from a divider with real source
+impedance and a series level shift, so it carries only the DAC's differential
+current, and the script fails on any fallback to a transient operating point.
+
+5. Trim bank off centre
+=======================
+
+With the first bank, ff needed more capacitance than code 15 gave
+(k1 = 1.131) and ss trimmed at code 2. C1 became 6.72 pF fixed with a binary
+bank of 0.327 pF units, and C2 twice each, which centres the bank on the RC
+spread of the corners.

@@ -6,7 +6,8 @@
 
 The trim deck is the corner's own header with its `.temp` and `.param vdd` lines
 rewritten to 27 C and 1.8 V. The corner deck uses the header unchanged. Both
-decks carry the same netlist, so a mismatch sample draws the same devices.
+decks carry the same netlist and seed, so a mismatch sample draws the same
+devices in both.
 """
 
 import math
@@ -21,17 +22,18 @@ import numpy as np
 # ----------------------------------------------------------------------------
 # Loop constants
 # ----------------------------------------------------------------------------
-TS            = 250e-9
-K1_TARGET     = 1.007
-TRIM_TEMP     = 27.0
-TRIM_VDD      = 1.8
-TRIM_CODES    = 16
-UNITS         = 15
-FIT_FMIN      = 20e3
-FIT_FMAX      = 1e6
-FIT_POINTS    = 20          # per decade
-MAX_RESIDUAL  = 0.05        # rms of the relative fit error
-NGSPICE_LIMIT = 600         # seconds a deck
+TS           = 250e-9
+K1_TARGET    = 1.007
+TRIM_TEMP    = 27.0
+TRIM_VDD     = 1.8
+TRIM_CODES   = 16
+UNITS        = 15
+FIT_FMIN     = 20e3
+FIT_FMAX     = 1e6
+FIT_POINTS   = 10          # per decade
+MAX_RESIDUAL = 0.05        # rms of the relative fit error
+OUT_WINDOW   = 0.2         # V, output common mode about VDD/2
+OUT_OFFSET   = 0.1         # V, differential output at the operating point
 
 
 class BenchError(Exception):
@@ -74,9 +76,10 @@ def _solve(freq, h, numerator):
 def fit_dac_path(freq, h):
     """Fit H = -(k2/2 x + k1/2 x^2) / (1 + c1 x + c2 x^2), x = 1/(s Ts).
 
-    The denominator holds the op-amp's finite DC gain, which flattens the
-    double integration at the bottom of the band. Returns k1, k2, c1, c2 and
-    the residual.
+    H runs from the DAC level y to the quantizer's view of the filter output,
+    which is twice the network's differential output. The denominator holds
+    the op-amp's finite DC gain, which flattens the double integration at the
+    bottom of the band. Returns k1, k2, c1, c2 and the residual.
     """
     (k1, k2), c1, c2, residual = _solve(freq, h, [lambda x: -0.5 * x ** 2, lambda x: -0.5 * x])
     return k1, k2, c1, c2, residual
@@ -89,7 +92,11 @@ def fit_input_path(freq, h):
 
 
 def pick_trim_code(results, target=K1_TARGET):
-    """Code whose k1 lies closest to the target. results: (code, k1) pairs."""
+    """Code whose k1 lies closest to the target, the lower code on a tie.
+
+    results holds (code, k1) pairs in any order. k1 need not be monotonic in
+    the code, so every code is compared.
+    """
     pairs = [(int(code), float(k1)) for code, k1 in results]
     if not pairs:
         raise BenchError("no trim results")
@@ -97,6 +104,16 @@ def pick_trim_code(results, target=K1_TARGET):
         if not math.isfinite(k1):
             raise BenchError(f"k1 of code {code} is not finite")
     return min(pairs, key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
+
+
+def dac_response(path):
+    """Response from the DAC level y, read from a run with every unit on VREFP.
+
+    Code 0 drives all 15 DP pins to VREFP, which stands for y = -(15/16) Vr.
+    The AC stimulus is Vr itself, so the measured ratio is divided by -15/16.
+    """
+    freq, h = read_response(path)
+    return freq, h / (-UNITS / 16)
 
 
 # ----------------------------------------------------------------------------
@@ -113,15 +130,46 @@ def read_response(path):
     header, rows = lines[0], lines[1:]
     if len(header) != 3 or header[0].lower() != "frequency":
         raise BenchError(f"{path}: unexpected header {' '.join(header)}")
-    try:
-        table = np.array([[float(value) for value in row] for row in rows])
-    except ValueError as error:
-        raise BenchError(f"{path}: unparsed line ({error})") from None
-    if table.ndim != 2 or table.shape[1] != 3:
-        raise BenchError(f"{path}: rows do not have 3 columns")
+    table = []
+    for number, row in enumerate(rows, start=2):
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: unparsed line '{' '.join(row)}'") from None
+        if len(values) != 3:
+            raise BenchError(f"{path}, line {number}: {len(values)} columns, expected 3")
+        table.append(values)
+    table = np.array(table)
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: non-finite value")
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def read_operating_point(log):
+    """Values of the `print` lines that follow the marker in an ngspice log."""
+    text = pathlib.Path(log).read_text()
+    if "operating point begins" not in text:
+        raise BenchError(f"{log}: operating point not printed")
+    values = {}
+    for name, value in re.findall(r"^\s*(v\(\w+\))\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{log}: unparsed value {name} = {value}") from None
+    needed = ["v(outp)", "v(outn)", "v(vgp)", "v(vgn)"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise BenchError(f"{log}: operating point lacks {', '.join(missing)}")
+    return values
+
+
+def check_operating_point(values, vdd):
+    """The op-amp must hold its outputs near VDD/2 with little offset."""
+    common = (values["v(outp)"] + values["v(outn)"]) / 2
+    offset = values["v(outp)"] - values["v(outn)"]
+    if abs(common - vdd / 2) > OUT_WINDOW or abs(offset) > OUT_OFFSET:
+        raise BenchError(f"operating point off: outputs {values['v(outp)']:.3f} V and "
+                         f"{values['v(outn)']:.3f} V at VDD {vdd:g} V")
 
 
 def header_at(text, temp, vdd):
@@ -137,18 +185,21 @@ def header_at(text, temp, vdd):
 
 def run_ngspice(deck, log):
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                                timeout=NGSPICE_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out on {deck}") from None
+        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice not found") from None
-    pathlib.Path(log).write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    pathlib.Path(log).write_text(output)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
+    for line in output.splitlines():
         if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "aborted" in line.lower():
             raise BenchError(f"ngspice: {line.strip()} ({log})")
+
+    # A failed operating point falls back to a transient one, which the 1 MH
+    # chokes leave far from DC.
+    if re.search(r"transient op started|operating point failed", output, re.IGNORECASE):
+        raise BenchError(f"operating point did not converge on {deck}, see {log}")
 
 
 # ----------------------------------------------------------------------------
@@ -205,27 +256,53 @@ xdac  vdd 0 drefp drefn en {low}
 xlp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xln   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* The integrators have no DC path, so the operating point is held by 1 MH from
-* each output to its virtual ground. It is open at every fitted frequency.
-lfp   outn vgp 1meg
-lfn   outp vgn 1meg
+* DC hold
+* The integrators have no DC path, so each output feeds its virtual ground
+* through 1 MH chokes, open at every fitted frequency. A divider hands VG a
+* fifth of the output, shifted down to the input common mode, and four fifths
+* of that common mode. It carries only the DAC's differential current. A
+* plain choke from output to VG would tie the common modes, and the operating
+* point could then latch with both outputs and VG near ground.
+lhp   outn   hpo 1meg
+vhpo  hpo    hpr {{vdd / 2 - (vrefp + vrefn) / 2}}
+rhpo  hpr    hp  2k
+rhps  hp     hs  500
+lhg   hp     vgp 1meg
+lhn   outp   hno 1meg
+vhno  hno    hnr {{vdd / 2 - (vrefp + vrefn) / 2}}
+rhno  hnr    hn  2k
+rhns  hn     hs  500
+lhng  hn     vgn 1meg
+vhs   hs     0   {{(vrefp + vrefn) / 2}}
+.nodeset v(outp)={{vdd / 2}} v(outn)={{vdd / 2}}
+.nodeset v(vgp)={{(vrefp + vrefn) / 2}} v(vgn)={{(vrefp + vrefn) / 2}}
 """
 
 
 def control_block(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      "option noinit", *lines, ".endc", ".end", ""])
+                      "option noinit", "save outp outn vgp vgn drefp drefn inp inn", *lines,
+                      ".endc", ".end", ""])
 
 
-def ac_lines(code, vdd, name, directory):
-    lines = [f"alter vtr{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(4)]
-    lines += [f"ac dec {FIT_POINTS} {FIT_FMIN:g} {FIT_FMAX:g}",
-              "let hd = (v(outp) - v(outn)) / (v(drefp) - v(drefn))",
-              "let hr = real(hd)",
-              "let hi = imag(hd)",
-              f"wrdata {directory}/{name}.txt hr hi",
-              "destroy all"]
-    return lines
+def trim_lines(code, vdd):
+    return [f"alter vtr{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(4)]
+
+
+def operating_point_lines():
+    return ["op",
+            "echo operating point begins",
+            "print v(outp) v(outn) v(vgp) v(vgn)",
+            "destroy all"]
+
+
+def dac_lines(name, directory):
+    return [f"ac dec {FIT_POINTS} {FIT_FMIN:g} {FIT_FMAX:g}",
+            "let hd = (v(outp) - v(outn)) / (v(drefp) - v(drefn))",
+            "let hr = real(hd)",
+            "let hi = imag(hd)",
+            f"wrdata {directory}/{name}.txt hr hi",
+            "destroy all"]
 
 
 def input_lines(directory):
@@ -241,12 +318,6 @@ def input_lines(directory):
             "destroy all"]
 
 
-def dac_response(path):
-    """Normalize to the DAC level y: all units on, y = -(15/16) (VREFP - VREFN)."""
-    freq, h = read_response(path)
-    return freq, h / (-UNITS / 16)
-
-
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -260,41 +331,56 @@ def environment():
     for path in (header, cells):
         if not path.is_file():
             raise BenchError(f"missing file {path}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from None
     directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
     directory.mkdir(parents=True, exist_ok=True)
-    return header, cells, directory, float(os.environ["SIGNOFF_VDD"])
+    return header, cells, directory, vdd
+
+
+def fitted(path, label):
+    k1, k2, c1, c2, residual = fit_dac_path(*dac_response(path))
+    if residual > MAX_RESIDUAL:
+        raise BenchError(f"{label}: fit residual {residual:.3g} above {MAX_RESIDUAL}")
+    return k1, k2, c1, c2, residual
 
 
 def main():
     header, cells, directory, vdd = environment()
 
     # trim search at 27 C and 1.8 V
+    # Every code goes into one deck. Parsing costs about 3 s and each code's
+    # operating point and sweep about 0.5 s, so a bisection over separate
+    # decks would take longer.
     trim_header = directory / "header_trim.spice"
     trim_header.write_text(header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
-    lines = []
+    lines = operating_point_lines()
     for code in range(TRIM_CODES):
-        lines += ac_lines(code, TRIM_VDD, f"trim{code:02d}", directory)
+        lines += trim_lines(code, TRIM_VDD) + dac_lines(f"trim{code:02d}", directory)
     deck = directory / "lf_coeff_trim.sp"
     deck.write_text(netlist(trim_header, cells) + control_block(lines))
-    run_ngspice(deck, directory / "lf_coeff_trim.log")
+    log = directory / "lf_coeff_trim.log"
+    run_ngspice(deck, log)
+    check_operating_point(read_operating_point(log), TRIM_VDD)
     trim = []
     for code in range(TRIM_CODES):
-        k1, k2, _, _, residual = fit_dac_path(*dac_response(directory / f"trim{code:02d}.txt"))
-        if residual > MAX_RESIDUAL:
-            raise BenchError(f"trim code {code}: fit residual {residual:.3g} above {MAX_RESIDUAL}")
+        k1, k2, _, _, residual = fitted(directory / f"trim{code:02d}.txt", f"trim code {code}")
         trim.append((code, k1))
         print(f"  code {code:2d}  k1 {k1:.4f}  k2 {k2:.4f}  residual {residual:.4f}", file=sys.stderr)
     code = pick_trim_code(trim)
     k1_trim = dict(trim)[code]
 
     # coefficients at the corner with the code held
-    lines = ac_lines(code, vdd, "dac", directory) + input_lines(directory)
+    lines = trim_lines(code, vdd) + operating_point_lines() + dac_lines("dac", directory)
+    lines += input_lines(directory)
     deck = directory / "lf_coeff_corner.sp"
     deck.write_text(netlist(header, cells) + control_block(lines))
-    run_ngspice(deck, directory / "lf_coeff_corner.log")
-    k1, k2, c1, c2, residual = fit_dac_path(*dac_response(directory / "dac.txt"))
-    if residual > MAX_RESIDUAL:
-        raise BenchError(f"corner fit residual {residual:.3g} above {MAX_RESIDUAL}")
+    log = directory / "lf_coeff_corner.log"
+    run_ngspice(deck, log)
+    check_operating_point(read_operating_point(log), vdd)
+    k1, k2, c1, c2, residual = fitted(directory / "dac.txt", "corner")
     a2, a1, input_residual = fit_input_path(*read_response(directory / "input.txt"))
     if input_residual > MAX_RESIDUAL:
         raise BenchError(f"input path fit residual {input_residual:.3g} above {MAX_RESIDUAL}")

@@ -25,10 +25,10 @@ XB0   IB   IB  VSS VSS sky130_fd_pr__nfet_01v8 w=8  l=1 ad=2.32  as=2.32  pd=16.
 XB1   TAIL IB  VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.2 ps=129.2
 XB2   TLC  IB  VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28  as=9.28  pd=64.58 ps=64.58
 XB3   VBP  IB  VSS VSS sky130_fd_pr__nfet_01v8 w=8  l=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
-* second-stage current sources, 12x the 4 uA diode
+* second-stage current sources, 10x the 4 uA diode
 XB4   VBP  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8  l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
-XB5   OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6
-XB6   OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6
+XB5   OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XB6   OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * ---------------------------------------------------------------------------
 * First stage
@@ -46,10 +46,10 @@ XM4   S1N  VBC VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=1
 XM5   OUTP S1P VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XM6   OUTN S1N VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * Miller capacitor and nulling resistor, zero pushed into the left half-plane
-XCC1  S1P  ZP  sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCC2  S1N  ZN  sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XRZ1  ZP   OUTP VSS sky130_fd_pr__res_high_po w=1 l=4.5
-XRZ2  ZN   OUTN VSS sky130_fd_pr__res_high_po w=1 l=4.5
+XCC1  S1P  ZP  sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCC2  S1N  ZN  sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XRZ1  ZP   OUTP VSS sky130_fd_pr__res_high_po w=1 l=14
+XRZ2  ZN   OUTN VSS sky130_fd_pr__res_high_po w=1 l=14
 
 * ---------------------------------------------------------------------------
 * Common-mode feedback
@@ -60,7 +60,10 @@ XRS2  OUTN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XCS1  OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCS2  OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * low-Vt pair, its tail sits near 0.2 V with VHALF at 0.81 V
-XC1   VBC  CMS   TLC VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* CMS reaches the pair through XRB, the break point of the CM loop-gain
+* testbench. It carries no DC current and adds a pole above 1 GHz.
+XRB   CMS  CMG   VSS sky130_fd_pr__res_high_po w=1 l=1
+XC1   VBC  CMG   TLC VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XC2   VDD  VHALF TLC VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XC3   VBC  VBC   VDD VDD sky130_fd_pr__pfet_01v8    w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 

@@ -49,3 +49,32 @@ With the first bank, ff needed more capacitance than code 15 gave
 (k1 = 1.131) and ss trimmed at code 2. C1 became 6.72 pF fixed with a binary
 bank of 0.327 pF units, and C2 twice each, which centres the bank on the RC
 spread of the corners.
+
+6. Loaded loop filter operating point
+=====================================
+
+The DC operating point of the op-amp in the loop filter with the DAC failed in
+gmin and source stepping, and the fallback transient point left the 1 TH holds
+open with railed outputs. ``.nodeset`` on the bias, op-amp and loop nodes lets
+it converge directly at every corner.
+
+7. Bootstrap charge lost at DC
+==============================
+
+An AC analysis cannot hold the bootstrap charge, so the tracking switch gates
+sat at 1.77 V instead of about 2.7 V and the differential phase margin read
+2.6 deg high. The ``lf_loop`` bench holds the gates at 1.5 VDD through 1 TH.
+
+8. Common-mode loop out of reach of the pins
+============================================
+
+The CMFB loop has no branch outside the op-amp, so no break at its pins
+reaches it. A small break resistor (XRB) was added inside the op-amp. The
+bench opens it with ``alter`` and puts a probe and a copy in its place.
+
+9. Miller capacitor against the common-mode margin
+==================================================
+
+A smaller Miller capacitor raised the differential crossing at ss_cold, but
+dropped the common-mode margin at ff_hot to 51.3 deg at 20 um, because the CM
+loop sets the limit. The capacitor stays at 23.5 um x 23.5 um.

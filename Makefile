@@ -50,8 +50,9 @@ test: all $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 convert: all $(SETUP)
-	signoff sim signoff/adc.toml dc_quarter --corner tt
-	@cat $(BUILD)/signoff/adc.sim.dc_quarter/spec/dc_quarter/tt/post.log
+	signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0
+	@grep -E '^(trim_code |codes:|mean_code |model_mean_code )' \
+	    $(BUILD)/signoff/adc.sim.dc_quarter/spec/dc_quarter/tt/command.log
 
 signoff: all $(SETUP)
 	@status=0; for config in $(CONFIGS); do \

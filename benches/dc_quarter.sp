@@ -8,7 +8,7 @@ dc_quarter: whole modulator at +FS/4 from power-down release, RTL logic
 .param t_stop    = {t_release + 22*250n + 150n}
 .param vcm_in    = {(vrefp + vrefn)/2}
 .param u_in      = {(vrefp - vrefn)/4}
-.param trim_code = 8
+.param trim_code = 6
 
 .include benches/modulator_rtl.spice
 

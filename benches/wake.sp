@@ -8,7 +8,7 @@ wake: whole modulator from power-down release with idle input, RTL logic
 .param t_stop    = {t_release + 12*250n + 50n}
 .param vcm_in    = {(vrefp + vrefn)/2}
 .param u_in      = 0
-.param trim_code = 8
+.param trim_code = 6
 
 .include benches/modulator_rtl.spice
 

@@ -54,20 +54,23 @@ module adc_ctrl (
         if (!reset_n) phase <= 4'd8;
         else          phase <= next_phase;
 
-    // Top-plate switch, open from edge 0 to edge 9
+    // Top-plate switch, open from edge 0 to edge 10
+    // It closes one edge late, after the bottom plates are back on the
+    // op-amp outputs. The top plates then return to VCM on their own, and
+    // the difference between the output and reference common modes is not
+    // dumped into VCM.
     always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n)                TOPRST <= 1'b1;
-        else if (next_phase == 4'd0) TOPRST <= 1'b0;
-        else if (next_phase == 4'd9) TOPRST <= 1'b1;
+        if (!reset_n)                 TOPRST <= 1'b1;
+        else if (next_phase == 4'd0)  TOPRST <= 1'b0;
+        else if (next_phase == 4'd10) TOPRST <= 1'b1;
 
-    // Tracking switches
-    // Retimed on the falling edge, so the tracking switches open half a clock
-    // after the top-plate switch and close half a clock after it. They are
-    // open in reset, which keeps the bootstrap capacitors charged for the first
-    // sample. Tracking starts half a clock after reset is released.
+    // Tracking switches, closed from the falling edge after edge 9 to the one
+    // after edge 0
+    // They are open in reset, which keeps the bootstrap capacitors charged for
+    // the first sample.
     always_ff @(negedge clock or negedge reset_n)
         if (!reset_n) TRACK <= 1'b0;
-        else          TRACK <= TOPRST;
+        else          TRACK <= (phase >= 4'd9);
 
     // Comparator clock, high after edges 1, 3, 5 and 7
     always_ff @(posedge clock or negedge reset_n)

@@ -347,10 +347,8 @@ def fitted(path, label):
     return k1, k2, c1, c2, residual
 
 
-def main():
-    header, cells, directory, vdd = environment()
-
-    # trim search at 27 C and 1.8 V
+def trim_search(header, cells, directory):
+    """Trim code chosen at 27 C and 1.8 V, and its k1."""
     # Every code goes into one deck. Parsing costs about 3 s and each code's
     # operating point and sweep about 0.5 s, so a bisection over separate
     # decks would take longer.
@@ -370,7 +368,12 @@ def main():
         trim.append((code, k1))
         print(f"  code {code:2d}  k1 {k1:.4f}  k2 {k2:.4f}  residual {residual:.4f}", file=sys.stderr)
     code = pick_trim_code(trim)
-    k1_trim = dict(trim)[code]
+    return code, dict(trim)[code]
+
+
+def main():
+    header, cells, directory, vdd = environment()
+    code, k1_trim = trim_search(header, cells, directory)
 
     # coefficients at the corner with the code held
     lines = trim_lines(code, vdd) + operating_point_lines() + dac_lines("dac", directory)

@@ -64,7 +64,8 @@ The first round found nine faults, listed in the table below.
      - Top plates open on the rising edge, tracking switches after the local
        non-overlap delay, bottom plates and k0 array on the falling edge.
      - ``sample_diff`` (row sampled_difference, within 1% at every corner).
-       The order check of the logic bench is pending.
+       The logic bench ``logic_tb`` checks the order and the half-clock gaps
+       of TOPRST and TRACK on every sample.
    * - 5
      - The op-amp's finite bandwidth lowers k1 and k2 by 8 to 10%, and the
        trim bank ended at the slow RC corner.
@@ -92,8 +93,9 @@ The first round found nine faults, listed in the table below.
      - blocks conversion after power-up
      - BIAS_OK is the power-on reset. The asynchronous reset is PD or not
        BIAS_OK, released through a two-stage synchroniser.
-     - ``supply_ramp`` at tt (row ramp_idle_codes). The runs at ss_cold and
-       ff_hot and the Icarus reset test are pending.
+     - ``supply_ramp`` at tt (row ramp_idle_codes). The Icarus reset test
+       of ``logic_tb`` starts with every register unknown and no PD pulse
+       (row logic_reset). The ramp at ss_cold and ff_hot is pending.
    * - 9
      - The mean of the first 16 codes includes the held samples and reads
        7.8 to 9.1 at +FS/4.

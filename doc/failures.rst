@@ -78,3 +78,23 @@ bench opens it with ``alter`` and puts a probe and a copy in its place.
 A smaller Miller capacitor raised the differential crossing at ss_cold, but
 dropped the common-mode margin at ff_hot to 51.3 deg at 20 um, because the CM
 loop sets the limit. The capacitor stays at 23.5 um x 23.5 um.
+
+10. VCM kicked by the output common mode
+========================================
+
+After the decoupling was added, ``wake`` still read 2.85 us at ff_hot and
+2.92 us at ss_cold. VCM dipped by 13 mV for about 7 ns once a sample, right
+after edge 9. The array samples the op-amp outputs, whose common mode is
+VDD/2, and converts against the references, whose common mode is 0.9 V, so the
+top plates sat off VCM by the array's share of that difference when the
+top-plate switches closed on edge 9. The logic now closes them on edge 10,
+after the bottom plates are back on the outputs and the top plates have
+returned close to VCM on their own. wake_us became 1.09 us at ff_hot and
+1.16 us at ss_cold.
+
+11. Unknown test in Icarus
+==========================
+
+The logic bench's reference model never left its unknown state, because
+Icarus 13 returns 1 for ``$isunknown`` on the concatenation ``{PD, BIAS_OK}``
+when both bits are 0. The bench calls ``$isunknown`` on each signal alone.

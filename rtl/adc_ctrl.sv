@@ -25,7 +25,8 @@ module adc_ctrl (
 
     // Clock gate
     // The only gate on the running clock. Nothing downstream toggles in
-    // power-down, and a runt edge at PD release meets a held reset.
+    // power-down. A runt edge at PD release may or may not count as the
+    // synchroniser's first edge, and its second stage absorbs either outcome.
     logic clock;
     assign clock = CLK & ~PD;
 

@@ -27,7 +27,9 @@ xmng1 GATE VDD NG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xmng2 NG TRACKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Charge transfer to GATE, MPS controlled through X
-xmps GATE X CT CT sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* MPS is high-Vt because it holds the whole of VDD off in hold and in
+* power-down. A regular pfet of this size leaks 75 nA at ff_hot.
+xmps GATE X CT CT sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpx X TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * X follows CB in the on phase

@@ -98,3 +98,43 @@ returned close to VCM on their own. wake_us became 1.09 us at ff_hot and
 The logic bench's reference model never left its unknown state, because
 Icarus 13 returns 1 for ``$isunknown`` on the concatenation ``{PD, BIAS_OK}``
 when both bits are 0. The bench calls ``$isunknown`` on each signal alone.
+
+12. Open logic port in the mapped netlist
+=========================================
+
+The first transistor-logic runs stopped with a singular matrix at node t7.
+Yosys merges the T7 register into DOUT3, so both ports share one net, and the
+netlist generator named the net after DOUT3 and left T7 open. The generator
+now drives a port that shares an earlier port's net through a buf_1.
+
+13. Comparator latch balanced at the operating point
+====================================================
+
+The operating point of the whole circuit in power-down put the comparator's
+NAND latch on its metastable balance, drawing 66 uA at ff_hot. The latch is
+symmetric and held while CLKC is low. The power and pd_current benches set
+``.nodeset v(comp)=0``.
+
+14. Boot switch leakage in power-down
+=====================================
+
+Each bootstrapped switch leaked 75 nA at ff_hot through its minimum-length
+pfet (xmps), which holds VDD off in power-down. xmps is now a high-Vt device,
+which leaks 32 pA, and sample_diff still meets its row.
+
+15. Clock gate current in power-down
+====================================
+
+The clock gate draws about 0.24 uA at ff_hot in power-down, most of the
+0.25 uA total, because Yosys maps ``CLK & ~PD`` onto nor2b_1 with CLK on its
+inverted input, whose internal inverter keeps switching. The 1 uA row is met.
+The 0.2 uA stretch row needs CLK on a plain gate input (a NAND with PD_N and an
+inverter after it), which is not yet done.
+
+16. Power bench CPU time
+========================
+
+The first power run took 877 CPU seconds, because the transistor copy of the
+logic costs about seven times the RTL loop per simulated microsecond. A
+two-sample window, 20 ns of power-down, capacitor loads and KLU bring it to
+522 s.

@@ -104,8 +104,14 @@ def port_names(module):
 
 
 def net_names(module, ports):
-    names = {}
-    for name, bit, _ in ports:
+    """Node name of every bit, and the ports that share a bit with an earlier one."""
+    names, shared = {}, []
+    for name, bit, direction in ports:
+        if bit in names and not isinstance(bit, str):
+            if direction != "output":
+                raise GenerateError("input %s shares a net with port %s" % (name, names[bit]))
+            shared.append((name, names[bit]))
+            continue
         names[bit] = name
     for name, net in sorted(module["netnames"].items()):
         for index, bit in enumerate(net["bits"]):
@@ -113,7 +119,7 @@ def net_names(module, ports):
                 continue
             clean = re.sub(r"[^A-Za-z0-9_]", "_", name)
             names[bit] = "n_%s%s" % (clean, "" if len(net["bits"]) == 1 else "_%d" % index)
-    return names
+    return names, shared
 
 
 def liberty_outputs(path):
@@ -142,7 +148,7 @@ def write_netlist(design, top, orders, out_path, source_names, outputs):
         raise GenerateError("top module %s is not in the synthesised design" % top)
     module = design["modules"][top]
     ports = port_names(module)
-    names = net_names(module, ports)
+    names, shared = net_names(module, ports)
     seen_ports = {name for name, _, _ in ports}
     if "VDD" in seen_ports or "VSS" in seen_ports:
         raise GenerateError("a logic port is named VDD or VSS")
@@ -172,6 +178,12 @@ def write_netlist(design, top, orders, out_path, source_names, outputs):
                 nodes.append(names[bit])
         lines.append("x%d %s %s" % (index, " ".join(nodes), kind))
         counts[kind] = counts.get(kind, 0) + 1
+
+    # Yosys merges equal registers, so two outputs can share one net (T7 and
+    # DOUT3). A buffer drives the second port, which would otherwise float.
+    for name, source in shared:
+        lines.append("xshared_%s %s VSS VSS VDD VDD %s sky130_fd_sc_hd__buf_1" % (name, source, name))
+        counts["sky130_fd_sc_hd__buf_1"] = counts.get("sky130_fd_sc_hd__buf_1", 0) + 1
 
     # ports that pass straight through or are tied
     for name, bit, direction in ports:

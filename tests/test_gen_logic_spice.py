@@ -83,3 +83,32 @@ def test_cell_orders_reject_empty_file(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(gen.GenerateError):
         gen.cell_pin_orders(str(empty))
+
+
+def shared_design(second_direction="output"):
+    """One inverter whose output drives two ports, as Yosys leaves merged registers."""
+    return {"modules": {"top": {
+        "ports": {"A": {"direction": "input", "bits": [2]},
+                  "Y": {"direction": "output", "bits": [3]},
+                  "Z": {"direction": second_direction, "bits": [3]}},
+        "cells": {"u0": {"type": "sky130_fd_sc_hd__inv_1",
+                         "connections": {"A": [2], "Y": [3]}}},
+        "netnames": {"A": {"bits": [2]}, "Y": {"bits": [3]}, "Z": {"bits": [3]}}}}}
+
+
+ORDERS = {"sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]}
+
+
+def test_shared_output_gets_a_buffer(tmp_path):
+    out = tmp_path / "shared.spice"
+    counts = gen.write_netlist(shared_design(), "top", ORDERS, str(out), ["top.sv"], {})
+    lines = out.read_text().splitlines()
+    assert lines[2].split() == ["x0", "A", "VSS", "VSS", "VDD", "VDD", "Y", "sky130_fd_sc_hd__inv_1"]
+    assert "xshared_Z Y VSS VSS VDD VDD Z sky130_fd_sc_hd__buf_1" in lines
+    assert counts["sky130_fd_sc_hd__buf_1"] == 1
+
+
+def test_input_sharing_a_net_fails(tmp_path):
+    with pytest.raises(gen.GenerateError):
+        gen.write_netlist(shared_design("input"), "top", ORDERS, str(tmp_path / "x.spice"),
+                          ["top.sv"], {})

@@ -138,3 +138,21 @@ The first power run took 877 CPU seconds, because the transistor copy of the
 logic costs about seven times the RTL loop per simulated microsecond. A
 two-sample window, 20 ns of power-down, capacitor loads and KLU bring it to
 522 s.
+
+17. Noise analysis with a save list
+===================================
+
+The first .noise run of the model bench gave no spectrum, because a ``save``
+list in the control block stops ngspice from storing the noise vectors. The
+noise runs in its own deck with no save list. Its sweep also ended at 100 kHz,
+since ``dec 10`` has no point at 125 kHz, so it now runs to 200 kHz and is
+interpolated at the band edge.
+
+18. Output swing sweep
+======================
+
+A DC sweep of the op-amp's output swing in the loop filter latched with a
+light DC hold, which R_in and the DAC units swamp, and fell back to a transient
+operating point deep in saturation with a stiffer one. The swing sweep was
+dropped. The model bench prints the peak output it sees (out_peak_v) instead,
+and the model has no swing limit yet.

@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_bench.py  modulator model fed by block simulations
+# ----------------------------------------------------------------------------
+"""SNDR and alias rejection of the behavioural model at one corner.
+
+The loop filter, op-amp, bias and DAC are simulated at the corner with the
+trim code that lf_coeff's search picks at 27 C and 1.8 V. The fitted
+coefficients, leak terms, input path, DAC lag, op-amp lag and input-referred
+noise then set the model in model/dsm.py. The model does not clip the
+op-amp output. out_peak_v is the largest differential output of the run, to
+be held against the op-amp's swing.
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is an estimate from .noise of the loop filter at its
+operating point. It is integrated from 100 Hz to 125 kHz, referred to the
+input by the simulated input gain and added to the model's input as a seeded
+white sequence of the same in-band power. Clocked noise (switch kT/C,
+comparator) is left out because the loop shapes it.
+
+The alias rejection is computed from the model's transfer functions with the
+measured coefficients (continuous input path times the sampled loop's NTF),
+not from a simulated tone.
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import dsm       # noqa: E402
+import lf_coeff  # noqa: E402
+from lf_coeff import BenchError  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run constants
+# ----------------------------------------------------------------------------
+TS           = lf_coeff.TS
+OSR          = 16
+LOOP_DELAY   = 9.0 / 16.0     # DAC update edge, in Ts
+SAMPLES      = 16384
+SETTLE       = 1024
+OVERSAMPLE   = 8              # input values per sample
+SIGNAL_BIN   = 171            # 41.7 kHz, odd so the tone is coherent
+AMPLITUDE    = 0.5            # -6 dBFS, in Vr
+NOISE_SEED   = 1
+NOISE_FMIN   = 100.0
+NOISE_FMAX   = 200e3          # past the band, so the band edge is interpolated
+BAND         = 125e3
+LAG_FMIN     = 100e3
+LAG_FMAX     = 4e6
+LAG_MAX      = 0.3            # Ts, a larger DAC lag means a broken unit
+OPAMP_LAG    = (-0.05, 0.2)   # Ts, search range of the op-amp's excess delay
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def corner_lines(code, vdd, directory):
+    lag = ["alter vdrp acmag = 0.5",
+           "alter vdrn acmag = 0.5",
+           f"ac dec 10 {LAG_FMIN:g} {LAG_FMAX:g}",
+           "let hl = (v(xnet.xrup0.n15) - v(vgp)) / (v(drefp) - v(vgp))",
+           "let hr = real(hl)",
+           "let hi = imag(hl)",
+           f"wrdata {directory}/lag.txt hr hi",
+           "destroy all"]
+    return (lf_coeff.trim_lines(code, vdd) + lf_coeff.operating_point_lines()
+            + lf_coeff.dac_lines("dac", directory) + lag + lf_coeff.input_lines(directory))
+
+
+def noise_lines(code, vdd, directory):
+    return lf_coeff.trim_lines(code, vdd) + [
+        "alter vinp acmag = 0.5",
+        "alter vinn acmag = 0.5",
+        f"ac dec 20 {NOISE_FMIN:g} {NOISE_FMAX:g}",
+        "let hs = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+        "let hr = real(hs)",
+        "let hi = imag(hs)",
+        f"wrdata {directory}/gain.txt hr hi",
+        "destroy all",
+        f"noise v(outp,outn) vinp dec 20 {NOISE_FMIN:g} {NOISE_FMAX:g}",
+        "setplot noise1",
+        f"wrdata {directory}/noise.txt onoise_spectrum",
+        "destroy all"]
+
+
+def control_block(lines, saves=None):
+    # A save list stops .noise from storing its spectrum, so the noise deck
+    # passes none.
+    keep = ["save " + " ".join(saves)] if saves else []
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option noinit", *keep, *lines, ".endc", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+def read_table(path, columns):
+    """Numeric wrdata table with a header line, `columns` columns."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing ngspice output {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or len(lines[0]) != columns:
+        raise BenchError(f"{path}: no data or unexpected header")
+    rows = []
+    for number, row in enumerate(lines[1:], start=2):
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: unparsed line '{' '.join(row)}'") from None
+        if len(values) != columns:
+            raise BenchError(f"{path}, line {number}: {len(values)} columns, expected {columns}")
+        rows.append(values)
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: non-finite value")
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Block figures
+# ----------------------------------------------------------------------------
+def dac_lag(freq, h):
+    """Delay in Ts of the DAC unit's current, from its phase against the lowest point."""
+    if len(freq) < 4:
+        raise BenchError("DAC lag: too few points")
+    phase = np.unwrap(np.angle(h / h[0]))
+    omega = 2 * np.pi * (freq - freq[0])
+    delay = -np.sum(phase * omega) / np.sum(omega ** 2) / TS
+    if not 0 <= delay < LAG_MAX:
+        raise BenchError(f"DAC lag of {delay:.3f} Ts outside 0 to {LAG_MAX} Ts")
+    return float(delay)
+
+
+def delayed(freq, h, delay):
+    """h with a delay of `delay` Ts taken out."""
+    return h * np.exp(2j * np.pi * freq * TS * delay)
+
+
+def opamp_lag(freq, h, dac_delay):
+    """Excess delay in Ts, beyond the DAC lag, that best fits the DAC path.
+
+    The op-amp's finite bandwidth adds phase that a rational fit without a
+    delay would fold into k2.
+    """
+    def residual(extra):
+        return lf_coeff.fit_dac_path(freq, delayed(freq, h, dac_delay + extra))[4]
+
+    best = minimize_scalar(residual, bounds=OPAMP_LAG, method="bounded",
+                           options={"xatol": 1e-4})
+    if not best.success:
+        raise BenchError("op-amp lag search failed")
+    return float(best.x)
+
+
+def input_noise(gain_table, noise_table):
+    """Input-referred noise power (V^2, differential) from NOISE_FMIN to BAND."""
+    gain_freq = gain_table[:, 0]
+    gain = np.abs(gain_table[:, 1] + 1j * gain_table[:, 2])
+    freq, density = noise_table[:, 0], noise_table[:, 1]
+    if np.any(gain <= 0) or np.any(density < 0):
+        raise BenchError("input gain not positive or noise density negative")
+    if freq[0] > NOISE_FMIN * 1.01 or freq[-1] < BAND or \
+       gain_freq[0] > NOISE_FMIN * 1.01 or gain_freq[-1] < BAND:
+        raise BenchError("noise or gain sweep does not cover the band")
+    referred = density ** 2 / np.interp(np.log(freq), np.log(gain_freq), gain) ** 2
+    band = np.append(freq[freq < BAND], BAND)
+    log_density = np.interp(np.log(band), np.log(freq), np.log(referred))
+    return float(np.trapezoid(np.exp(log_density), band))
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+def tone():
+    total = (SETTLE + SAMPLES) * OVERSAMPLE
+    time = np.arange(total) / OVERSAMPLE
+    return AMPLITUDE * np.sin(2 * np.pi * SIGNAL_BIN / SAMPLES * time)
+
+
+def white(sigma, seed=NOISE_SEED):
+    """Seeded white sequence, one value a sample held over its sub-samples."""
+    samples = np.random.default_rng(seed).normal(0.0, sigma, SETTLE + SAMPLES)
+    return np.repeat(samples, OVERSAMPLE)
+
+
+def model_sndr(params, extra=None):
+    u = tone() if extra is None else tone() + extra
+    codes, peak = dsm.run(u, params, oversample=OVERSAMPLE)
+    return dsm.sndr_db(codes[SETTLE:], SIGNAL_BIN, SAMPLES // (2 * OSR)), peak
+
+
+def ideal_params():
+    return dsm.LoopParams(stf_zero=0.0)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def reference_span():
+    try:
+        vrefp = float(os.environ["SIGNOFF_VREFP"])
+        vrefn = float(os.environ["SIGNOFF_VREFN"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VREFP and SIGNOFF_VREFN must be numbers") from None
+    if not vrefp > vrefn:
+        raise BenchError(f"VREFP {vrefp:g} V not above VREFN {vrefn:g} V")
+    return vrefp, vrefn
+
+
+def main():
+    header, cells, directory, vdd = lf_coeff.environment()
+    vrefp, vrefn = reference_span()
+    code, _ = lf_coeff.trim_search(header, cells, directory)
+
+    # coefficients, DAC lag and noise at the corner
+    saves = ["outp", "outn", "vgp", "vgn", "drefp", "drefn", "inp", "inn", "xnet.xrup0.n15"]
+    deck = directory / "model_corner.sp"
+    deck.write_text(lf_coeff.netlist(header, cells)
+                    + control_block(corner_lines(code, vdd, directory), saves))
+    log = directory / "model_corner.log"
+    lf_coeff.run_ngspice(deck, log)
+    lf_coeff.check_operating_point(lf_coeff.read_operating_point(log), vdd)
+
+    # KLU breaks .noise, so this deck asks for the sparse solver.
+    deck = directory / "model_noise.sp"
+    deck.write_text(lf_coeff.netlist(header, cells) + ".option sparse\n"
+                    + control_block(noise_lines(code, vdd, directory)))
+    lf_coeff.run_ngspice(deck, directory / "model_noise.log")
+
+    # loop parameters
+    delay_dac = dac_lag(*lf_coeff.read_response(directory / "lag.txt"))
+    freq, h = lf_coeff.dac_response(directory / "dac.txt")
+    delay_opamp = opamp_lag(freq, h, delay_dac)
+    k1, k2, c1, c2, residual = lf_coeff.fit_dac_path(freq, delayed(freq, h, delay_dac + delay_opamp))
+    if residual > lf_coeff.MAX_RESIDUAL:
+        raise BenchError(f"DAC path fit residual {residual:.3g} above {lf_coeff.MAX_RESIDUAL}")
+    freq, h = lf_coeff.read_response(directory / "input.txt")
+    a2, a1, input_residual = lf_coeff.fit_input_path(freq, delayed(freq, h, delay_opamp))
+    if input_residual > lf_coeff.MAX_RESIDUAL:
+        raise BenchError(f"input path fit residual {input_residual:.3g} above {lf_coeff.MAX_RESIDUAL}")
+    noise_power = input_noise(read_table(directory / "gain.txt", 3),
+                              read_table(directory / "noise.txt", 2))
+
+    span = vrefp - vrefn
+    params = dsm.LoopParams(k1=k1, k2=k2, delay=LOOP_DELAY + delay_dac + delay_opamp,
+                            leak_c1=c1, leak_c2=c2, stf_gain=a2 / (k1 / 2),
+                            stf_zero=a1 / (k2 / 2))
+
+    # model runs
+    try:
+        sndr_ideal, _ = model_sndr(ideal_params())
+        sndr, peak = model_sndr(params, white(np.sqrt(noise_power * OSR) / span))
+        alias = dsm.alias_rejection_db(params)
+    except ValueError as error:
+        raise BenchError(f"model: {error}") from None
+    figures = [("trim_code", f"{code}"),
+               ("k1", f"{k1:.4f}"),
+               ("k2", f"{k2:.4f}"),
+               ("leak_c1", f"{c1:.4g}"),
+               ("leak_c2", f"{c2:.4g}"),
+               ("stf_gain", f"{params.stf_gain:.4f}"),
+               ("stf_zero_residual", f"{params.stf_zero:.4f}"),
+               ("delay_dac_ts", f"{delay_dac:.4f}"),
+               ("delay_opamp_ts", f"{delay_opamp:.4f}"),
+               ("delay_ts", f"{params.delay:.4f}"),
+               ("out_peak_v", f"{peak * span / 2:.3f}"),
+               ("noise_vrms", f"{np.sqrt(noise_power):.4g}"),
+               ("sndr_ideal_db", f"{sndr_ideal:.2f}"),
+               ("sndr_db", f"{sndr:.2f}"),
+               ("alias_db", f"{alias:.2f}")]
+    for name, value in figures:
+        if not np.isfinite(float(value)):
+            raise BenchError(f"{name} is not finite")
+    print("note: noise_vrms is an estimate from .noise of the loop filter, because ngspice "
+          "has no periodic noise analysis and its devices are silent in transient")
+    print("note: alias_db is computed from the model's transfer functions with the measured "
+          "coefficients")
+    for name, value in figures:
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)

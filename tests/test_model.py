@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# test_model.py  known answers for the model and its bench
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.join(HERE, "..")
+CASES = os.path.join(HERE, "cases")
+SCRIPT = os.path.join(ROOT, "scripts", "model_bench.py")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import dsm           # noqa: E402
+import model_bench   # noqa: E402
+from lf_coeff import BenchError  # noqa: E402
+
+# Quantization alone at -6 dBFS, second order, 16 levels, OSR 16.
+SNDR_QUANTIZATION = 67.1
+# CIFB input path at 4 MHz - 125 kHz, and the plain resonator's.
+ALIAS_CIFB  = 59.7
+ALIAS_PLAIN = 38.3
+
+
+# ----------------------------------------------------------------------------
+# loop
+# ----------------------------------------------------------------------------
+
+def test_ideal_ntf_is_second_difference():
+    freq = np.array([0.01, 0.05, 0.2, 0.5])
+    z = np.exp(2j * np.pi * freq)
+    assert np.abs(dsm.ntf(model_bench.ideal_params(), freq)) == \
+        pytest.approx(np.abs((1 - 1 / z) ** 2), rel=0.01)
+
+
+def test_ideal_sndr_matches_quantization_noise():
+    sndr, peak = model_bench.model_sndr(model_bench.ideal_params())
+    assert sndr == pytest.approx(SNDR_QUANTIZATION, abs=2.0)
+    # the network's output is half of v, 0.25 Vr a side at -6 dBFS
+    assert 1.0 < peak < 1.4
+
+
+def test_half_amplitude_loses_six_db(monkeypatch):
+    full, _ = model_bench.model_sndr(model_bench.ideal_params())
+    monkeypatch.setattr(model_bench, "AMPLITUDE", model_bench.AMPLITUDE / 2)
+    half, _ = model_bench.model_sndr(model_bench.ideal_params())
+    assert full - half == pytest.approx(6.0, abs=2.5)
+
+
+def test_plan_one_k1_diverges():
+    # k1 = 3.12 puts the NTF poles outside the unit circle
+    params = dsm.LoopParams(k1=3.12, stf_zero=0.0)
+    codes, _ = dsm.run(np.full(400, 0.1), params)
+    assert np.count_nonzero((codes == 0) | (codes == 15)) > 100
+    sndr, _ = model_bench.model_sndr(params)
+    assert sndr < 40
+
+
+def test_added_noise_lowers_sndr():
+    # 0.08 V^2 of signal over 4e-8 V^2 of noise in band is 63 dB alone
+    sigma = np.sqrt(4e-8 * model_bench.OSR) / 0.8
+    sndr, _ = model_bench.model_sndr(model_bench.ideal_params(), model_bench.white(sigma))
+    assert 58.5 < sndr < 62.5
+
+
+def test_exact_steps_agree_with_euler_on_dc():
+    for dc in (0.25, -0.25):
+        euler = dsm.simulate(np.full(1000, dc))
+        exact, _ = dsm.run(np.full(1000, dc))
+        assert dsm.code_to_level(exact[50:]).mean() == pytest.approx(dc, abs=0.01)
+        assert dsm.code_to_level(exact[50:]).mean() == \
+            pytest.approx(dsm.code_to_level(euler[50:]).mean(), abs=0.01)
+
+
+def test_alias_of_cifb_and_plain_resonator():
+    assert dsm.alias_rejection_db(model_bench.ideal_params()) == pytest.approx(ALIAS_CIFB, abs=0.3)
+    assert dsm.alias_rejection_db(dsm.LoopParams()) == pytest.approx(ALIAS_PLAIN, abs=0.5)
+
+
+def test_alias_falls_with_stf_zero_of_either_sign():
+    ideal = dsm.alias_rejection_db(model_bench.ideal_params())
+    for zero in (0.3, -0.3):
+        assert dsm.alias_rejection_db(dsm.LoopParams(stf_zero=zero)) < ideal - 5
+
+
+def test_run_rejects_bad_input():
+    with pytest.raises(ValueError):
+        dsm.run(np.array([0.1, np.nan]))
+    with pytest.raises(ValueError):
+        dsm.run(np.zeros(10), oversample=3)
+    with pytest.raises(ValueError):
+        dsm.run(np.zeros(10), dsm.LoopParams(delay=1.2))
+
+
+# ----------------------------------------------------------------------------
+# block figures
+# ----------------------------------------------------------------------------
+
+def test_dac_lag_known_delay():
+    freq = np.logspace(5, 6.6, 17)
+    for delay in (0.01, 0.04):
+        h = 0.0625 * np.exp(-2j * np.pi * freq * model_bench.TS * delay)
+        assert model_bench.dac_lag(freq, h) == pytest.approx(delay, rel=1e-3)
+
+
+def test_input_noise_of_white_density():
+    # 10 nV/rtHz at the output over a gain of 2 is 5 nV/rtHz at the input
+    freq = np.logspace(2, np.log10(200e3), 67)
+    gain = np.column_stack([freq, np.full_like(freq, 2.0), np.zeros_like(freq)])
+    noise = np.column_stack([freq, np.full_like(freq, 10e-9)])
+    power = model_bench.input_noise(gain, noise)
+    assert power == pytest.approx(25e-18 * (125e3 - 100), rel=1e-3)
+
+
+def test_input_noise_needs_the_whole_band():
+    freq = np.logspace(2, 5, 31)
+    gain = np.column_stack([freq, np.ones_like(freq), np.zeros_like(freq)])
+    noise = np.column_stack([freq, np.full_like(freq, 1e-8)])
+    with pytest.raises(BenchError):
+        model_bench.input_noise(gain, noise)
+
+
+def test_garbled_and_missing_tables_fail(tmp_path):
+    with pytest.raises(BenchError, match="unparsed"):
+        model_bench.read_table(os.path.join(CASES, "model_noise_garbled.txt"), 2)
+    with pytest.raises(BenchError, match="missing"):
+        model_bench.read_table(tmp_path / "noise.txt", 2)
+
+
+def test_bench_without_signoff_environment_fails():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
+                            env=env, cwd=ROOT)
+    assert result.returncode != 0
+    assert "environment lacks" in result.stderr
+    assert " = " not in result.stdout

@@ -55,9 +55,9 @@ The first round found nine faults, listed in the table below.
      - degrades SNDR at ss_cold
      - The main array samples on twice its switched capacitance, so the
        network output is halved. Output common mode at VDD/2.
-     - ``dc_quarter`` prints the op-amp's differential swing. The runs at
-       0.5 and 0.9 FS at ss_cold, the model's swing limit and the logic's
-       overload reset are pending.
+     - ``dc_quarter`` and ``model`` print the op-amp's differential swing.
+       The runs at 0.5 and 0.9 FS at ss_cold, the model's swing limit and the
+       logic's overload reset are pending.
    * - 4
      - Three actions on edge 0 can overlap and lose part of the sample.
      - degrades margin
@@ -128,8 +128,8 @@ for the plan, and revision 3 carries its fix.
        segments of the 40 kohm resistor, each with its own substrate
        capacitance.
      - ``lf_coeff``, ``lf_loop`` and every whole-circuit deck use the
-       segmented unit. The model's delay from a DAC-path simulation is
-       pending with the model.
+       segmented unit. The ``model`` bench measures the unit's current lag
+       at each corner (0.007 to 0.014 Ts) and runs the loop with it.
    * - 11
      - A modulator that never starts passes the slow and fast corners,
        because biases are compared with their own dead end values and a dead

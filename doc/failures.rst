@@ -156,3 +156,22 @@ light DC hold, which R_in and the DAC units swamp, and fell back to a transient
 operating point deep in saturation with a stiffer one. The swing sweep was
 dropped. The model bench prints the peak output it sees (out_peak_v) instead,
 and the model has no swing limit yet.
+
+19. Flow final stage
+====================
+
+The stock flow's final stage hung after its image dump, with GUI-0111 on a
+clock-tree dummy load. The flow script stops at detailed routing and times the
+routed database in its own sessions, one for each corner.
+
+20. Delay cells as port buffers
+===============================
+
+buffer_ports chose clkdlybuf4s15_1 for the ports, which added 0.8 ns to every
+output at the slow corner. The port buffer is set to buf_2.
+
+21. Timing without wire load
+============================
+
+``extract_parasitics`` annotates only OpenROAD's database, so the timer saw no
+wire capacitance. Each corner's session writes the SPEF and reads it back.

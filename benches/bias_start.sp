@@ -73,8 +73,13 @@ if ok_end gt 0.5
   echo "ib_ua = $&ib_ua"
   echo "idd_bias_ua = $&idd_ua"
 else
-  echo "error: a bias never settled or BIAS_OK never rose"
+  echo "note: no start-up time, since a bias never settled in its window or BIAS_OK never rose"
 end
+
+* Every bias in its fixed window with BIAS_OK high just before power-down, so
+* a core stuck at zero current reads 0 here
+let biases_ready = ok_end gt 0.5
+echo "biases_ready = $&biases_ready"
 
 * ---------------------------------------------------------------------------
 * Power-down figures
@@ -83,10 +88,13 @@ let t_c = t_pd_off - 0.2u
 let v_mid = vhalf_target
 meas tran ipd avg i(vddb) from=$&t_c to=$&t_pd_off
 meas tran irp avg i(vrp)  from=$&t_c to=$&t_pd_off
-meas tran t_wake when v(bias_ok)=$&v_mid rise=1 from=$&t_pd_off
+meas tran ok_after max v(bias_ok) from=$&t_pd_off
 let ipd_na = -(ipd+irp)*1e9
-let wake_ok_us = (t_wake-t_pd_off)*1e6
 echo "ipd_bias_na = $&ipd_na"
-echo "pd_release_us = $&wake_ok_us"
+if ok_after gt v_mid
+  meas tran t_wake when v(bias_ok)=$&v_mid rise=1 from=$&t_pd_off
+  let wake_ok_us = (t_wake-t_pd_off)*1e6
+  echo "pd_release_us = $&wake_ok_us"
+end
 .endc
 .end

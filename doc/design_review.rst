@@ -138,7 +138,8 @@ for the plan, and revision 3 carries its fix.
      - Biases are held to fixed design values or to a fixed window, a
        missing BIAS_OK or missing live codes print no figure, and the
        quarter-scale run is held to codes 9 to 10 at every corner.
-     - The planted fault ``startup_gate_grounded`` fails bias_startup.
+     - The planted fault ``startup_gate_grounded`` fails the row
+       biases_ready of ``bias_start``.
        ``dc_quarter`` at every corner (row mean_code_corners). Measurement
        tests ``test_wake_dead_bias_fails`` and
        ``test_window_bias_outside_window_fails``.

@@ -175,3 +175,13 @@ output at the slow corner. The port buffer is set to buf_2.
 
 ``extract_parasitics`` annotates only OpenROAD's database, so the timer saw no
 wire capacitance. Each corner's session writes the SPEF and reads it back.
+
+22. A dead bias printed no figure to fail
+=========================================
+
+With the start-up device's gate grounded, ``bias_start`` and ``wake`` printed
+no figure at all, so the planted fault voided their runs instead of failing a
+row, and signoff does not count a void run as a catch. ``bias_start`` now
+prints biases_ready, which reads 0 when a bias is outside its fixed window or
+BIAS_OK is low just before power-down, and the fault is held to that row. Its
+measures that need a live BIAS_OK are guarded.

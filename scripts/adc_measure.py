@@ -198,16 +198,22 @@ def env_float(name):
         raise MeasureError("%s=%r is not a number" % (name, value))
 
 
+def reset_release_times(wave, vdd, after, when):
+    """BIAS_OK rise after `after`, then the integrator reset's release."""
+    bias_ok = release_time(wave, "bias_ok", vdd, rising=True, after=after)
+    if bias_ok is None:
+        raise MeasureError("BIAS_OK never rises %s" % when)
+    reset_release = release_time(wave, "rst_int", vdd, rising=False, after=bias_ok)
+    if reset_release is None:
+        raise MeasureError("the integrator reset is never released")
+    return bias_ok, reset_release
+
+
 def wake_figures(wave, bias_names, expected, vdd, samples=12, windows=None):
     pd_release = release_time(wave, "pd", vdd, rising=False)
     if pd_release is None:
         raise MeasureError("PD never falls")
-    bias_ok = release_time(wave, "bias_ok", vdd, rising=True, after=pd_release)
-    if bias_ok is None:
-        raise MeasureError("BIAS_OK never rises after PD release")
-    reset_release = release_time(wave, "rst_int", vdd, rising=False, after=bias_ok)
-    if reset_release is None:
-        raise MeasureError("the integrator reset is never released")
+    bias_ok, reset_release = reset_release_times(wave, vdd, pd_release, "after PD release")
 
     end = pd_release + samples * TS
     if wave["time"][-1] < end:
@@ -237,12 +243,7 @@ def dc_figures(wave, vdd, dc_input, first=6, last=21, delay=None, start_code=8):
     pd_release = release_time(wave, "pd", vdd, rising=False)
     if pd_release is None:
         raise MeasureError("PD never falls")
-    bias_ok = release_time(wave, "bias_ok", vdd, rising=True, after=pd_release)
-    if bias_ok is None:
-        raise MeasureError("BIAS_OK never rises after PD release")
-    reset_release = release_time(wave, "rst_int", vdd, rising=False, after=bias_ok)
-    if reset_release is None:
-        raise MeasureError("the integrator reset is never released")
+    bias_ok, reset_release = reset_release_times(wave, vdd, pd_release, "after PD release")
 
     codes = [(t, c) for t, c in strobe_codes(wave, vdd) if t > pd_release]
     held = len(codes) - len(live_codes(codes, reset_release))
@@ -265,12 +266,7 @@ def dc_figures(wave, vdd, dc_input, first=6, last=21, delay=None, start_code=8):
 
 def ramp_figures(wave, vdd, samples=12):
     """Idle codes after a supply ramp with PD held low."""
-    bias_ok = release_time(wave, "bias_ok", vdd, rising=True)
-    if bias_ok is None:
-        raise MeasureError("BIAS_OK never rises after the supply ramp")
-    reset_release = release_time(wave, "rst_int", vdd, rising=False, after=bias_ok)
-    if reset_release is None:
-        raise MeasureError("the integrator reset is never released")
+    bias_ok, reset_release = reset_release_times(wave, vdd, 0.0, "after the supply ramp")
     codes = [(t, c) for t, c in strobe_codes(wave, vdd) if t > bias_ok][:samples]
     if len(codes) < samples:
         raise MeasureError("only %d codes after BIAS_OK, %d needed" % (len(codes), samples))

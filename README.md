@@ -1,10 +1,134 @@
 # henna-loop CT delta-sigma monitor ADC
 
 A SKY130 hard macro holding a second-order continuous-time delta-sigma ADC for the
-power monitor of an optical-link transceiver (60 dB SNDR over 125 kHz, 4 MS/s from a
-64 MHz clock, 1.62 to 1.98 V, -20 to 85 C, power-down pin). Work in progress.
+received-power and laser-bias monitor of an optical-link transceiver. It converts at
+4 MS/s from a 64 MHz clock with 60 dB SNDR over 125 kHz as its target, runs from 1.62
+to 1.98 V over -20 to 85 C, and sleeps between readings behind a power-down pin with
+a wake-up time of at most 2 us. The loop filter also does the anti-aliasing that a
+Nyquist converter would need a separate filter for.
 
-`signoff` is a required tool. Only SIGNOFF PASS is signed off.
+`signoff` is a required tool. Only SIGNOFF PASS is signed off; the current verdict and
+every open row are printed by `make check` from `signoff/pending`.
 
-    make convert     # 22-sample conversion at tt, prints the codes and their mean
-    make check       # build, tests and sign-off, as CI runs it
+## 1. Design
+
+One two-stage Miller op-amp with continuous-time CMFB and a res_high_po and
+cap_mim_m3_1 network form a single-amplifier resonator (k1 = 1, k2 = 2.06). A
+cross-coupled resistor R_x into the resonator's T-node cancels the zero of the input
+path. A 4-bit SAR quantizer with a StrongARM comparator holds two capacitive DACs:
+the main array samples the filter output on bootstrapped switches, and the k0 array
+subtracts the previous code in the charge domain to compensate the excess loop
+delay. An NRZ resistor DAC of 15 units feeds the code back to the virtual grounds
+9/16 of a sample after the sampling edge. A constant-gm bias with start-up gives
+BIAS_OK, which is also the power-on reset. SystemVerilog logic divides the clock by
+16, sequences the SAR and blocks its own clock with one gate in power-down.
+
+```
+            R_in             C2          C1
+ INP/INN ─┬─/\/\─┬── VG ──┬───||───┬───||───┬── OUT ──┬── main CDAC (32 C_u) ──┐
+          │      │        │        X        │         │                        │
+          │  R_x (cross)  │    2R_T (X+ to X-)        └── k0 CDAC (y[n-1]) ────┤── StrongARM ── adc_ctrl ── DOUT[3:0]
+          └─/\/\──────────┼────────┘        │                                  │        │
+                 15 x R_u │      ota (VG in, OUT out, CT CMFB)                  │        │ code on edge 9
+ VREFP/N ── fb_dac ─/\/\──┘                                                    │        │
+                 ^───────────────── thermometer code T[14:0] ──────────────────┴────────┘
+ bias_gen: constant-gm bias, start-up, BIAS_OK, PD, VCM and VDD/2 dividers
+```
+
+The leaf blocks are listed in the table below, one SPICE subcircuit a file.
+
+| Block | File | Contents |
+|---|---|---|
+| bias_gen | analog/bias_gen.spice | beta-multiplier core on res_high_po, start-up, BIAS_OK, VCM and VDD/2 dividers cut in PD |
+| ota | analog/ota.spice | two-stage Miller, fully differential, CT CMFB to VDD/2 |
+| lf_net | analog/lf_net.spice | R_in, cross-coupled R_x, 2R_T, C1, C2 = 2 C1 with 4-bit trim, integrator reset |
+| res_unit | analog/res_unit.spice | 640 kohm DAC unit in 16 segments |
+| fb_dac | analog/fb_dac.spice | NRZ unit switches to VREFP and VREFN, open when EN is low |
+| sar_cdac | analog/sar_cdac.spice | main and k0 arrays, top-plate switches, reference decoupling |
+| boot_switch | analog/boot_switch.spice | bootstrapped gate drive of the tracking switches |
+| comparator | analog/comparator.spice | StrongARM with NAND latch |
+| adc_core | analog/adc_core.spice | the analog core above the leaves, with wire loads |
+| adc_ctrl | rtl/adc_ctrl.sv | divider, SAR sequencer, retiming, reset synchroniser, PD clock gate |
+
+The macro's pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | analog in | differential input, full scale +-(VREFP - VREFN), common mode (VREFP + VREFN)/2 |
+| VREFP, VREFN | reference | 1.3 V and 0.5 V |
+| CLK | in | 64 MHz |
+| PD | in | power-down, high stops bias, op-amp and dividers and blocks the clock |
+| TRIM[3:0] | in | static loop filter trim, chosen at 27 C for each process corner |
+| DOUT[3:0] | out | code 0 to 15, offset binary, mid-scale 7.5 |
+| STROBE | out | one clock pulse when DOUT changes |
+
+## 2. Results
+
+Every figure below comes from the schematic (no layout is drawn yet), in the
+sign-off run of commit 405e11a made by `.ci/run` on a clean clone
+(`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
+and temperature points and mismatch samples that each row names). The worst value
+over those runs is given.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.50 | tt | schematic |
+| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.44 | ff_hot | schematic |
+| Transistor minus model mean code | at most 0.5 | 0.125 | tt | schematic and model |
+| k1 after trim | 0.9 to 1.1 | 0.944 to 1.072 | all | schematic |
+| k2 after trim | 1.854 to 2.266 | 1.906 | ss_cold, 85 C, 1.62 V | schematic |
+| k1, k2 over 10 mismatch samples | as above | 1.018 to 1.032, 1.990 to 2.022 | tt | schematic |
+| Differential phase margin, loaded | at least 55 deg | 77.5 deg | ff_hot, -20 C, 1.62 V | schematic |
+| Common-mode phase margin, loaded | at least 55 deg | 62.5 deg | ff_hot, -20 C, 1.62 V | schematic |
+| Bias start-up from a supply ramp | at most 2 us | 1.42 us | ss_cold | schematic |
+| Wake-up from PD release | at most 2 us | 1.16 us | ss_cold | schematic |
+| Idle codes after 12 samples, also over 5 mismatch samples | at most 3 codes | 0.5 | all | schematic |
+| Power-down current, clock running | at most 1 uA | 0.249 uA | ff_hot | schematic, unrouted logic |
+| Active power | at most 900 uW | 318.6 uW | tt | schematic, unrouted logic |
+| SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.2 dB | ff_hot | model from block simulations |
+| Alias rejection near 4 MHz | at least 40 dB | 59.6 dB | ss_cold | model from block simulations |
+| Logic bench mismatches, unknown outputs after reset | 0 | 0, 0 | RTL | Icarus |
+| Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.60 ns, 0.157 ns | flow | OpenROAD |
+| Power-down current, stretch | at most 0.2 uA | 0.249 uA (missed) | ff_hot | schematic, unrouted logic |
+| SNDR, stretch | at least 63 dB | 66.2 dB | ff_hot | model |
+
+The main run converts +FS/4 from power-down release at tt with trim code 6 and
+gives the codes 8 7 8 7 8 10 9 9 10 10 9 9 10 9 10 9 10 9 10 9 10 9 10. The first
+four are the code register's reset value and the three held samples, and the
+model on the same input gives a mean of 9.625 over samples 6 to 21.
+
+Active power splits into 222.5 uW of analog supply, 22.8 uW from the references and
+73.3 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
+periodic noise analysis and its devices are silent in transient. The model bench
+computes the alias rejection from the loop's transfer functions with the measured
+coefficients. The project's own rows (switch on-resistance, sampling error, the
+supply ramp, bias readiness) are met, except the quantizer row at ss_cold and
+ff_hot, which is listed in `signoff/pending` with the other open items.
+
+The CPU time of the longest runs is recorded in the table below.
+
+| Run | CPU time | Budget | Source |
+|---|---|---|---|
+| dc_quarter at tt, 22 samples, RTL logic | DCQ_CPU | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit HEAD_COMMIT, user time of the whole command |
+| power at tt, transistor copy of the logic | 501 s | 600 s | ngspice's analysis time in the sign-off run above |
+| pd_current at ff_hot, transistor logic | 116 s | 300 s | ngspice's analysis time in the sign-off run above |
+| pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
+| Whole `.ci/run` on a clean clone | 13 min 21 s wall, 70 min CPU on 8 cores | 30 min | the run above |
+
+## 3. Use
+
+Two commands do all set-up and runs on a fresh machine with the tools named below.
+
+    make convert     # 22-sample conversion at +FS/4 at tt, prints the codes and their mean
+    make check       # build, tests and the whole sign-off, as CI runs it (.ci/run)
+
+The tools are ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow
+scripts, Python 3 with the packages of requirements.txt, and `signoff`. sky130A must
+lie under $PDK_ROOT. `make convert` trims the loop filter at tt first, so its codes
+are those of the trimmed circuit.
+
+## 4. Documents
+
+doc/design_review.rst holds the review findings and the runs that cover them, and
+doc/failures.rst the design failures met on the way with their causes and fixes.

@@ -129,7 +129,8 @@ for the plan, and revision 3 carries its fix.
        capacitance.
      - ``lf_coeff``, ``lf_loop`` and every whole-circuit deck use the
        segmented unit. The ``model`` bench measures the unit's current lag
-       at each corner (0.007 to 0.014 Ts) and runs the loop with it.
+       at each corner (0.007 to 0.014 Ts on the schematic, sign-off run of
+       commit 405e11a) and runs the loop with it.
    * - 11
      - A modulator that never starts passes the slow and fast corners,
        because biases are compared with their own dead end values and a dead

@@ -6,7 +6,10 @@
 Design failures
 =================
 
-Each entry gives what failed, its cause and its fix, in the order met.
+Each entry gives what failed, its cause and its fix, in the order met. Every
+figure here comes from a schematic run of the bench named in the entry, made
+with ``signoff sim signoff/adc.toml BENCH --corner CORNER --samples 0`` at the
+corner given, on the netlists as they stood before the fix.
 
 1. Wake-up held back by VCM
 ===========================
@@ -162,7 +165,7 @@ and the model has no swing limit yet.
 
 The stock flow's final stage hung after its image dump, with GUI-0111 on a
 clock-tree dummy load. The flow script stops at detailed routing and times the
-routed database in its own sessions, one for each corner.
+routed database in its own openroad runs, one for each corner.
 
 20. Delay cells as port buffers
 ===============================
@@ -174,7 +177,7 @@ output at the slow corner. The port buffer is set to buf_2.
 ============================
 
 ``extract_parasitics`` annotates only OpenROAD's database, so the timer saw no
-wire capacitance. Each corner's session writes the SPEF and reads it back.
+wire capacitance. Each corner's openroad run writes the SPEF and reads it back.
 
 22. A dead bias printed no figure to fail
 =========================================

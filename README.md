@@ -110,7 +110,7 @@ The CPU time of the longest runs is recorded in the table below.
 
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
-| dc_quarter at tt, 22 samples, RTL logic | DCQ_CPU | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit HEAD_COMMIT, user time of the whole command |
+| dc_quarter at tt, 22 samples, RTL logic | 311 s, of which about 15 s trim search | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit d63d4da, user time of the whole command |
 | power at tt, transistor copy of the logic | 501 s | 600 s | ngspice's analysis time in the sign-off run above |
 | pd_current at ff_hot, transistor logic | 116 s | 300 s | ngspice's analysis time in the sign-off run above |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |

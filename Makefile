@@ -5,6 +5,8 @@
 PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,tt_cold_low,tt_hot_high
+CROSSING_BENCHES := bias_start wake dc_quarter supply_ramp
 JOBS    ?= $(shell nproc)
 
 RTL       := rtl/adc_ctrl.sv
@@ -12,7 +14,7 @@ VVP       := $(BUILD)/rtl/adc_ctrl.vvp
 LOGIC_NET := $(BUILD)/logic/adc_ctrl_cells.spice
 SETUP     := $(BUILD)/.setup
 
-.PHONY: all setup tools test convert signoff check clean
+.PHONY: all setup tools test convert signoff check crossings clean
 
 all: $(VVP) $(LOGIC_NET)
 
@@ -61,6 +63,12 @@ signoff: all $(SETUP)
 	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
 
 check: test signoff
+
+# Crossings of the specification's ranges, outside CI (about 40 CPU minutes)
+crossings: all $(SETUP)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j $(JOBS) --out $(BUILD)/crossings
+	@cat $(BUILD)/crossings/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

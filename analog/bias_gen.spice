@@ -32,10 +32,17 @@ XP2   PG  PG  VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* XS2 is a weak always-on pull-up, about 0.1 uA once XS3 holds ST low
-XS2   ST  PD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3   ST  NG  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Weak always-on pull-up of 0.3 to 0.9 uA, built from four 0.42/5 pfets in
+* series. A single 0.42/20 device falls in a model bin whose Pclm is negative
+* at ss, which ngspice's model check rejects.
+XS2A  ST1 PD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2B  ST2 PD  ST1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2C  ST3 PD  ST2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2D  ST  PD  ST3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* three times XN1, over five times the pull-up, so ST rests within 10 mV of VSS
+XS3   ST  NG  VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XS4   ST  PD  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* narrow, so the kick on PG stays between 10 and 25 uA
 XS1   PG  ST  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------

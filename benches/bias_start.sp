@@ -45,6 +45,8 @@ XLOG  BIAS_OK 0 0 VDDB VDDB OKL sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vcm) v(vhalf) v(bias_ok) i(vib) i(vddb) i(vrp) i(vrn) v(vddb)
+save @m.xbias.xs1.msky130_fd_pr__nfet_01v8[id]
+save @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 tran 2n 6u
 
 * ---------------------------------------------------------------------------
@@ -80,6 +82,32 @@ end
 * a core stuck at zero current reads 0 here
 let biases_ready = ok_end gt 0.5
 echo "biases_ready = $&biases_ready"
+
+* ---------------------------------------------------------------------------
+* Start-up device current
+* ---------------------------------------------------------------------------
+* XS1 drain current against the XN1 branch current, both averaged over the
+* last 0.2 us before power-down. The names are preset to a sentinel because a
+* failed measure keeps the old value.
+let is1_avg   = 1e30
+let icore_avg = 1e30
+meas tran is1_avg   avg @m.xbias.xs1.msky130_fd_pr__nfet_01v8[id] from=$&t_a to=$&t_pd_on
+meas tran icore_avg avg @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id] from=$&t_a to=$&t_pd_on
+let measured = (abs(is1_avg) lt 1e29) and (abs(icore_avg) lt 1e29)
+if (ok_end gt 0.5) and (measured gt 0.5)
+  if icore_avg gt 1e-7
+    let is1_na   = abs(is1_avg)*1e9
+    let icore_ua = icore_avg*1e6
+    let startup_current_pct = 100*abs(is1_avg)/icore_avg
+    echo "startup_device_na = $&is1_na"
+    echo "core_current_ua = $&icore_ua"
+    echo "startup_current_pct = $&startup_current_pct"
+  else
+    echo "note: no start-up current share, since the core current is below 0.1 uA"
+  end
+else
+  echo "note: no start-up current share, since BIAS_OK never rose or a measure failed"
+end
 
 * ---------------------------------------------------------------------------
 * Power-down figures

@@ -188,3 +188,16 @@ row, and signoff does not count a void run as a catch. ``bias_start`` now
 prints biases_ready, which reads 0 when a bias is outside its fixed window or
 BIAS_OK is low just before power-down, and the fault is held to that row. Its
 measures that need a live BIAS_OK are guarded.
+
+23. Start-up device left on
+===========================
+
+``bias_start`` at tt with ``--at temp=-20 --at vdd=1.98`` read
+startup_current_pct = 4.0 (5.9 at ss_cold, 0.74 at ff_hot). The always-on
+pull-up XS2 (pfet 0.42 um x 20 um) sourced about as much as XS3 (nfet 4/1)
+sank, so ST sat at 0.61 V and XS1 kept drawing current from PG. A plain
+ngspice run of the same deck at ss and -20 C stopped on XS2 with a negative
+Pclm, because 0.42/20 falls in a model bin whose Pclm is negative at ss. The
+pull-up became four 0.42/5 pfets in series (0.3 to 0.9 uA) and XS3 became
+24/1, three times XN1, so ST rests within 10 mV of VSS and the share reads
+below 2e-4 % at every corner, temperature and supply point.

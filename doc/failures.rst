@@ -201,3 +201,28 @@ Pclm, because 0.42/20 falls in a model bin whose Pclm is negative at ss. The
 pull-up became four 0.42/5 pfets in series (0.3 to 0.9 uA) and XS3 became
 24/1, three times XN1, so ST rests within 10 mV of VSS and the share reads
 below 2e-4 % at every corner, temperature and supply point.
+
+24. Comparator memory at small inputs
+=====================================
+
+``quantizer`` met its row at tt but read code_errors = 1 at ss_cold and 2 at
+ff_hot, where residues 2 to 3 mV from a threshold read one code off. A copy of
+the bench that writes the top plates and the comparator nodes showed the
+top-plate difference within 0.01 mV of zero 5 ns after the sampling edge at
+every corner, so the top-plate switches inject common mode only. At edge 1 the
+difference still lacked 0.44, 0.89 and 0.25 mV (tt, ss_cold, ff_hot) of its
+settled value, because the references recover through the bench's 50 ohm in
+about 2.5 ns (below 0.07 mV with 5 ohm), yet every wrong decision came with
+the right sign at the comparator. Alone, driven through 1 ohm and 1.25 pF by a
+slow ramp, the comparator tripped at +1.77 mV going up and -1.76 mV going down
+at tt and ff_hot, and at ss_cold it changed its decision on every clock within
++-3 mV. Its 4 um tail emptied the drain nodes in 0.15 ns, so the input pair
+had no time to integrate, and the losing X node fell to 47 to 58% of VDD, into
+the switching range of the NAND latch it drove, whose state then set small
+decisions. The tail became 0.5 um x 0.3 um, which spreads the discharge over
+about 1 ns, and XN and XP each drive one inverter into a NOR latch, so their
+loads no longer depend on the latch state. The ramp then gave no wrong decision
+at any corner with 0.1 ns or 20 ps steps, and decisions below 1 mV took at
+most 2.1 ns at ss_cold. ``quantizer`` reads code_errors = 0 at all three
+corners, and ``sample_diff`` reads sample_error_pct = 0.053, 0.020 and
+0.053 %.

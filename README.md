@@ -46,7 +46,7 @@ The leaf blocks are listed in the table below, one SPICE subcircuit a file.
 | fb_dac | analog/fb_dac.spice | NRZ unit switches to VREFP and VREFN, open when EN is low |
 | sar_cdac | analog/sar_cdac.spice | main and k0 arrays, top-plate switches, reference decoupling |
 | boot_switch | analog/boot_switch.spice | bootstrapped gate drive of the tracking switches |
-| comparator | analog/comparator.spice | StrongARM with NAND latch |
+| comparator | analog/comparator.spice | StrongARM with inverters and NOR latch |
 | adc_core | analog/adc_core.spice | the analog core above the leaves, with wire loads |
 | adc_ctrl | rtl/adc_ctrl.sv | divider, SAR sequencer, retiming, reset synchroniser, PD clock gate |
 

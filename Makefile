@@ -6,7 +6,7 @@ PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,tt_cold_low,tt_hot_high
-CROSSING_BENCHES := bias_start wake dc_quarter supply_ramp
+CROSSING_BENCHES := bias_start lf_coeff lf_loop wake dc_quarter supply_ramp
 JOBS    ?= $(shell nproc)
 
 RTL       := rtl/adc_ctrl.sv
@@ -64,7 +64,7 @@ signoff: all $(SETUP)
 
 check: test signoff
 
-# Crossings of the specification's ranges, outside CI (about 40 CPU minutes)
+# Crossings of the specification's ranges, outside CI (about 80 CPU minutes)
 crossings: all $(SETUP)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j $(JOBS) --out $(BUILD)/crossings

@@ -9,13 +9,14 @@ Design review of the plan
 1. Method
 =========
 
-The plan was read twice by reviewers with no part in it, against the
+The plan was read three times by reviewers with no part in it, against the
 specification only. They worked concrete cases by hand (headroom, range,
 stability and start-up at the worst corner, the logic's sequences, the CPU time
-of the longest run) and reported faults that they could show. No circuit was
-simulated in the review itself. Each fix below is in the netlists, the logic or
-the benches, and the last column names the run that covers it. A run marked
-pending is listed in ``signoff/pending`` with its reason.
+of the longest run) and reported faults that they could show. The first two
+rounds simulated no circuit, and the third ran one operating point of two
+resistor models. Each fix below is in the netlists, the logic or the benches,
+and the last column names the run that covers it. A run marked pending is
+listed in ``signoff/pending`` with its reason.
 
 2. First round
 ==============
@@ -93,9 +94,9 @@ The first round found nine faults, listed in the table below.
      - blocks conversion after power-up
      - BIAS_OK is the power-on reset. The asynchronous reset is PD or not
        BIAS_OK, released through a two-stage synchroniser.
-     - ``supply_ramp`` at tt (row ramp_idle_codes). The Icarus reset test
-       of ``logic_tb`` starts with every register unknown and no PD pulse
-       (row logic_reset). The ramp at ss_cold and ff_hot is pending.
+     - ``supply_ramp`` at tt, ss_cold and ff_hot (row ramp_idle_codes).
+       The Icarus reset test of ``logic_tb`` starts with every register
+       unknown and no PD pulse (row logic_reset).
    * - 9
      - The mean of the first 16 codes includes the held samples and reads
        7.8 to 9.1 at +FS/4.
@@ -158,3 +159,78 @@ for the plan, and revision 3 carries its fix.
      - power and pd_current take the routed netlist once the flow exists.
      - Pending with the flow. The bench says that it runs the unrouted
        netlist.
+
+4. Third round
+==============
+
+The third round read the built netlists, with every locked row met on the
+schematic (sign-off run of commit 405e11a), and revision 4 of the plan for the
+drawn core. It worked with hand arithmetic and the kit's model, tech and netgen
+files. Finding 14 was confirmed with an ngspice operating point of both
+resistor models at tt. The five findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 14
+     - Magic extracts a 0.35 um res_high_po body under the fixed-width model
+       sky130_fd_pr__res_high_po_0p35, which reads 12.5% above the generic
+       model of the schematics at tt. The extracted filter then needs C1
+       below code 0 at ss (k1 about 0.82).
+     - blocks k1 and k2 after extraction
+     - Every precision resistor written with the kit's fixed-width model,
+       resized, and the trim bank re-centred on that model's spread.
+     - Not built yet. It comes with the drawn loop filter, where
+       ``lf_coeff`` runs on the extracted lf_net and the device names are
+       read from ``signoff extract``. Listed in ``signoff/pending``
+       (layout).
+   * - 15
+     - The binary trim bank steps k1 by 7 to 10%, while the 27 C landing
+       window left by the temperature drift is 9.7% wide.
+     - degrades the k1 margin to zero
+     - A geometric bank of 15 thermometer units decoded inside lf_net, about
+       7.3% a step.
+     - Not built yet. It comes with the drawn loop filter, where
+       ``lf_coeff`` prints the largest k1 step as its own row. Listed in
+       ``signoff/pending`` (layout).
+   * - 16
+     - The bootstrapped switch's pull-down cascode saw about 2.3 V drain to
+       source, and no deck held the tracking switches at the highest op-amp
+       output.
+     - hides or invents overstress
+     - A keeper or second cascode on the pull-down's middle node, with every
+       device on the boosted node kept within VDD. Not yet met: one recorded
+       redesign reached 18.6 and 12.7 mV over the supply at tt and ss_cold
+       but 43.3 mV at ff_hot.
+     - ``stress`` at tt, ss_cold and ff_hot (row stress_rating, at most
+       20 mV over the supply; 300.7 to 450.6 mV on the netlist as built,
+       listed in ``signoff/pending``). Junction reverse bias is printed and
+       recorded (3.30 V at ff_hot).
+   * - 17
+     - An overload reset that publishes mid-scale makes the output fall as
+       the input rises above 0.924 FS.
+     - wrong codes for over-range inputs
+     - Only the internal state restarts, DOUT keeps the rail code and an
+       OVL pin flags the overload.
+     - Not built yet. It comes with the overload logic, with whole-circuit
+       runs at 0.90, 0.93 and 1.2 FS at ss_cold and an Icarus test of a
+       forced run of rail codes. Listed in ``signoff/pending``
+       (review_overload).
+   * - 18
+     - The start-up node sat at 0.61 V at tt, -20 C and 1.98 V, because the
+       always-on pull-up sourced about as much as the pull-down sank, so the
+       start-up device added 5 to 15% to the core current.
+     - degrades bias accuracy and wake margin
+     - XS3 made 24/1, three times XN1, and the pull-up made of four 0.42/5
+       pfets in series (0.3 to 0.9 uA), so ST rests within 10 mV of VSS.
+     - ``bias_start`` prints the start-up device's current after BIAS_OK
+       as a share of the core current (row startup_current, at most 1% at
+       every corner, temperature and supply point; 4.0% at tt before the
+       fix). The planted fault ``startup_gate_grounded`` still fails
+       biases_ready.

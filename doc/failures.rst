@@ -226,3 +226,24 @@ at any corner with 0.1 ns or 20 ps steps, and decisions below 1 mV took at
 most 2.1 ns at ss_cold. ``quantizer`` reads code_errors = 0 at all three
 corners, and ``sample_diff`` reads sample_error_pct = 0.053, 0.020 and
 0.053 %.
+
+25. Boot switch over its rating
+===============================
+
+The new ``stress`` bench read overstress_mv = 311.6, 450.6 and 300.7 mV at
+tt, ss_cold and ff_hot, with the tracked input at VDD/2 + 0.45 V. The worst
+devices were the pull-down cascode MNG1 (2.07 V drain to source at ss_cold)
+and MPX (2.28 V at ff_hot). MNG1's middle node NG floats while GATE is
+boosted, so it does not hold near VDD - Vt, and during the edges the boosted
+nodes move before the devices that guard them. The largest junction reverse
+bias read 3.30 V at ff_hot, and it is recorded only.
+
+A first redesign added a high-Vt keeper that holds NG at VDD while tracking,
+returned the pull-down into CB instead of VSS, delayed the release of CB by two
+delay cells, loaded the fast internal edges with 20 to 35 fF and drove the boot
+switches from TRACK instead of TRACKON. It read 18.6 and 12.7 mV at tt and
+ss_cold, but 43.3 mV at ff_hot (MNXT gate to drain at turn-on), and with it
+the ``quantizer`` row read one wrong code at ss_cold (sample 9, 2 mV above
+mid-scale). The redesign did not land, and the row stays in
+``signoff/pending`` with the figures of the netlist as built. This is the
+first of three recorded attempts.

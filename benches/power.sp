@@ -44,7 +44,10 @@ rinn    inn_s   inn     100
 * ----------------------------------------------------------------------------
 * Clock, power-down and trim pins
 * ----------------------------------------------------------------------------
-vclk    clk_s   0       pulse(0 {vdd} 2n 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
+* The clock phase puts BIAS_OK's rise at tt (about 143 ns) mid-cycle. An edge
+* within a nanosecond of it lets the RTL and the transistor copy leave reset
+* one clock apart, each a legal outcome of its synchroniser.
+vclk    clk_s   0       pulse(0 {vdd} 10n 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 rclk    clk_s   clk     50
 vpd     pd_s    0       pwl(0 {vdd} {t_release} {vdd} {t_release + 0.2n} 0)
 rpd     pd_s    pd      50

@@ -205,9 +205,10 @@ resistor models at tt. The five findings are listed in the table below.
        output.
      - hides or invents overstress
      - A keeper or second cascode on the pull-down's middle node, with every
-       device on the boosted node kept within VDD. Not yet met: one recorded
-       redesign reached 18.6 and 12.7 mV over the supply at tt and ss_cold
-       but 43.3 mV at ff_hot.
+       device on the boosted node kept within VDD. Not yet met: the second
+       recorded redesign reads 17.4, 11.9 and 19.4 mV over the supply but
+       overlaps the reference drivers by up to 1.8 ns, so it waits for a
+       longer non-overlap delay.
      - ``stress`` at tt, ss_cold and ff_hot (row stress_rating, at most
        20 mV over the supply; 300.7 to 450.6 mV on the netlist as built,
        listed in ``signoff/pending``). Junction reverse bias is printed and

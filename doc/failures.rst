@@ -238,12 +238,36 @@ boosted, so it does not hold near VDD - Vt, and during the edges the boosted
 nodes move before the devices that guard them. The largest junction reverse
 bias read 3.30 V at ff_hot, and it is recorded only.
 
-A first redesign added a high-Vt keeper that holds NG at VDD while tracking,
-returned the pull-down into CB instead of VSS, delayed the release of CB by two
-delay cells, loaded the fast internal edges with 20 to 35 fF and drove the boot
-switches from TRACK instead of TRACKON. It read 18.6 and 12.7 mV at tt and
-ss_cold, but 43.3 mV at ff_hot (MNXT gate to drain at turn-on), and with it
-the ``quantizer`` row read one wrong code at ss_cold (sample 9, 2 mV above
-mid-scale). The redesign did not land, and the row stays in
-``signoff/pending`` with the figures of the netlist as built. This is the
-first of three recorded attempts.
+Two redesigns were run, and neither has landed. Both add a high-Vt keeper
+that holds NG at VDD while tracking, return the pull-down into CB instead of
+VSS, keep X at CB until GATE has fallen, hold CB at VSS for two delay cells
+while GATE takes its charge from CT (CB and X had fallen to -0.33 V, which put
+2.12 V across MPX and MNXT), load the fast internal edges with 20 to 35 fF of
+MIM, and drive the boot switches from TRACK instead of TRACKON, because from
+TRACKON the k0 array's return to zero pushed the floating N plates to 1.95 V
+under gates still near VSS.
+
+The first read 18.6 and 12.7 mV at tt and ss_cold but 43.3 mV at ff_hot (MNXT
+gate to drain at turn-on), and with it the ``quantizer`` row read one wrong
+code at ss_cold (sample 9, 2 mV above mid-scale). The second, with a narrower
+MNIN and a wider MPS, read 17.4, 11.9 and 19.4 mV, and ``sample_diff`` and
+``switch_ron`` still held at every corner. Its turn-off takes 1.1 to 2.7 ns
+from TRACK, longer than the 0.74 to 0.9 ns non-overlap delay before HOLD, so
+the tracking switches and the reference drivers overlap by up to 1.8 ns at
+ss_cold and OUT dips by 0.22 V in the bench's 300 ohm stand-in. The non-overlap
+delay in sar_cdac must grow to about 3 ns at ss_cold before this version can
+land, and the whole-circuit rows must then be rerun. Until then the row stays
+in ``signoff/pending`` with the figures of the netlist as built. These are the
+first two of three recorded attempts.
+
+26. Power bench copies one clock apart
+======================================
+
+In the sign-off run of commit ad68de7, ``power`` at tt gave no figure. The
+transistor copy of the logic released RST_INT at 925.2 ns and the RTL at
+939.8 ns, one clock apart, so the codes of the two differed. With the new
+start-up, BIAS_OK rose at 143.4 ns, 0.7 ns after a bench clock edge, and the
+two reset synchronisers resolved that edge differently, which either may. The
+bench's clock now starts at 10 ns instead of 2 ns, which puts BIAS_OK's rise
+mid-cycle. The same run then read t_copy - t_live = 1.0 ns and
+active_power_uw = 319.07.

@@ -66,55 +66,73 @@ The macro's pins are listed below.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run of commit 405e11a made by `.ci/run` on a clean clone
+sign-off run of commit ad68de7 made by `.ci/run` on a clean clone
 (`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
-and temperature points and mismatch samples that each row names). The worst value
-over those runs is given.
+and temperature points and mismatch samples that each row names), except active
+power, which that run did not measure (see below). The worst value over those runs
+is given.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.50 | tt | schematic |
-| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.44 | ff_hot | schematic |
-| Transistor minus model mean code | at most 0.5 | 0.125 | tt | schematic and model |
-| k1 after trim | 0.9 to 1.1 | 0.944 to 1.072 | all | schematic |
+| Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.375 | tt | schematic |
+| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.375 | tt | schematic |
+| Transistor minus model mean code | at most 0.5 | 0.25 | tt | schematic and model |
+| k1 after trim | 0.9 to 1.1 | 0.944 to 1.068 | all | schematic |
 | k2 after trim | 1.854 to 2.266 | 1.906 | ss_cold, 85 C, 1.62 V | schematic |
-| k1, k2 over 10 mismatch samples | as above | 1.018 to 1.032, 1.990 to 2.022 | tt | schematic |
+| k1, k2 over 10 mismatch samples | as above | 1.018 to 1.033, 1.984 to 2.015 | tt | schematic |
 | Differential phase margin, loaded | at least 55 deg | 77.5 deg | ff_hot, -20 C, 1.62 V | schematic |
 | Common-mode phase margin, loaded | at least 55 deg | 62.5 deg | ff_hot, -20 C, 1.62 V | schematic |
 | Bias start-up from a supply ramp | at most 2 us | 1.42 us | ss_cold | schematic |
-| Wake-up from PD release | at most 2 us | 1.16 us | ss_cold | schematic |
-| Idle codes after 12 samples, also over 5 mismatch samples | at most 3 codes | 0.5 | all | schematic |
-| Power-down current, clock running | at most 1 uA | 0.249 uA | ff_hot | schematic, unrouted logic |
-| Active power | at most 900 uW | 318.6 uW | tt | schematic, unrouted logic |
+| Start-up device current after BIAS_OK, share of the core current | at most 1% | 1.4e-4 % | ff_hot, 85 C, 1.98 V | schematic |
+| Wake-up from PD release | at most 2 us | 1.23 us | ss_cold | schematic |
+| Idle codes after 12 samples | at most 3 codes | 0.5 | all | schematic |
+| Idle codes over 5 mismatch samples | at most 3 codes | 1.5 | tt, sample 5 | schematic |
+| Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | schematic |
+| Power-down current, clock running | at most 1 uA | 0.248 uA | ff_hot | schematic, unrouted logic |
+| Active power | at most 900 uW | 319.1 uW | tt | schematic, unrouted logic |
 | SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.2 dB | ff_hot | model from block simulations |
 | Alias rejection near 4 MHz | at least 40 dB | 59.6 dB | ss_cold | model from block simulations |
 | Logic bench mismatches, unknown outputs after reset | 0 | 0, 0 | RTL | Icarus |
 | Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.60 ns, 0.157 ns | flow | OpenROAD |
-| Power-down current, stretch | at most 0.2 uA | 0.249 uA (missed) | ff_hot | schematic, unrouted logic |
+| Device stress of the boot and tracking switches, over the supply | at most 20 mV | 450.6 mV (missed) | ss_cold | schematic |
+| Power-down current, stretch | at most 0.2 uA | 0.248 uA (missed) | ff_hot | schematic, unrouted logic |
 | SNDR, stretch | at least 63 dB | 66.2 dB | ff_hot | model |
 
 The main run converts +FS/4 from power-down release at tt with trim code 6 and
-gives the codes 8 7 8 7 8 10 9 9 10 10 9 9 10 9 10 9 10 9 10 9 10 9 10. The first
+gives the codes 8 7 8 7 9 8 10 10 8 11 9 9 10 9 10 9 10 10 8 11 8 10. The first
 four are the code register's reset value and the three held samples, and the
 model on the same input gives a mean of 9.625 over samples 6 to 21.
 
-Active power splits into 222.5 uW of analog supply, 22.8 uW from the references and
-73.3 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
+Active power comes from `signoff sim signoff/adc.toml power --corner tt --samples 0`
+at commit ad68de7 with the bench's clock phase moved, the change that followed the
+sign-off run (doc/failures.rst, entry 26). It splits into 222.6 uW of analog
+supply, 23.0 uW from the references and 73.5 uW of logic.The model's noise is an estimate from .noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The model bench
 computes the alias rejection from the loop's transfer functions with the measured
-coefficients. The project's own rows (switch on-resistance, sampling error, the
-supply ramp, bias readiness) are met, except the quantizer row at ss_cold and
-ff_hot, which is listed in `signoff/pending` with the other open items.
+coefficients. The project's own rows (switch on-resistance, sampling error,
+quantizer codes, the supply ramp, bias readiness and the start-up device current)
+are met at every corner. The device-stress row is missed: the bootstrapped
+switch's pull-down cascode and its X-node switch see up to 2.28 V drain to source,
+and the row is listed in `signoff/pending` with the other open items. The
+stress bench also records the largest junction reverse bias, 3.30 V at ff_hot, for
+which the kit here states no rating.
+
+The block benches also ran outside CI at five crossings of process, supply,
+temperature and passives (`make crossings`). The whole circuit wakes, starts and
+converts at each of them, but k1 reads 1.134 at ss transistors with low-value
+passives, where the trim runs out of range. doc/crossings.rst holds the figures and
+the runs that made them.
 
 The CPU time of the longest runs is recorded in the table below.
 
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
 | dc_quarter at tt, 22 samples, RTL logic | 311 s, of which about 15 s trim search | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit d63d4da, user time of the whole command |
-| power at tt, transistor copy of the logic | 501 s | 600 s | ngspice's analysis time in the sign-off run above |
-| pd_current at ff_hot, transistor logic | 116 s | 300 s | ngspice's analysis time in the sign-off run above |
+| power at tt, transistor copy of the logic | 622 s | 600 s | user time of the power run named above, whole command (564 s of ngspice analysis in the sign-off run, with eight runs sharing 8 cores) |
+| pd_current at ff_hot, transistor logic | 183 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
-| Whole `.ci/run` on a clean clone | 13 min 21 s wall, 70 min CPU on 8 cores | 30 min | the run above |
+| Whole `.ci/run` on a clean clone | 16 min 48 s wall, 102 min CPU on 8 cores | 30 min | the sign-off run of commit ad68de7 |
+| `make crossings`, four benches at five crossings | 14 min 53 s wall, 70 min CPU on 5 jobs | outside CI | commit d03ca01 |
 
 ## 3. Use
 
@@ -130,5 +148,6 @@ are those of the trimmed circuit.
 
 ## 4. Documents
 
-doc/design_review.rst holds the review findings and the runs that cover them, and
-doc/failures.rst the design failures met on the way with their causes and fixes.
+doc/design_review.rst holds the review findings and the runs that cover them,
+doc/failures.rst the design failures met on the way with their causes and fixes, and
+doc/crossings.rst the block benches at the crossings of the specification's ranges.

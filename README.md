@@ -128,7 +128,7 @@ The CPU time of the longest runs is recorded in the table below.
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
 | dc_quarter at tt, 22 samples, RTL logic | 311 s, of which about 15 s trim search | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit d63d4da, user time of the whole command |
-| power at tt, transistor copy of the logic | 622 s | 600 s | user time of the power run named above, whole command (564 s of ngspice analysis in the sign-off run, with eight runs sharing 8 cores) |
+| power at tt, transistor copy of the logic | 622 s, over its budget | 600 s | user time of the power run named above, whole command (564 s of ngspice analysis in the sign-off run, with eight runs sharing 8 cores) |
 | pd_current at ff_hot, transistor logic | 183 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
 | Whole `.ci/run` on a clean clone | 16 min 48 s wall, 102 min CPU on 8 cores | 30 min | the sign-off run of commit ad68de7 |

@@ -66,11 +66,11 @@ The macro's pins are listed below.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run of commit ad68de7 made by `.ci/run` on a clean clone
+sign-off run of commit 7fc792a made by `.ci/run` on a clean clone
 (`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
-and temperature points and mismatch samples that each row names), except active
-power, which that run did not measure (see below). The worst value over those runs
-is given.
+and temperature points and mismatch samples that each row names). The worst value
+over those runs is given. The verdict of that run is SIGNOFF OPEN, with the
+device-stress row as its only failing item.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -103,10 +103,8 @@ gives the codes 8 7 8 7 9 8 10 10 8 11 9 9 10 9 10 9 10 10 8 11 8 10. The first
 four are the code register's reset value and the three held samples, and the
 model on the same input gives a mean of 9.625 over samples 6 to 21.
 
-Active power comes from `signoff sim signoff/adc.toml power --corner tt --samples 0`
-at commit ad68de7 with the bench's clock phase moved, the change that followed the
-sign-off run (doc/failures.rst, entry 26). It splits into 222.6 uW of analog
-supply, 23.0 uW from the references and 73.5 uW of logic.The model's noise is an estimate from .noise, since ngspice has no
+Active power splits into 222.6 uW of analog supply, 23.0 uW from the references
+and 73.5 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The model bench
 computes the alias rejection from the loop's transfer functions with the measured
 coefficients. The project's own rows (switch on-resistance, sampling error,
@@ -128,10 +126,10 @@ The CPU time of the longest runs is recorded in the table below.
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
 | dc_quarter at tt, 22 samples, RTL logic | 311 s, of which about 15 s trim search | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit d63d4da, user time of the whole command |
-| power at tt, transistor copy of the logic | 622 s, over its budget | 600 s | user time of the power run named above, whole command (564 s of ngspice analysis in the sign-off run, with eight runs sharing 8 cores) |
-| pd_current at ff_hot, transistor logic | 183 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
+| power at tt, transistor copy of the logic | 565 s | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores; 622 s of user time for the whole command run alone at commit 1895c0c, over its budget |
+| pd_current at ff_hot, transistor logic | 163 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
-| Whole `.ci/run` on a clean clone | 16 min 48 s wall, 102 min CPU on 8 cores | 30 min | the sign-off run of commit ad68de7 |
+| Whole `.ci/run` on a clean clone | 16 min 48 s wall, 108 min CPU on 8 cores | 30 min | the sign-off run of commit 7fc792a |
 | `make crossings`, four benches at five crossings | 14 min 53 s wall, 70 min CPU on 5 jobs | outside CI | commit d03ca01 |
 
 ## 3. Use

@@ -93,7 +93,9 @@ let is1_avg   = 1e30
 let icore_avg = 1e30
 meas tran is1_avg   avg @m.xbias.xs1.msky130_fd_pr__nfet_01v8[id] from=$&t_a to=$&t_pd_on
 meas tran icore_avg avg @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id] from=$&t_a to=$&t_pd_on
-let measured = (abs(is1_avg) lt 1e29) and (abs(icore_avg) lt 1e29)
+* A window past the end of the run averages nothing and reads zero
+let t_end = time[length(time) - 1]
+let measured = (abs(is1_avg) lt 1e29) and (abs(icore_avg) lt 1e29) and (t_pd_on lt t_end)
 if (ok_end gt 0.5) and (measured gt 0.5)
   if icore_avg gt 1e-7
     let is1_na   = abs(is1_avg)*1e9

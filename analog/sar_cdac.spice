@@ -13,13 +13,35 @@
 * ----------------------------------------------------------------------------
 
 * Non-overlap
-* The reference drivers (HOLD) and the tracking switches (TRACKON) are never on
-* together. Each turns off at once on its own edge of TRACK and turns on only
-* after the delay cell, which is about 0.4 ns at tt and 0.8 ns at ss_cold.
-xdelay   TRACK          VSS VSS VDD VDD TRACKD  sky130_fd_sc_hd__dlygate4sd3_1
+* The reference drivers (HOLD) and the tracking switches are never on
+* together. HOLD falls at once on the rise of TRACK, and the boot switches
+* start their boost only after TRACKE and two inverters of their own. HOLD
+* rises once TRACKD has fallen, after two delay cells and a slow stage, 1.1 to
+* 1.6 ns after TRACK at ff_hot and tt and 2.2 ns at ss_cold. The boot switches
+* take 0.8, 1.1 and 1.8 ns to pull their gates down, since their pull-down
+* follows CB, which falls only as fast as GATE can follow. The slow stage is
+* the same kind of discharge (a short nfet into a MIM load), so the delay
+* follows the boot switches over the corners, and the delay cells keep it
+* from shrinking as fast at ff. The stress bench prints the smallest gap
+* (nonoverlap_ns), and the first comparator decision comes half a clock after
+* edge 1, so the references have recovered by then.
+xdelay1  TRACK          VSS VSS VDD VDD TRACKD1 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay2  TRACKD1        VSS VSS VDD VDD TRACKD2 sky130_fd_sc_hd__dlygate4sd3_1
+xdelayi  TRACKD2        VSS VSS VDD VDD TRACKD2B sky130_fd_sc_hd__inv_1
+* Slow stage: a fall through the narrow MNSL and a rise through the narrow
+* MPSL into about 65 fF. The fall sets when HOLD rises; the rise sets when
+* HOLDK falls after TRACK rises.
+xmpsl    TRACKS TRACKD2B VDD VDD sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xmnsl    TRACKS TRACKD2B VSS VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xcsl     TRACKS VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xdelayo1 TRACKS         VSS VSS VDD VDD TRACKSB sky130_fd_sc_hd__inv_1
+xdelayo2 TRACKSB        VSS VSS VDD VDD TRACKD  sky130_fd_sc_hd__inv_1
 xhold    TRACK TRACKD   VSS VSS VDD VDD HOLD    sky130_fd_sc_hd__nor2_2
 xholdb   HOLD           VSS VSS VDD VDD HOLDB   sky130_fd_sc_hd__inv_2
-xtrackon TRACK TRACKD   VSS VSS VDD VDD TRACKON sky130_fd_sc_hd__and2_1
+* k0 select: HOLDK = HOLD or (TRACK and TRACKSB). It rises just after HOLD,
+* and after TRACK rises it stays high until TRACKSB falls, so the k0 array
+* keeps its code until the tracking switches are on.
+xholdk   TRACK TRACKSB HOLD VSS VSS VDD VDD HOLDK sky130_fd_sc_hd__a21o_1
 xtopg    TOPRST         VSS VSS VDD VDD TOPG    sky130_fd_sc_hd__inv_2
 
 * Main array selects
@@ -46,23 +68,33 @@ xpgn0    B0B HOLD       VSS VSS VDD VDD PGN0    sky130_fd_sc_hd__nand2_1
 xngn0    B0B HOLDB      VSS VSS VDD VDD NGN0    sky130_fd_sc_hd__nor2_1
 
 * k0 array selects
-* While HOLD is low the array sits at its zero state (P plates at VREFN, N plates
-* at VREFP). With HOLD high it carries the code on K3..K0.
-xkp3     K3  HOLD       VSS VSS VDD VDD KGP3    sky130_fd_sc_hd__nand2_1
+* While HOLDK is low the array sits at its zero state (P plates at VREFN, N
+* plates at VREFP). With HOLDK high it carries the code on K3..K0. HOLDK rises
+* just after HOLD, once the main plates are driven, and falls only after the
+* tracking switches are on. A return to zero while the main bottom plates
+* float between driver and switch pushed the floating N plates to 1.75 V,
+* over the supply (ss_cold); a k0 step while they float moves the top plates
+* with nothing to hold them.
+xkp3     K3  HOLDK      VSS VSS VDD VDD KGP3    sky130_fd_sc_hd__nand2_1
 xkn3     KGP3           VSS VSS VDD VDD KGN3    sky130_fd_sc_hd__inv_1
-xkp2     K2  HOLD       VSS VSS VDD VDD KGP2    sky130_fd_sc_hd__nand2_1
+xkp2     K2  HOLDK      VSS VSS VDD VDD KGP2    sky130_fd_sc_hd__nand2_1
 xkn2     KGP2           VSS VSS VDD VDD KGN2    sky130_fd_sc_hd__inv_1
-xkp1     K1  HOLD       VSS VSS VDD VDD KGP1    sky130_fd_sc_hd__nand2_1
+xkp1     K1  HOLDK      VSS VSS VDD VDD KGP1    sky130_fd_sc_hd__nand2_1
 xkn1     KGP1           VSS VSS VDD VDD KGN1    sky130_fd_sc_hd__inv_1
-xkp0     K0  HOLD       VSS VSS VDD VDD KGP0    sky130_fd_sc_hd__nand2_1
+xkp0     K0  HOLDK      VSS VSS VDD VDD KGP0    sky130_fd_sc_hd__nand2_1
 xkn0     KGP0           VSS VSS VDD VDD KGN0    sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Tracking switches
 * ----------------------------------------------------------------------------
 
-xbootp VDD VSS TRACKON OUTP GATEP boot_switch
-xbootn VDD VSS TRACKON OUTN GATEN boot_switch
+* The boot switches take TRACK through one short delay cell (TRACKE, 0.1 to
+* 0.3 ns later), so that the drivers behind the select gates are off before
+* the boost starts. Their own two inverters and the slow boost (0.5 to 1 ns)
+* add to it. The k0 array returns to zero only after they are on (HOLDK).
+xtracke  TRACK          VSS VSS VDD VDD TRACKE  sky130_fd_sc_hd__dlygate4sd1_1
+xbootp VDD VSS TRACKE OUTP GATEP boot_switch
+xbootn VDD VSS TRACKE OUTN GATEN boot_switch
 
 * Widths in proportion to the group capacitance for equal time constants
 xmtfp      BFP    GATEP   OUTP   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58

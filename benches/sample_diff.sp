@@ -7,8 +7,9 @@ sample_diff: sampled top-plate difference against ideal charge sharing
 * from the start code T = 8. The array's own gain g = C_u/C_total is taken from
 * the step that B3 makes on edge 2 of the same sample, so parasitics of the top
 * plates cancel and only sampling errors remain. sample_error_pct is read just
-* before edge 2. edge1_error_pct is read at edge 1, where the comparator
-* decides, and adds the recovery of the references through the bench's 50 ohm.
+* before edge 2. edge1_error_pct is read just before the comparator clock rises
+* for the first bit, half a clock after edge 1, and adds the recovery of the
+* references through the bench's 50 ohm.
 
 .param tclk   = 15.625n
 .param tedge0 = 120n
@@ -72,14 +73,14 @@ let vd = v(topp) - v(topn)
 let vref = v(vrp_s) - v(vrn_s)
 meas tran vr find vref at=1n
 
-* Top-plate difference at edge 1, before edge 2 and before edge 3
-meas tran early0 find vd at=135.3n
+* Top-plate difference at the first decision, before edge 2 and before edge 3
+meas tran early0 find vd at=143.1n
 meas tran late0  find vd at=150.7n
 meas tran step0  find vd at=166.5n
-meas tran early1 find vd at=385.3n
+meas tran early1 find vd at=393.1n
 meas tran late1  find vd at=400.7n
 meas tran step1  find vd at=416.5n
-meas tran early2 find vd at=635.3n
+meas tran early2 find vd at=643.1n
 meas tran late2  find vd at=650.7n
 meas tran step2  find vd at=666.5n
 

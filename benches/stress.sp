@@ -4,7 +4,8 @@ stress: oxide and channel voltages of the tracking switches and their gate drive
 * ----------------------------------------------------------------------------
 * Four samples at the highest op-amp output of a 0.9 FS input, P side high in
 * the first and third and N side high in the second and fourth, then a
-* power-down. scripts/stress.py reads every device voltage from stress.txt.
+* power-down. scripts/stress.py reads every device voltage from stress.txt,
+* and the gates of the reference drivers for the non-overlap at each edge.
 
 .param tclk   = 15.625n
 .param ts     = 250n
@@ -106,11 +107,16 @@ set wr_singlescale
 set wr_vecnames
 
 * Device nodes only
-set nodes = ( v(vdd) v(outp) v(outn) v(xdut.trackon) v(xdut.gatep) v(xdut.gaten)
+set nodes = ( v(vdd) v(outp) v(outn) v(track) v(xdut.gatep) v(xdut.gaten)
 + v(xdut.xbootp.trackb) v(xdut.xbootp.ct) v(xdut.xbootp.cb) v(xdut.xbootp.ng) v(xdut.xbootp.x)
++ v(xdut.xbootp.tracki) v(xdut.xbootp.qb)
 + v(xdut.xbootn.trackb) v(xdut.xbootn.ct) v(xdut.xbootn.cb) v(xdut.xbootn.ng) v(xdut.xbootn.x)
++ v(xdut.xbootn.tracki) v(xdut.xbootn.qb)
 + v(xdut.bfp) v(xdut.bdp) v(xdut.bm3p) v(xdut.bm2p) v(xdut.bm1p) v(xdut.bm0p)
-+ v(xdut.bfn) v(xdut.bdn) v(xdut.bm3n) v(xdut.bm2n) v(xdut.bm1n) v(xdut.bm0n) )
++ v(xdut.bfn) v(xdut.bdn) v(xdut.bm3n) v(xdut.bm2n) v(xdut.bm1n) v(xdut.bm0n)
++ v(vrefp) v(vrefn) v(xdut.hold) v(xdut.holdb)
++ v(xdut.pgp3) v(xdut.pgp2) v(xdut.pgp1) v(xdut.pgp0) v(xdut.ngp3) v(xdut.ngp2) v(xdut.ngp1) v(xdut.ngp0)
++ v(xdut.pgn3) v(xdut.pgn2) v(xdut.pgn1) v(xdut.pgn0) v(xdut.ngn3) v(xdut.ngn2) v(xdut.ngn1) v(xdut.ngn0) )
 save $nodes
 
 tran 0.05n 1500n

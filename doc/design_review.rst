@@ -64,6 +64,10 @@ The first round found nine faults, listed in the table below.
      - degrades margin
      - Top plates open on the rising edge, tracking switches after the local
        non-overlap delay, bottom plates and k0 array on the falling edge.
+       The comparator clock rises on the falling edges after edges 1, 3, 5
+       and 7, half a clock later than the plan's table, so the references
+       have recovered from the plates' first switching when the first bit
+       is decided (doc/failures.rst, entry 27).
      - ``sample_diff`` (row sampled_difference, within 1% at every corner).
        The logic bench ``logic_tb`` checks the order and the half-clock gaps
        of TOPRST and TRACK on every sample.
@@ -204,15 +208,19 @@ resistor models at tt. The five findings are listed in the table below.
        source, and no deck held the tracking switches at the highest op-amp
        output.
      - hides or invents overstress
-     - A keeper or second cascode on the pull-down's middle node, with every
-       device on the boosted node kept within VDD. Not yet met: the second
-       recorded redesign reads 17.4, 11.9 and 19.4 mV over the supply but
-       overlaps the reference drivers by up to 1.8 ns, so it waits for a
-       longer non-overlap delay.
-     - ``stress`` at tt, ss_cold and ff_hot (row stress_rating, at most
-       20 mV over the supply; 300.7 to 450.6 mV on the netlist as built,
-       listed in ``signoff/pending``). Junction reverse bias is printed and
-       recorded (3.30 V at ff_hot).
+     - A high-Vt keeper on the pull-down's middle node, the pull-down
+       returned into CB, and an edge order that keeps every device on the
+       boosted node within VDD (doc/failures.rst, entries 25 and 27). The
+       slower turn-off that this order needs is covered by a longer
+       non-overlap delay in sar_cdac that follows the boot switch over the
+       corners, the k0 array's return to zero held until the tracking
+       switches are on, and the first comparator decision moved half a clock
+       after edge 1.
+     - ``stress`` at tt, ss_cold and ff_hot: row stress_rating (at most
+       20 mV over the supply) and row track_nonoverlap (at least 0.2 ns
+       between each plate's tracking switch and its reference drivers, both
+       edges). Junction reverse bias is printed and recorded. The same bench
+       at the five crossings is recorded in doc/crossings.rst.
    * - 17
      - An overload reset that publishes mid-scale makes the output fall as
        the input rises above 0.924 FS.

@@ -271,3 +271,55 @@ two reset synchronisers resolved that edge differently, which either may. The
 bench's clock now starts at 10 ns instead of 2 ns, which puts BIAS_OK's rise
 mid-cycle. The same run then read t_copy - t_live = 1.0 ns and
 active_power_uw = 319.07.
+
+27. Boot switch, third redesign: the non-overlap and the first decision
+=======================================================================
+
+The ``stress`` bench now also prints nonoverlap_ns: for each tracked plate,
+the smallest gap between its tracking switch conducting (gate 0.2 V past the
+nearer of source and drain) and a reference driver on the same plate
+conducting (gate 0.2 V past its reference side), at both edges. On the second
+redesign of entry 25 it read -1.19, -2.00 and -0.83 ns at tt, ss_cold and
+ff_hot: the gates fell 1.2 to 1.8 ns (tt) and 2.0 to 2.8 ns (ss_cold) after
+TRACK, while HOLD rose after one delay cell.
+
+- Five dlygate4sd3 cells in place of one gave only 2.2 ns at ss_cold (0.38 ns
+  a cell there, 0.41 ns at tt), since the cells barely slow at ss while the
+  boot switch does. The delay became delay cells and a slow stage, a short
+  nfet discharging a MIM load like the boot switch's own CB pull-down, so it
+  follows the boot switch over the corners.
+- The rising edge then read 0.10 ns at ff_hot: the drivers behind the select
+  gates turn off 0.2 ns after TRACK rises. A short delay cell before the boot
+  switches (TRACKE) widened it, but stress read 131.8 mV at ss_cold: the k0
+  array's return to zero, at HOLD's fall, pushed the floating N plates to
+  1.75 V under gates still near VSS. The k0 selects now take HOLDK = HOLD or
+  (TRACK and TRACKSB), which keeps the k0 code until the tracking switches
+  are on and rises just after HOLD.
+- X rose 21 mV over the supply at the end of the turn-off (ff_hot). A 2 x 2 um
+  MIM on X holds it; 3 x 3 um slowed X enough to lift GATE - CB to 19.5 mV
+  over at ss_cold.
+- With HOLD 2.2 to 2.8 ns after TRACK at ss_cold, ``quantizer`` read one wrong
+  code at ss_cold (sample 9, 2 mV above mid-scale, read as 7). A copy of the
+  deck that saved the top plates showed the references 4.4 mV low (795.6 mV)
+  when the comparator clock rose on edge 1, 5.5 ns after HOLD, and the top
+  difference at -0.12 mV instead of +1.30 mV: the references recover through
+  the bench's 50 ohm into 21.8 pF of decoupling, 2.2 ns a time constant.
+  ``sample_diff`` read edge1_error_pct = 1.17 % there, against 0.55 % on
+  commit 1f4344d. A faster turn-off was tried: MNQ at 2 um read 60 to 78 mV
+  over the supply (GATE lagging CB, MNXG gate to source); MNQ at 1 um and an
+  inv_2 on TRACKB bring the turn-off at ss_cold from 2.8 to 1.8 ns with MPS
+  widened to 3 um (at 2 um GATE lagged CB by 1.66 V at ss_cold). The sample
+  still read 7.
+- Fix: the comparator clock rises on the falling edge after edges 1, 3, 5 and
+  7 and falls half a clock after the edge on which its decision is read. The
+  first decision then comes 13 ns after HOLD at ss_cold. ``sample_diff`` reads
+  edge1_error_pct = 0.03 % at ss_cold at the new decision point, and
+  ``quantizer`` reads code_errors = 0 at tt, ss_cold and ff_hot.
+- At the crossing ss_hot (ss, 1.98 V, 85 C) stress read 22.2 mV: CB dipped
+  below VSS at turn-on, against MNQD's clamp, with the wider MPS drawing more
+  charge from CT. MNQD at 8 um in place of 6 um reads 16.7 mV there.
+
+As built, ``stress`` reads overstress_mv = 14.8, 13.9 and 12.7 mV and
+nonoverlap_ns = 0.489, 0.442 and 0.297 ns at tt, ss_cold and ff_hot, with
+the figures at the five crossings in doc/crossings.rst. This is the third of
+three recorded attempts, and it meets the row.

@@ -73,10 +73,15 @@ module adc_ctrl (
         if (!reset_n) TRACK <= 1'b0;
         else          TRACK <= (phase >= 4'd9);
 
-    // Comparator clock, high after edges 1, 3, 5 and 7
-    always_ff @(posedge clock or negedge reset_n)
+    // Comparator clock, high from the falling edge after edges 1, 3, 5 and 7
+    // to the falling edge after the next one
+    // The decision is read on the rising edge in the middle of the pulse. The
+    // half clock of delay gives the first bit's plates time to settle after
+    // the local non-overlap delay, which holds the reference drivers off for
+    // 1 to 2.3 ns after TRACK falls.
+    always_ff @(negedge clock or negedge reset_n)
         if (!reset_n) CLKC <= 1'b0;
-        else          CLKC <= next_phase[0] && (next_phase <= 4'd7);
+        else          CLKC <= phase[0] && (phase <= 4'd7);
 
     // Successive approximation
     // The comparator clocked on edge 2k-1 is read on edge 2k, which keeps its

@@ -4,6 +4,11 @@
 # ----------------------------------------------------------------------------
 """Largest oxide, channel and junction voltages of the sampling devices.
 
+It also prints the smallest non-overlap between each tracked plate's
+tracking switch and the reference drivers on the same plate: the tracking
+switch conducts once its gate is VTH_ON past the nearer of its source and
+drain, a driver once its gate is VTH_ON past its reference side.
+
 The device list is taken from the schematics: every MOSFET of each boot_switch
 instance in sar_cdac, and every sar_cdac MOSFET whose gate is a boot_switch
 GATE. Their terminal nets are mapped through the deck's sar_cdac instance onto
@@ -121,8 +126,9 @@ def resolve(net, ports, prefix):
     return prefix + net
 
 
-def devices(deck, cdac_file, switch_file, cdac="sar_cdac", switch="boot_switch", gate_port="gate"):
-    """Devices under test as (name, 'n' or 'p', {d, g, s, b: node})."""
+def cdac_context(deck, cdac_file, switch_file, cdac="sar_cdac", switch="boot_switch",
+                 gate_port="gate"):
+    """The array's body, its port map in the deck, and its boot switches' GATE nodes."""
     cdac_cells = read_subckts(cdac_file)
     switch_cells = read_subckts(switch_file)
     if cdac not in cdac_cells:
@@ -142,7 +148,7 @@ def devices(deck, cdac_file, switch_file, cdac="sar_cdac", switch="boot_switch",
                  for port, net in port_map(cdac_ports, top_nets, top_name).items()}
     top_prefix = top_name + "."
 
-    found = []
+    switches = []
     gates = set()
     for name, nets, model in cdac_body:
         if model != switch:
@@ -150,23 +156,78 @@ def devices(deck, cdac_file, switch_file, cdac="sar_cdac", switch="boot_switch",
         inner = {port: resolve(net, top_ports, top_prefix)
                  for port, net in port_map(switch_ports, nets, top_prefix + name).items()}
         gates.add(inner[gate_port])
-        for fet, fet_nets, fet_model in switch_body:
-            kind = FET_MODEL.match(fet_model)
-            if kind:
-                found.append(fet_device(top_prefix + name + "." + fet, kind.group(1), fet_nets,
-                                        inner, top_prefix + name + "."))
+        switches.append((top_prefix + name, inner))
     if not gates:
         raise StressError("%s holds no %s" % (cdac, switch))
+    return {"body": cdac_body, "ports": top_ports, "prefix": top_prefix, "gates": gates,
+            "switches": switches, "switch_body": switch_body}
 
-    tracking = 0
-    for name, nets, model in cdac_body:
+
+def tracking_switches(context):
+    """The array's MOSFETs whose gate is a boot switch GATE, as (name, kind, nets)."""
+    found = []
+    for name, nets, model in context["body"]:
         kind = FET_MODEL.match(model)
-        if kind and len(nets) == 4 and resolve(nets[1], top_ports, top_prefix) in gates:
-            found.append(fet_device(top_prefix + name, kind.group(1), nets, top_ports, top_prefix))
-            tracking += 1
-    if not tracking:
-        raise StressError("no %s MOSFET is driven by a %s gate" % (cdac, switch))
+        if kind and len(nets) == 4 and \
+                resolve(nets[1], context["ports"], context["prefix"]) in context["gates"]:
+            found.append((name, kind.group(1), nets))
+    if not found:
+        raise StressError("no sar_cdac MOSFET is driven by a boot_switch gate")
     return found
+
+
+def devices(deck, cdac_file, switch_file, **names):
+    """Devices under test as (name, 'n' or 'p', {d, g, s, b: node})."""
+    context = cdac_context(deck, cdac_file, switch_file, **names)
+    found = []
+    for prefix, inner in context["switches"]:
+        for fet, fet_nets, fet_model in context["switch_body"]:
+            kind = FET_MODEL.match(fet_model)
+            if kind:
+                found.append(fet_device(prefix + "." + fet, kind.group(1), fet_nets,
+                                        inner, prefix + "."))
+    for name, kind, nets in tracking_switches(context):
+        found.append(fet_device(context["prefix"] + name, kind, nets, context["ports"],
+                                context["prefix"]))
+    return found
+
+
+def plates(deck, cdac_file, switch_file, track_port="track", **names):
+    """Each tracked plate with its tracking switch and the reference drivers on it.
+
+    A plate is the terminal of a tracking switch that is not a port of the
+    array; its drivers are the other MOSFETs of the array with a drain or
+    source on that plate. Returns the deck node of TRACK and a list of
+    (plate node, [tracking device], [driver devices]).
+    """
+    context = cdac_context(deck, cdac_file, switch_file, **names)
+    ports, prefix, body = context["ports"], context["prefix"], context["body"]
+    if track_port not in ports:
+        raise StressError("sar_cdac has no port %s" % track_port)
+    tracking = tracking_switches(context)
+    tracking_names = {name for name, _, _ in tracking}
+    found = {}
+    for name, kind, nets in tracking:
+        inner = [net for net in (nets[0], nets[2]) if net not in ports]
+        if len(inner) != 1:
+            raise StressError("tracking switch %s has %d terminals inside the array, expected 1"
+                              % (name, len(inner)))
+        plate = resolve(inner[0], ports, prefix)
+        found.setdefault(plate, ([], []))[0].append(
+            fet_device(prefix + name, kind, nets, ports, prefix))
+    for name, nets, model in body:
+        kind = FET_MODEL.match(model)
+        if not kind or name in tracking_names or len(nets) != 4:
+            continue
+        for terminal in (nets[0], nets[2]):
+            node = resolve(terminal, ports, prefix)
+            if node in found:
+                found[node][1].append(fet_device(prefix + name, kind.group(1), nets, ports, prefix))
+                break
+    for plate, (_, drivers) in found.items():
+        if not drivers:
+            raise StressError("plate %s has no reference driver" % plate)
+    return ports[track_port], [(plate, pair[0], pair[1]) for plate, pair in sorted(found.items())]
 
 
 def fet_device(name, kind, nets, ports, prefix):
@@ -275,6 +336,121 @@ def worst(waves, device_list):
     return oxide_worst, junction_worst
 
 
+# ----------------------------------------------------------------------------
+# Non-overlap of the tracking switches and the reference drivers
+# ----------------------------------------------------------------------------
+
+# A device counts as conducting once its gate is this far past the nearer of
+# source and drain, which lies below the threshold of every kit corner here.
+VTH_ON = 0.2
+
+
+def conduction(kind, volts):
+    """How far a device's gate is past conduction (VTH_ON), over time."""
+    sign = 1.0 if kind == "n" else -1.0
+    gate, drain, source = volts["g"], volts["d"], volts["s"]
+    return np.maximum(sign * (gate - source), sign * (gate - drain)) - VTH_ON
+
+
+def driven(kind, volts, rail):
+    """How far a driver's gate is past conduction from its rail terminal.
+
+    A driver counts as on only by its gate against its reference side. A
+    floating plate pushed past a rail can also make the driver conduct from
+    the plate side, but that is not the driver turned on.
+    """
+    sign = 1.0 if kind == "n" else -1.0
+    return sign * (volts["g"] - volts[rail]) - VTH_ON
+
+
+def crossings(time, signal):
+    """Zero crossings of a trace as (time, +1 rising or -1 falling), interpolated."""
+    found = []
+    above = signal > 0.0
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        a, b = signal[index], signal[index + 1]
+        t = time[index] + (time[index + 1] - time[index]) * (-a) / (b - a)
+        found.append((float(t), 1 if b > a else -1))
+    return found
+
+
+def intervals(time, margin):
+    """Spans (start, end) over which a conduction margin is above zero."""
+    spans = []
+    start = float(time[0]) if margin[0] > 0.0 else None
+    for t, direction in crossings(time, margin):
+        if direction > 0:
+            start = t
+        elif start is not None:
+            spans.append((start, t))
+            start = None
+    if start is not None:
+        spans.append((start, float(time[-1])))
+    return spans
+
+
+def separation(switch, driver):
+    """Gap between a switch span and a driver span, as (seconds, time, order).
+
+    Disjoint spans give the time from the end of the earlier to the start of
+    the later; overlapping spans give minus the overlap, ordered by which
+    started first. The time is where the later span starts.
+    """
+    if switch[1] <= driver[0]:
+        return driver[0] - switch[1], driver[0], "switch to driver"
+    if driver[1] <= switch[0]:
+        return switch[0] - driver[1], switch[0], "driver to switch"
+    overlap = min(switch[1], driver[1]) - max(switch[0], driver[0])
+    order = "driver to switch" if driver[0] <= switch[0] else "switch to driver"
+    return -overlap, max(switch[0], driver[0]), order
+
+
+def starts_between(spans, edges, direction, device):
+    """After every TRACK edge of one direction the device conducts before the next edge."""
+    for index, (start, edge) in enumerate(edges):
+        if edge != direction:
+            continue
+        end = edges[index + 1][0] if index + 1 < len(edges) else None
+        if not any(span[1] >= start and (end is None or span[0] <= end) for span in spans):
+            raise StressError("the %s never conducts after the %s TRACK edge at %.2f ns"
+                              % (device, "rising" if edge > 0 else "falling", start * 1e9))
+
+
+def nonoverlap(waves, vdd, track, plate_list):
+    """Smallest gap between a plate's tracking switch and its reference drivers.
+
+    A conducting span of the switch and one of the drivers on the same plate
+    are separated by the time from the end of one to the start of the other;
+    spans that overlap count as minus the overlap. Returns (seconds, plate,
+    time the later span starts, 'switch to driver' or 'driver to switch').
+    """
+    if "time" not in waves:
+        raise StressError("no time column")
+    if track not in waves:
+        raise StressError("no column for node %s" % track)
+    time = waves["time"]
+    edges = crossings(time, waves[track] - vdd / 2.0)
+    if not any(d > 0 for _, d in edges) or not any(d < 0 for _, d in edges):
+        raise StressError("TRACK (%s) has no rising and falling edge" % track)
+    tightest = None
+    for plate, tracks, drivers in plate_list:
+        switch = intervals(time, np.max([conduction(kind, terminal_voltages(waves, nodes))
+                                         for _, kind, nodes in tracks], axis=0))
+        driver = intervals(time, np.max([driven(kind, terminal_voltages(waves, nodes),
+                                                "s" if nodes["d"] == plate else "d")
+                                         for _, kind, nodes in drivers], axis=0))
+        starts_between(switch, edges, 1, "tracking switch of %s" % plate)
+        starts_between(driver, edges, -1, "reference driver of %s" % plate)
+        for one in switch:
+            for other in driver:
+                gap, when, order = separation(one, other)
+                if tightest is None or gap < tightest[0]:
+                    tightest = (gap, plate, when, order)
+    if tightest is None:
+        raise StressError("no plate to judge")
+    return tightest
+
+
 def supply():
     text = os.environ.get("SIGNOFF_VDD")
     if not text:
@@ -303,6 +479,8 @@ def main(argv=None):
         device_list = devices(args.deck, args.cdac, args.switch)
         waves = read_waves(os.path.join(folder, args.file))
         oxide, junction = worst(waves, device_list)
+        track, plate_list = plates(args.deck, args.cdac, args.switch)
+        gap = nonoverlap(waves, vdd, track, plate_list)
     except StressError as error:
         print("stress: %s" % error, file=sys.stderr)
         return 1
@@ -314,6 +492,9 @@ def main(argv=None):
     print("worst junction: %s %s %.3f V at %.2f ns"
           % (junction[1], PAIRS[junction[2]], junction[0], junction[3] * 1e9))
     print("devices judged: %d" % len(device_list))
+    print("nonoverlap_ns = %.3f" % (gap[0] * 1e9))
+    print("tightest non-overlap: plate %s, %s, the later on at %.2f ns, %d plates"
+          % (gap[1], gap[3], gap[2] * 1e9, len(plate_list)))
     return 0
 
 

@@ -17,7 +17,7 @@ import stress  # noqa: E402
 
 VDD = 2.0
 NODES = ["vdd", "outp", "track", "xdut.gatep", "xdut.xboot.ng", "xdut.xboot.x",
-         "xdut.xboot.ct", "xdut.bp"]
+         "xdut.xboot.ct", "xdut.bp", "hold", "vref"]
 
 # Every device of the reduced netlists stays at or below 1.5 V here.
 QUIET = {
@@ -29,18 +29,36 @@ QUIET = {
     "xdut.xboot.x": 1.5,
     "xdut.xboot.ct": 1.5,
     "xdut.bp": 1.0,
+    "hold": 1.5,
+    "vref": 0.5,
 }
+
+# One tracking phase, 1 ns a point: HOLD falls by index 29, TRACK is high from
+# 30 to 34, the tracking switch's gate from 31 to 34, HOLD is back at 36. The
+# tracking margin (gate 0.5 V over OUT, less 0.2 V) falls through zero at
+# 34.30 ns and HOLD's (1.0 V over VREF, less 0.2 V) rises through it at
+# 35.47 ns, 1.167 ns later; on the rising edge the gap is 28.53 to 30.70 ns.
+def phase(track_at, gate_at, gate_end, hold_off, hold_on):
+    events = [(hold_off, {"hold": 0.0})]
+    events += [(index, {"hold": 0.0}) for index in range(hold_off, hold_on)]
+    events += [(index, {"track": 1.5}) for index in range(track_at, track_at + 5)]
+    events += [(index, {"xdut.gatep": 1.5}) for index in range(gate_at, gate_end + 1)]
+    return events
+
+
+PHASE = phase(30, 31, 34, 29, 36)
 
 
 # ----------------------------------------------------------------------------
 # Synthetic records
 # ----------------------------------------------------------------------------
 
-def record(*events, points=40):
-    """Quiet waveforms with each event's node values planted at its own time."""
+def record(*events, points=40, phases=PHASE):
+    """Quiet waveforms and one tracking phase, with each event's node values
+    planted at its own time."""
     time = np.arange(points) * 1e-9
     wave = {name: np.full(points, value) for name, value in QUIET.items()}
-    for index, values in events:
+    for index, values in list(phases) + list(events):
         for name, value in values.items():
             wave[name][index] = value
     return time, wave
@@ -204,6 +222,106 @@ def test_worst_device_in_either_order(first, second, name, pair, volts):
     time, wave = record((8, first), (30, second))
     oxide, _ = stress.worst(dict(wave, time=time), case_devices())
     assert oxide[:3] == (pytest.approx(volts), name, pair)
+
+
+# ----------------------------------------------------------------------------
+# Non-overlap
+# ----------------------------------------------------------------------------
+
+def case_plates():
+    return stress.plates(os.path.join(CASES, "deck.sp"), os.path.join(CASES, "cdac.spice"),
+                         os.path.join(CASES, "switch.spice"))
+
+
+def test_plates_from_reduced_netlists():
+    track, found = case_plates()
+    assert track == "track"
+    assert [(plate, [d[0] for d in tracks], [d[0] for d in drivers])
+            for plate, tracks, drivers in found] == [("xdut.bp", ["xdut.xmt"], ["xdut.xmr"])]
+
+
+def test_project_plates_each_have_drivers_and_are_saved():
+    track, found = stress.plates(os.path.join(ROOT, "benches", "stress.sp"),
+                                 os.path.join(ROOT, "analog", "sar_cdac.spice"),
+                                 os.path.join(ROOT, "analog", "boot_switch.spice"))
+    assert len(found) == 12
+    assert all(len(drivers) == 2 for _, _, drivers in found)
+    with open(os.path.join(ROOT, "benches", "stress.sp")) as handle:
+        saved = set(re.findall(r"v\(([^)]+)\)", handle.read().split(".control", 1)[1]))
+    needed = {node for _, tracks, drivers in found for _, _, nodes in tracks + drivers
+              for node in nodes.values() if node != "0"}
+    assert needed | {track} <= saved
+
+
+def test_nonoverlap_known_answer(tmp_path, monkeypatch, capsys):
+    time, wave = record()
+    code, output = run(tmp_path, monkeypatch, capsys, time, wave)
+    assert code == 0
+    assert figures(output.out)["nonoverlap_ns"] == pytest.approx(1.167, abs=1e-3)
+    assert "switch to driver, the later on at 35.47 ns" in output.out
+
+
+def test_driver_on_before_switch_off_is_negative():
+    # HOLD back at index 34, while the gate is still up: an overlap
+    time, wave = record(phases=phase(30, 31, 34, 29, 34))
+    track, found = case_plates()
+    gap = stress.nonoverlap(dict(wave, time=time), VDD, track, found)
+    assert gap[0] * 1e9 == pytest.approx(33.467 - 34.3, abs=1e-3)
+    assert gap[3] == "switch to driver"
+
+
+def test_switch_on_before_driver_off_is_negative():
+    # the gate rises at index 30 while HOLD is still up until 30
+    time, wave = record(phases=phase(30, 30, 34, 31, 36))
+    track, found = case_plates()
+    gap = stress.nonoverlap(dict(wave, time=time), VDD, track, found)
+    assert gap[3] == "driver to switch"
+    assert gap[0] * 1e9 == pytest.approx(29.7 - 30.533, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tightest_phase_in_either_order(order):
+    # a 2.167 ns phase and a 1.167 ns phase, in both orders
+    wide = phase(10, 11, 14, 9, 17)
+    tight = phase(30, 31, 34, 29, 36)
+    if order:
+        wide, tight = phase(10, 11, 14, 9, 16), phase(30, 31, 34, 29, 37)
+    time, wave = record(phases=wide + tight)
+    track, found = case_plates()
+    gap = stress.nonoverlap(dict(wave, time=time), VDD, track, found)
+    assert gap[0] * 1e9 == pytest.approx(1.167, abs=1e-3)
+    assert gap[2] * 1e9 == pytest.approx(15.467 if order else 35.467, abs=1e-3)
+
+
+def test_plate_pushed_past_the_rail_is_no_overlap():
+    # while tracking, the plate is pushed 0.5 V below the driver's gate: the
+    # driver conducts from the plate side, but its gate stays off
+    time, wave = record((32, {"xdut.bp": -0.5}))
+    track, found = case_plates()
+    gap = stress.nonoverlap(dict(wave, time=time), VDD, track, found)
+    assert gap[0] * 1e9 == pytest.approx(1.167, abs=1e-3)
+
+
+def test_driver_never_on_fails():
+    time, wave = record(phases=phase(30, 31, 34, 29, 40))
+    track, found = case_plates()
+    with pytest.raises(stress.StressError, match="never conducts"):
+        stress.nonoverlap(dict(wave, time=time), VDD, track, found)
+
+
+def test_track_without_edges_fails():
+    time, wave = record(phases=[])
+    track, found = case_plates()
+    with pytest.raises(stress.StressError, match="no rising and falling edge"):
+        stress.nonoverlap(dict(wave, time=time), VDD, track, found)
+
+
+def test_missing_hold_column_fails(tmp_path, monkeypatch, capsys):
+    time, wave = record()
+    code, output = run(tmp_path, monkeypatch, capsys, time, wave,
+                       names=[name for name in NODES if name != "hold"])
+    assert code == 1
+    assert "no column for node hold" in output.err
 
 
 # ----------------------------------------------------------------------------

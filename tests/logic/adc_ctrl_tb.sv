@@ -175,7 +175,6 @@ module adc_ctrl_tb;
             default: ;
         endcase
 
-        want_clkc   = edge_number == 1 || edge_number == 3 || edge_number == 5 || edge_number == 7;
         want_strobe = edge_number == 9;
         want_b      = converting ? trial(edge_number, sample_code) : 4'b1000;
     endtask
@@ -184,6 +183,7 @@ module adc_ctrl_tb;
         if (!model_known || reset_asserted() || edge_number < 0) return;
         if (edge_number == 9) want_track = 1'b1;
         if (edge_number == 0) want_track = 1'b0;
+        want_clkc = edge_number == 1 || edge_number == 3 || edge_number == 5 || edge_number == 7;
     endtask
 
     // ------------------------------------------------------------------------

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,tt_cold_low,tt_hot_high
-CROSSING_BENCHES := bias_start lf_coeff lf_loop wake dc_quarter supply_ramp
+CROSSING_BENCHES := bias_start lf_coeff lf_loop wake dc_quarter supply_ramp stress
 JOBS    ?= $(shell nproc)
 
 RTL       := rtl/adc_ctrl.sv

@@ -58,8 +58,9 @@ crossing's own process and passives, as at the locked corners. The rows with
 2. Runs
 =======
 
-Every figure below comes from the schematic at commit d03ca01, before the
-boot switch's device-rating redesign. Two runs made them.
+Every figure below comes from the schematic at commit 43360e8, after the boot
+switch's third redesign, the longer non-overlap delay and the half-clock later
+comparator clock. One run made them, in a clean clone of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -67,22 +68,26 @@ boot switch's device-rating redesign. Two runs made them.
    * - Run
      - Command
      - Wall time
-   * - whole circuit and bias
-     - ``make crossings JOBS=5`` with CROSSING_BENCHES set to bias_start,
-       wake, dc_quarter and supply_ramp
-     - 14 min 53 s (70 CPU minutes)
-   * - loop filter
-     - ``signoff sim benches/crossings.toml lf_coeff lf_loop --corner
-       ss_hot,ff_cold,ff_hot_low,tt_cold_low,tt_hot_high --samples 0 -j 5``
-     - 1 min 16 s
+   * - all seven benches at the five crossings
+     - ``make crossings JOBS=6`` (bias_start, lf_coeff, lf_loop, wake,
+       dc_quarter, supply_ramp and stress)
+     - 24 min 20 s
 
-``make crossings`` now runs all six benches in one call.
+The command exits with status 2 because signoff reports the k1 miss below;
+every other row was printed with its figure. The figures of the earlier run at
+commit d03ca01 (before the redesign, without the stress bench) were the same
+for every row that both runs hold: wake_time 1.202 us, mean code 9.375 to
+9.4375, model_agreement 0.25, idle and ramp codes 0.5, k1 1.134 and k2 1.869.
 
 3. Results
 ==========
 
 The whole circuit converts, wakes and starts at every crossing. The worst
-figures of each row are listed in the table below.
+figures of each row are listed in the table below. At ss_hot the non-overlap
+gap is the smallest of all corners (0.246 ns on a falling edge: the delay
+cells are fast at 1.98 V and 85 C while the boot switch's turn-off is slow),
+and the device stress reads 16.7 mV over the supply. The largest junction
+reverse bias at the crossings is 3.31 V (tt_hot_high), recorded only.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +136,16 @@ figures of each row are listed in the table below.
      - at most 3 codes
      - 0.5
      - every crossing
+     - met
+   * - stress_rating
+     - at most 20 mV over the supply
+     - 16.7 mV
+     - ss_hot
+     - met
+   * - track_nonoverlap
+     - at least 0.2 ns
+     - 0.246 ns
+     - ss_hot
      - met
    * - k2
      - 1.854 to 2.266

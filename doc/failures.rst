@@ -319,6 +319,14 @@ TRACK, while HOLD rose after one delay cell.
   below VSS at turn-on, against MNQD's clamp, with the wider MPS drawing more
   charge from CT. MNQD at 8 um in place of 6 um reads 16.7 mV there.
 
+- The sign-off run of commit 882f4a4 then read flow slack of -5.362 ns (slow)
+  and -4.065 ns (fast): the flow's constraints still counted CLKC's output
+  budget and COMP's arrival from the rising edge. CLKC now joins TRACK among
+  the outputs launched on the falling edge, and COMP's input delay counts a
+  quarter period from the falling edge that raises CLKC. ``signoff sim
+  signoff/adc.toml flow`` then read slack_slow_ns = 0.51 and slack_fast_ns =
+  0.126 (setup 1.463 ns at the slow corner).
+
 As built, ``stress`` reads overstress_mv = 14.8, 13.9 and 12.7 mV and
 nonoverlap_ns = 0.489, 0.442 and 0.297 ns at tt, ss_cold and ff_hot, with
 the figures at the five crossings in doc/crossings.rst. This is the third of

@@ -18,21 +18,23 @@ set_input_transition 0.2  [all_inputs]
 set_load             0.02 [all_outputs]
 
 # Comparator output
-# COMP is valid half a period after the edge that raises CLKC, which covers
-# CLKC's own delay and the 5 ns decision. Its earliest change is taken at
-# the edge itself.
-set_input_delay -max [expr {0.5 * $period}] -clock CLK [get_ports COMP]
-set_input_delay -min 0.0                    -clock CLK [get_ports COMP]
+# CLKC rises on the falling edge, and COMP is read on the next rising edge.
+# COMP is valid a quarter period after the falling edge, which covers CLKC's
+# own delay and a decision of up to 3 ns (2.1 ns at ss_cold below 1 mV). Its
+# earliest change is taken at the falling edge itself.
+set_input_delay -max [expr {0.25 * $period}] -clock CLK -clock_fall [get_ports COMP]
+set_input_delay -min 0.0                     -clock CLK -clock_fall [get_ports COMP]
 
 # Outputs to the analog blocks
 # The switches and DACs settle in the last 70% of the period.
-set rising  [get_ports {TOPRST CLKC B[*] T[*] DOUT[*] STROBE DAC_EN RST_INT}]
-set falling [get_ports TRACK]
+set rising  [get_ports {TOPRST B[*] T[*] DOUT[*] STROBE DAC_EN RST_INT}]
+set falling [get_ports {TRACK CLKC}]
 
 set_output_delay -max [expr {0.7 * $period}] -clock CLK $rising
 set_output_delay -min 0.0                    -clock CLK $rising
 
-# TRACK is launched on the falling edge, so its budget counts from that edge.
+# TRACK and CLKC are launched on the falling edge, so their budget counts
+# from that edge.
 set_output_delay -max [expr {0.7 * $period}] -clock CLK -clock_fall $falling
 set_output_delay -min 0.0                    -clock CLK -clock_fall $falling
 

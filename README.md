@@ -19,7 +19,9 @@ path. A 4-bit SAR quantizer with a StrongARM comparator holds two capacitive DAC
 the main array samples the filter output on bootstrapped switches, and the k0 array
 subtracts the previous code in the charge domain to compensate the excess loop
 delay. An NRZ resistor DAC of 15 units feeds the code back to the virtual grounds
-9/16 of a sample after the sampling edge. A constant-gm bias with start-up gives
+9/16 of a sample after the sampling edge. The comparator clock rises half a clock
+after each of edges 1, 3, 5 and 7, so the references have recovered from the
+plates' first switching before the first bit is decided. A constant-gm bias with start-up gives
 BIAS_OK, which is also the power-on reset. SystemVerilog logic divides the clock by
 16, sequences the SAR and blocks its own clock with one gate in power-down.
 
@@ -66,11 +68,13 @@ The macro's pins are listed below.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run of commit 7fc792a made by `.ci/run` on a clean clone
+sign-off run of commit 882f4a4 made by `.ci/run` on a clean clone
 (`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
 and temperature points and mismatch samples that each row names). The worst value
-over those runs is given. The verdict of that run is SIGNOFF OPEN, with the
-device-stress row as its only failing item.
+over those runs is given. That run ended SIGNOFF FAIL on the two flow slack rows
+alone, because the flow's constraints still counted the comparator clock from the
+rising edge; the flow figures below come from `signoff sim signoff/adc.toml flow`
+at commit 6bed396, which corrects them and changes nothing else.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -80,57 +84,59 @@ device-stress row as its only failing item.
 | k1 after trim | 0.9 to 1.1 | 0.944 to 1.068 | all | schematic |
 | k2 after trim | 1.854 to 2.266 | 1.906 | ss_cold, 85 C, 1.62 V | schematic |
 | k1, k2 over 10 mismatch samples | as above | 1.018 to 1.033, 1.984 to 2.015 | tt | schematic |
-| Differential phase margin, loaded | at least 55 deg | 77.5 deg | ff_hot, -20 C, 1.62 V | schematic |
-| Common-mode phase margin, loaded | at least 55 deg | 62.5 deg | ff_hot, -20 C, 1.62 V | schematic |
+| Differential phase margin, loaded | at least 55 deg | 77.4 deg | ff_hot, -20 C, 1.62 V | schematic |
+| Common-mode phase margin, loaded | at least 55 deg | 62.3 deg | ff_hot, -20 C, 1.62 V | schematic |
 | Bias start-up from a supply ramp | at most 2 us | 1.42 us | ss_cold | schematic |
 | Start-up device current after BIAS_OK, share of the core current | at most 1% | 1.4e-4 % | ff_hot, 85 C, 1.98 V | schematic |
 | Wake-up from PD release | at most 2 us | 1.23 us | ss_cold | schematic |
 | Idle codes after 12 samples | at most 3 codes | 0.5 | all | schematic |
-| Idle codes over 5 mismatch samples | at most 3 codes | 1.5 | tt, sample 5 | schematic |
+| Idle codes over 5 mismatch samples | at most 3 codes | 0.5 | every sample | schematic |
 | Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | schematic |
-| Power-down current, clock running | at most 1 uA | 0.248 uA | ff_hot | schematic, unrouted logic |
-| Active power | at most 900 uW | 319.1 uW | tt | schematic, unrouted logic |
+| Power-down current, clock running | at most 1 uA | 0.253 uA | ff_hot | schematic, unrouted logic |
+| Active power | at most 900 uW | 325.8 uW | tt | schematic, unrouted logic |
 | SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.2 dB | ff_hot | model from block simulations |
 | Alias rejection near 4 MHz | at least 40 dB | 59.6 dB | ss_cold | model from block simulations |
 | Logic bench mismatches, unknown outputs after reset | 0 | 0, 0 | RTL | Icarus |
-| Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.60 ns, 0.157 ns | flow | OpenROAD |
-| Device stress of the boot and tracking switches, over the supply | at most 20 mV | 450.6 mV (missed) | ss_cold | schematic |
-| Power-down current, stretch | at most 0.2 uA | 0.248 uA (missed) | ff_hot | schematic, unrouted logic |
+| Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.51 ns, 0.126 ns | flow, commit 6bed396 | OpenROAD |
+| Device stress of the boot and tracking switches, over the supply | at most 20 mV | 14.8 mV | tt | schematic |
+| Gap between each plate's tracking switch and its reference drivers | at least 0.2 ns | 0.297 ns | ff_hot | schematic |
+| Power-down current, stretch | at most 0.2 uA | 0.253 uA (missed) | ff_hot | schematic, unrouted logic |
 | SNDR, stretch | at least 63 dB | 66.2 dB | ff_hot | model |
 
 The main run converts +FS/4 from power-down release at tt with trim code 6 and
-gives the codes 8 7 8 7 9 8 10 10 8 11 9 9 10 9 10 9 10 10 8 11 8 10. The first
+gives the codes 8 7 8 7 9 8 10 9 10 10 8 11 9 9 9 11 9 9 9 11 8 10. The first
 four are the code register's reset value and the three held samples, and the
 model on the same input gives a mean of 9.625 over samples 6 to 21.
 
-Active power splits into 222.6 uW of analog supply, 23.0 uW from the references
+Active power splits into 229.5 uW of analog supply, 22.8 uW from the references
 and 73.5 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The model bench
 computes the alias rejection from the loop's transfer functions with the measured
 coefficients. The project's own rows (switch on-resistance, sampling error,
-quantizer codes, the supply ramp, bias readiness and the start-up device current)
-are met at every corner. The device-stress row is missed: the bootstrapped
-switch's pull-down cascode and its X-node switch see up to 2.28 V drain to source,
-and the row is listed in `signoff/pending` with the other open items. The
-stress bench also records the largest junction reverse bias, 3.30 V at ff_hot, for
-which the kit here states no rating.
+quantizer codes, the supply ramp, bias readiness, the start-up device current,
+device stress and the non-overlap gap) are met at every corner. The boot switch
+keeps every device within 20 mV of the supply, and its slower turn-off is covered by
+a non-overlap delay in sar_cdac that follows it over the corners (doc/failures.rst,
+entries 25 and 27). The stress bench also records the largest junction reverse bias,
+3.29 V at ff_hot, for which the kit here states no rating.
 
 The block benches also ran outside CI at five crossings of process, supply,
-temperature and passives (`make crossings`). The whole circuit wakes, starts and
-converts at each of them, but k1 reads 1.134 at ss transistors with low-value
-passives, where the trim runs out of range. doc/crossings.rst holds the figures and
-the runs that made them.
+temperature and passives (`make crossings` at commit 43360e8). The whole circuit
+wakes, starts and converts at each of them, and the stress and non-overlap rows hold
+(16.7 mV and 0.246 ns at ss transistors with 1.98 V and 85 C), but k1 reads 1.134 at
+ss transistors with low-value passives, where the trim runs out of range.
+doc/crossings.rst holds the figures and the run that made them.
 
 The CPU time of the longest runs is recorded in the table below.
 
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
 | dc_quarter at tt, 22 samples, RTL logic | 311 s, of which about 15 s trim search | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit d63d4da, user time of the whole command |
-| power at tt, transistor copy of the logic | 565 s | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores; 622 s of user time for the whole command run alone at commit 1895c0c, over its budget |
-| pd_current at ff_hot, transistor logic | 163 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
+| power at tt, transistor copy of the logic | 607 s | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores, over its budget; 622 s of user time for the whole command run alone at commit 1895c0c |
+| pd_current at ff_hot, transistor logic | 188 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
-| Whole `.ci/run` on a clean clone | 16 min 48 s wall, 108 min CPU on 8 cores | 30 min | the sign-off run of commit 7fc792a |
-| `make crossings`, four benches at five crossings | 14 min 53 s wall, 70 min CPU on 5 jobs | outside CI | commit d03ca01 |
+| Whole `.ci/run` on a clean clone | 21 min 17 s wall on 8 cores | 30 min | the sign-off run of commit 882f4a4 |
+| `make crossings`, seven benches at five crossings | 24 min 20 s wall on 6 jobs | outside CI | commit 43360e8 |
 
 ## 3. Use
 

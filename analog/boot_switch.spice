@@ -12,7 +12,8 @@
 * the pull-down takes GATE to CB rather than to VSS.
 *
 * GATE is off 0.8 ns after TRACK falls at ff_hot, 1.1 ns at tt and 1.8 ns at
-* ss_cold (stress bench), within the non-overlap delay of sar_cdac.
+* ss_cold (stress bench, sign-off run of commit 0140747), within the
+* non-overlap delay of sar_cdac.
 
 .subckt boot_switch VDD VSS TRACK IN GATE
 
@@ -46,7 +47,9 @@ xcb  CT CB sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * MNQ is small so that CB falls no faster than GATE can follow on turn-off:
 * at 2 um GATE lagged CB by up to 2.04 V (MNXG gate to source, ff_hot).
 * MNQD holds CB near VSS against the charge that MPS draws from CT on
-* turn-on, which would otherwise pull CB and X below VSS.
+* turn-on, which would otherwise pull CB and X below VSS. 8 um: at 6 um, with
+* MPS at 3 um, MNQD saw 22 mV over the supply from gate to drain at turn-on
+* (ss, 1.98 V, 85 C).
 xmnq  CB TRACKB VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmnqd CB QB     VSS VSS sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 

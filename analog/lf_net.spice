@@ -26,14 +26,18 @@ xrinvb   rstb VSS VSS VDD VDD rsti sky130_fd_sc_hd__inv_2
 * ----------------------------------------------------------------------------
 * Every resistor is made of the same 40 kohm segment: R_in = 1, R_x = 2/3
 * and R_T = 5/3 segments, which puts R_p = R_T || R_x at 19.05 kohm.
-xrinp      INP      VGP      VSS sky130_fd_pr__res_high_po w=0.35 l=39.23  $ R_in 40k
-xrxpa      INN      rxp1     VSS sky130_fd_pr__res_high_po w=0.35 l=39.23  $ R_x 80k || 40k
-xrxpb      rxp1     XP       VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
-xrxpc      INN      XP       VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
-xrtpa      XP       rtp1     VSS sky130_fd_pr__res_high_po w=0.35 l=39.23  $ R_T 40k + 80k || 40k
-xrtpb      rtp1     rtp2     VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
-xrtpc      rtp2     XM       VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
-xrtpd      rtp1     XM       VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
+* Each segment is written with the fixed-width model res_high_po_0p35, the
+* name under which Magic extracts a 0.35 um body, so that schematic and
+* extraction simulate one resistor. 0.35 um, the narrowest fixed width, keeps
+* a segment 39 um long; its matching shows in the k rows' mismatch samples.
+xrinp      INP      VGP      VSS sky130_fd_pr__res_high_po_0p35 l=39.23  $ R_in 40k
+xrxpa      INN      rxp1     VSS sky130_fd_pr__res_high_po_0p35 l=39.23  $ R_x 80k || 40k
+xrxpb      rxp1     XP       VSS sky130_fd_pr__res_high_po_0p35 l=39.23
+xrxpc      INN      XP       VSS sky130_fd_pr__res_high_po_0p35 l=39.23
+xrtpa      XP       rtp1     VSS sky130_fd_pr__res_high_po_0p35 l=39.23  $ R_T 40k + 80k || 40k
+xrtpb      rtp1     rtp2     VSS sky130_fd_pr__res_high_po_0p35 l=39.23
+xrtpc      rtp2     XM       VSS sky130_fd_pr__res_high_po_0p35 l=39.23
+xrtpd      rtp1     XM       VSS sky130_fd_pr__res_high_po_0p35 l=39.23
 
 * ----------------------------------------------------------------------------
 * DAC unit resistors, VGP side
@@ -146,14 +150,14 @@ cwpx XP       VSS 20f  $ estimate: shunt and reset wells on the T-node
 * ----------------------------------------------------------------------------
 * Every resistor is made of the same 40 kohm segment: R_in = 1, R_x = 2/3
 * and R_T = 5/3 segments, which puts R_p = R_T || R_x at 19.05 kohm.
-xrinn      INN      VGN      VSS sky130_fd_pr__res_high_po w=0.35 l=39.23  $ R_in 40k
-xrxna      INP      rxn1     VSS sky130_fd_pr__res_high_po w=0.35 l=39.23  $ R_x 80k || 40k
-xrxnb      rxn1     XN       VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
-xrxnc      INP      XN       VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
-xrtna      XN       rtn1     VSS sky130_fd_pr__res_high_po w=0.35 l=39.23  $ R_T 40k + 80k || 40k
-xrtnb      rtn1     rtn2     VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
-xrtnc      rtn2     XM       VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
-xrtnd      rtn1     XM       VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
+xrinn      INN      VGN      VSS sky130_fd_pr__res_high_po_0p35 l=39.23  $ R_in 40k
+xrxna      INP      rxn1     VSS sky130_fd_pr__res_high_po_0p35 l=39.23  $ R_x 80k || 40k
+xrxnb      rxn1     XN       VSS sky130_fd_pr__res_high_po_0p35 l=39.23
+xrxnc      INP      XN       VSS sky130_fd_pr__res_high_po_0p35 l=39.23
+xrtna      XN       rtn1     VSS sky130_fd_pr__res_high_po_0p35 l=39.23  $ R_T 40k + 80k || 40k
+xrtnb      rtn1     rtn2     VSS sky130_fd_pr__res_high_po_0p35 l=39.23
+xrtnc      rtn2     XM       VSS sky130_fd_pr__res_high_po_0p35 l=39.23
+xrtnd      rtn1     XM       VSS sky130_fd_pr__res_high_po_0p35 l=39.23
 
 * ----------------------------------------------------------------------------
 * DAC unit resistors, VGN side

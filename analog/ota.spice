@@ -46,23 +46,26 @@ XM4   S1N  VBC VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=1
 XM5   OUTP S1P VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XM6   OUTN S1N VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * Miller capacitor and nulling resistor, zero pushed into the left half-plane
+* The resistors are fixed-width models (the names Magic extracts). 1.41 um
+* bodies, wider than the 0.35 um of the sense legs, since they are short.
 XCC1  S1P  ZP  sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 XCC2  S1N  ZN  sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-XRZ1  ZP   OUTP VSS sky130_fd_pr__res_high_po w=1 l=14
-XRZ2  ZN   OUTN VSS sky130_fd_pr__res_high_po w=1 l=14
+XRZ1  ZP   OUTP VSS sky130_fd_pr__res_high_po_1p41 l=20.19
+XRZ2  ZN   OUTN VSS sky130_fd_pr__res_high_po_1p41 l=20.19
 
 * ---------------------------------------------------------------------------
 * Common-mode feedback
 * ---------------------------------------------------------------------------
 * resistive sense, bypassed so the sense adds no pole
-XRS1  OUTP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=400
-XRS2  OUTN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=400
+* 0.35 um, the narrowest fixed width, keeps each 400 um leg in one body
+XRS1  OUTP CMS VSS sky130_fd_pr__res_high_po_0p35 l=400
+XRS2  OUTN CMS VSS sky130_fd_pr__res_high_po_0p35 l=400
 XCS1  OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCS2  OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * low-Vt pair, its tail sits near 0.2 V with VHALF at 0.81 V
 * CMS reaches the pair through XRB, the break point of the CM loop-gain
 * testbench. It carries no DC current and adds a pole above 1 GHz.
-XRB   CMS  CMG   VSS sky130_fd_pr__res_high_po w=1 l=1
+XRB   CMS  CMG   VSS sky130_fd_pr__res_high_po_1p41 l=1.85
 XC1   VBC  CMG   TLC VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XC2   VDD  VHALF TLC VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XC3   VBC  VBC   VDD VDD sky130_fd_pr__pfet_01v8    w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58

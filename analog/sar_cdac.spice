@@ -16,9 +16,10 @@
 * The reference drivers (HOLD) and the tracking switches are never on
 * together. HOLD falls at once on the rise of TRACK, and the boot switches
 * start their boost only after TRACKE and two inverters of their own. HOLD
-* rises once TRACKD has fallen, after two delay cells and a slow stage, 1.1 to
-* 1.6 ns after TRACK at ff_hot and tt and 2.2 ns at ss_cold. The boot switches
-* take 0.8, 1.1 and 1.8 ns to pull their gates down, since their pull-down
+* rises once TRACKD has fallen, after two delay cells and a slow stage: the
+* first drivers conduct 1.1, 1.6 and 2.2 ns after TRACK falls at ff_hot, tt and
+* ss_cold, and the boot switches take 0.8, 1.1 and 1.8 ns to pull their gates
+* down (stress bench, sign-off run of commit 0140747), since their pull-down
 * follows CB, which falls only as fast as GATE can follow. The slow stage is
 * the same kind of discharge (a short nfet into a MIM load), so the delay
 * follows the boot switches over the corners, and the delay cells keep it

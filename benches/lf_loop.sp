@@ -82,7 +82,7 @@ ibn    0       vgn  dc 0 ac 0 180
 * operating point is unchanged.
 vbc    cmy     xota.cms  dc 0 ac 0
 ibc    0       xota.cms  dc 0 ac 0
-xrbc   cmy     xota.cmg  0  sky130_fd_pr__res_high_po w=1 l=1
+xrbc   cmy     xota.cmg  0  sky130_fd_pr__res_high_po_1p41 l=1.85
 
 .csparam out_target = {vdd/2}
 .csparam in_target  = {(vrefp + vrefn)/2}
@@ -100,7 +100,7 @@ xrbc   cmy     xota.cmg  0  sky130_fd_pr__res_high_po w=1 l=1
 set num_threads=1
 save v(vgp) v(vgn) v(gp) v(gn) v(outp) v(outn) v(xota.cms) v(cmy)
 + i(vbp) i(vbn) i(vbc) i(vdda)
-alter @r.xota.xrb.rbody[r] = 1e15
+alter @r.xota.xrb.x0.rbody[r] = 1e15
 
 * ----------------------------------------------------------------------------
 * Operating point

@@ -190,10 +190,17 @@ resistor models at tt. The five findings are listed in the table below.
      - blocks k1 and k2 after extraction
      - Every precision resistor written with the kit's fixed-width model,
        resized, and the trim bank re-centred on that model's spread.
-     - Not built yet. It comes with the drawn loop filter, where
-       ``lf_coeff`` runs on the extracted lf_net and the device names are
-       read from ``signoff extract``. Listed in ``signoff/pending``
-       (layout).
+     - The schematics now write every res_high_po with a fixed-width model
+       (0p35 for the network, the DAC units, the CMFB sense and the VDD/2
+       divider; 1p41 for the bias core, its start-up replica, the VCM
+       divider, the nulling and CMFB break resistors, resized to the same
+       value at tt). With the model include set that signoff uses, a deck
+       run here read 39.99 kohm at tt for both res_high_po_0p35 l=39.23 and
+       res_high_po w=0.35 l=39.23, so the renaming moved no figure; the
+       12.5% difference for the extracted name was not reproduced. Whether
+       extraction moves k1 is found only when lf_net is drawn and
+       ``lf_coeff`` runs on it; the re-centred bank comes with finding 15.
+       Listed in ``signoff/pending`` (layout).
    * - 15
      - The binary trim bank steps k1 by 7 to 10%, while the 27 C landing
        window left by the temperature drift is 9.7% wide.

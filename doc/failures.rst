@@ -315,9 +315,9 @@ TRACK, while HOLD rose after one delay cell.
   first decision then comes 13 ns after HOLD at ss_cold. ``sample_diff`` reads
   edge1_error_pct = 0.03 % at ss_cold at the new decision point, and
   ``quantizer`` reads code_errors = 0 at tt, ss_cold and ff_hot.
-- At the crossing ss_hot (ss, 1.98 V, 85 C) stress read 22.2 mV: CB dipped
-  below VSS at turn-on, against MNQD's clamp, with the wider MPS drawing more
-  charge from CT. MNQD at 8 um in place of 6 um reads 16.7 mV there.
+- At the crossing ss_hot (ss, 1.98 V, 85 C) stress read 22.2 mV, MNQD's gate
+  to drain at turn-on, where the wider MPS draws more charge from CT against
+  MNQD's clamp on CB. MNQD at 8 um in place of 6 um reads 16.7 mV there.
 
 - The sign-off run of commit 882f4a4 then read flow slack of -5.362 ns (slow)
   and -4.065 ns (fast): the flow's constraints still counted CLKC's output
@@ -331,3 +331,17 @@ As built, ``stress`` reads overstress_mv = 14.8, 13.9 and 12.7 mV and
 nonoverlap_ns = 0.489, 0.442 and 0.297 ns at tt, ss_cold and ff_hot, with
 the figures at the five crossings in doc/crossings.rst. This is the third of
 three recorded attempts, and it meets the row.
+
+28. Fixed-width resistor names and the loop-gain bench
+======================================================
+
+Every res_high_po of the schematics now uses a fixed-width model (0p35 or
+1p41), the name under which Magic extracts a body. The 1.41 um bodies replace
+1 um ones and are lengthened to the same value at tt; a deck run at tt, ss
+and ff here read them within 0.01% at tt and 0.3% at the resistor corners.
+``lf_loop`` then gave no phase margin at any point ("no such device
+r.xota.xrb.rbody"): it opens the op-amp's CM break resistor by its ngspice
+device name, and the fixed-width model wraps the generic device one level
+deeper. The bench now opens r.xota.xrb.x0.rbody, and reads 80.5 and 65.5 deg
+at tt (``signoff sim signoff/adc.toml lf_loop --corner tt --samples 0``);
+``lf_coeff`` reads the same k1 and k2 as before at tt and ss_cold.

@@ -345,3 +345,9 @@ device name, and the fixed-width model wraps the generic device one level
 deeper. The bench now opens r.xota.xrb.x0.rbody, and reads 80.5 and 65.5 deg
 at tt (``signoff sim signoff/adc.toml lf_loop --corner tt --samples 0``);
 ``lf_coeff`` reads the same k1 and k2 as before at tt and ss_cold.
+
+In the sign-off run of commit 00c06d8, the first with these models, every
+transistor-level row read as before within 0.1%, while the model's worst
+SNDR moved from 66.17 dB (ff_hot, run of commit 882f4a4) to 66.67 dB (tt).
+The model takes its coefficients and noise from block simulations at each
+corner; which of its inputs moved was not traced.

@@ -68,13 +68,11 @@ The macro's pins are listed below.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run of commit 882f4a4 made by `.ci/run` on a clean clone
+sign-off run of commit 00c06d8 made by `.ci/run` on a clean clone
 (`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
 and temperature points and mismatch samples that each row names). The worst value
-over those runs is given. That run ended SIGNOFF FAIL on the two flow slack rows
-alone, because the flow's constraints still counted the comparator clock from the
-rising edge; the flow figures below come from `signoff sim signoff/adc.toml flow`
-at commit 6bed396, which corrects them and changes nothing else.
+over those runs is given. The verdict of that run is SIGNOFF PASS; the open items
+of `signoff/pending` are not rows of that configuration.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -82,9 +80,9 @@ at commit 6bed396, which corrects them and changes nothing else.
 | Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.375 | tt | schematic |
 | Transistor minus model mean code | at most 0.5 | 0.25 | tt | schematic and model |
 | k1 after trim | 0.9 to 1.1 | 0.944 to 1.068 | all | schematic |
-| k2 after trim | 1.854 to 2.266 | 1.906 | ss_cold, 85 C, 1.62 V | schematic |
+| k2 after trim | 1.854 to 2.266 | 1.905 | ss_cold, 85 C, 1.62 V | schematic |
 | k1, k2 over 10 mismatch samples | as above | 1.018 to 1.033, 1.984 to 2.015 | tt | schematic |
-| Differential phase margin, loaded | at least 55 deg | 77.4 deg | ff_hot, -20 C, 1.62 V | schematic |
+| Differential phase margin, loaded | at least 55 deg | 77.3 deg | ff_hot, -20 C, 1.62 V | schematic |
 | Common-mode phase margin, loaded | at least 55 deg | 62.3 deg | ff_hot, -20 C, 1.62 V | schematic |
 | Bias start-up from a supply ramp | at most 2 us | 1.42 us | ss_cold | schematic |
 | Start-up device current after BIAS_OK, share of the core current | at most 1% | 1.4e-4 % | ff_hot, 85 C, 1.98 V | schematic |
@@ -94,14 +92,14 @@ at commit 6bed396, which corrects them and changes nothing else.
 | Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | schematic |
 | Power-down current, clock running | at most 1 uA | 0.253 uA | ff_hot | schematic, unrouted logic |
 | Active power | at most 900 uW | 325.8 uW | tt | schematic, unrouted logic |
-| SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.2 dB | ff_hot | model from block simulations |
+| SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.7 dB | tt | model from block simulations |
 | Alias rejection near 4 MHz | at least 40 dB | 59.6 dB | ss_cold | model from block simulations |
 | Logic bench mismatches, unknown outputs after reset | 0 | 0, 0 | RTL | Icarus |
-| Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.51 ns, 0.126 ns | flow, commit 6bed396 | OpenROAD |
+| Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.51 ns, 0.126 ns | flow | OpenROAD |
 | Device stress of the boot and tracking switches, over the supply | at most 20 mV | 14.8 mV | tt | schematic |
 | Gap between each plate's tracking switch and its reference drivers | at least 0.2 ns | 0.297 ns | ff_hot | schematic |
 | Power-down current, stretch | at most 0.2 uA | 0.253 uA (missed) | ff_hot | schematic, unrouted logic |
-| SNDR, stretch | at least 63 dB | 66.2 dB | ff_hot | model |
+| SNDR, stretch | at least 63 dB | 66.7 dB | tt | model |
 
 The main run converts +FS/4 from power-down release at tt with trim code 6 and
 gives the codes 8 7 8 7 9 8 10 9 10 10 8 11 9 9 9 11 9 9 9 11 8 10. The first
@@ -132,10 +130,10 @@ The CPU time of the longest runs is recorded in the table below.
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
 | dc_quarter at tt, 22 samples, RTL logic | 311 s, of which about 15 s trim search | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit d63d4da, user time of the whole command |
-| power at tt, transistor copy of the logic | 607 s | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores, over its budget; 622 s of user time for the whole command run alone at commit 1895c0c |
-| pd_current at ff_hot, transistor logic | 188 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
+| power at tt, transistor copy of the logic | 567 s | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores (607 s in the run of commit 882f4a4, over its budget); 622 s of user time for the whole command run alone at commit 1895c0c, over its budget |
+| pd_current at ff_hot, transistor logic | 166 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
-| Whole `.ci/run` on a clean clone | 21 min 17 s wall on 8 cores | 30 min | the sign-off run of commit 882f4a4 |
+| Whole `.ci/run` on a clean clone | 17 min 38 s wall on 8 cores | 30 min | the sign-off run of commit 00c06d8 |
 | `make crossings`, seven benches at five crossings | 24 min 20 s wall on 6 jobs | outside CI | commit 43360e8 |
 
 ## 3. Use

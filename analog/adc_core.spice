@@ -12,7 +12,10 @@
 * Bias and op-amp
 * ----------------------------------------------------------------------------
 xbias   VDD VSS PD VREFP VREFN VCM VHALF IBOTA BIAS_OK bias_gen
-xota    VDD VSS PD IBOTA VHALF VGP VGN OUTP OUTN ota
+xota    VDD VSS PD IBOTA VHALF VGP VGN OUTP OUTN CMS CMG ota
+* CM loop joint, outside the op-amp so that benches can break it at ports.
+* It carries no DC current and adds a pole above 1 GHz.
+xrb     CMS     CMG     VSS sky130_fd_pr__res_high_po_1p41 l=1.85
 
 * ----------------------------------------------------------------------------
 * Loop filter network and feedback DAC

@@ -6,8 +6,10 @@
 *        (constant-gm, so gm of the input pair tracks 1/R of res_high_po)
 * VHALF  output common-mode reference, VDD/2
 * PD     high turns every current off, outputs float
+* CMS    output common-mode sense
+* CMG    gate of the CMFB pair, joined to CMS outside the cell
 
-.subckt ota VDD VSS PD IB VHALF INP INN OUTP OUTN
+.subckt ota VDD VSS PD IB VHALF INP INN OUTP OUTN CMS CMG
 
 * ---------------------------------------------------------------------------
 * Power-down
@@ -63,9 +65,8 @@ XRS2  OUTN CMS VSS sky130_fd_pr__res_high_po_0p35 l=400
 XCS1  OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCS2  OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * low-Vt pair, its tail sits near 0.2 V with VHALF at 0.81 V
-* CMS reaches the pair through XRB, the break point of the CM loop-gain
-* testbench. It carries no DC current and adds a pole above 1 GHz.
-XRB   CMS  CMG   VSS sky130_fd_pr__res_high_po_1p41 l=1.85
+* CMS reaches the pair's gate CMG through a resistor outside the cell, so a
+* testbench can break the CM loop between two ports of the drawn op-amp.
 XC1   VBC  CMG   TLC VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XC2   VDD  VHALF TLC VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XC3   VBC  VBC   VDD VDD sky130_fd_pr__pfet_01v8    w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -39,7 +39,8 @@ VIB   IBO  IBA 0
 VINP  SI   0 {(vrefp+vrefn)/2}
 RINP  SI   INP 100
 RINN  SI   INN 100
-XOTA  VDDA 0 PD IBA VHALF INP INN OUTP OUTN ota
+XOTA  VDDA 0 PD IBA VHALF INP INN OUTP OUTN CMS CMG ota
+XRB   CMS  CMG  0 sky130_fd_pr__res_high_po_1p41 l=1.85
 XLOG  BIAS_OK 0 0 VDDB VDDB OKL sky130_fd_sc_hd__inv_1
 
 .control

@@ -27,7 +27,7 @@ vlo    lo      0  0
 * Bias and op-amp
 * ----------------------------------------------------------------------------
 xbias  vdd 0 pd vrefp vrefn vcm vhalf ibota bias_ok bias_gen
-xota   vdda 0 pd ibota vhalf gp gn outp outn ota
+xota   vdda 0 pd ibota vhalf gp gn outp outn cms cmg ota
 
 * ----------------------------------------------------------------------------
 * Loop filter network and feedback DAC
@@ -77,12 +77,11 @@ ibn    0       vgn  dc 0 ac 0 180
 * ----------------------------------------------------------------------------
 * CM loop break at the CMFB pair
 * ----------------------------------------------------------------------------
-* The op-amp's own break resistor XRB is opened in the control block and
-* replaced by this copy behind the probe. The gate draws no DC current, so the
-* operating point is unchanged.
-vbc    cmy     xota.cms  dc 0 ac 0
-ibc    0       xota.cms  dc 0 ac 0
-xrbc   cmy     xota.cmg  0  sky130_fd_pr__res_high_po_1p41 l=1.85
+* The joint resistor between the op-amp's CMS and CMG ports sits behind the
+* probe. The gate draws no DC current, so the operating point is unchanged.
+vbc    cmy     cms  dc 0 ac 0
+ibc    0       cms  dc 0 ac 0
+xrbc   cmy     cmg  0  sky130_fd_pr__res_high_po_1p41 l=1.85
 
 .csparam out_target = {vdd/2}
 .csparam in_target  = {(vrefp + vrefn)/2}
@@ -98,9 +97,8 @@ xrbc   cmy     xota.cmg  0  sky130_fd_pr__res_high_po_1p41 l=1.85
 
 .control
 set num_threads=1
-save v(vgp) v(vgn) v(gp) v(gn) v(outp) v(outn) v(xota.cms) v(cmy)
+save v(vgp) v(vgn) v(gp) v(gn) v(outp) v(outn) v(cms) v(cmy)
 + i(vbp) i(vbn) i(vbc) i(vdda)
-alter @r.xota.xrb.x0.rbody[r] = 1e15
 
 * ----------------------------------------------------------------------------
 * Operating point
@@ -167,7 +165,7 @@ alter ibn acmag = 0
 * ----------------------------------------------------------------------------
 alter vbc acmag = 1
 ac dec 40 1 10g
-let tv = -v(xota.cms)/v(cmy)
+let tv = -v(cms)/v(cmy)
 set cm_voltage = $curplot
 
 alter vbc acmag = 0

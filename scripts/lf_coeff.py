@@ -244,7 +244,8 @@ vtlo  tlo    0   0
 
 * blocks
 xbias vdd 0 pd bvrefp bvrefn vcm vhalf ibota biasok bias_gen
-xota  vdd 0 pd ibota vhalf vgp vgn outp outn ota
+xota  vdd 0 pd ibota vhalf vgp vgn outp outn cms cmg ota
+xrb   cms   cmg  0   sky130_fd_pr__res_high_po_1p41 l=1.85
 xnet  vdd 0 inp inn vgp vgn outp outn trim0 trim1 trim2 trim3 rst
 +     {dp}
 +     {dn} lf_net

@@ -3,9 +3,9 @@ switch_ron_lf on-resistance of the loop filter and DAC switches
 * switch_ron_lf.sp  switch on-resistance over the node range
 * ----------------------------------------------------------------------------
 
-* The trim and reset devices are copies of the lf_net sizes (trim: the C1 bit 0
-* gate, which every other bit repeats in proportion to its capacitor). The DAC
-* switches are measured inside fb_dac.
+* The trim and reset devices are copies of the lf_net sizes (trim: the series
+* gate of a C1 unit, which every C1 unit repeats and every C2 unit doubles with
+* twice the capacitor). The DAC switches are measured inside fb_dac.
 
 * ----------------------------------------------------------------------------
 * Supplies and sweep node
@@ -15,7 +15,7 @@ vnode node  0 0.9
 vdiff node2 node 1m
 
 * ----------------------------------------------------------------------------
-* Trim gate, C1 bit 0
+* Trim gate, C1 unit
 * ----------------------------------------------------------------------------
 vit   tdrain node2 0
 xtn   tdrain vdd node node sky130_fd_pr__nfet_01v8_lvt w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58

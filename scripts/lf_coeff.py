@@ -106,6 +106,27 @@ def pick_trim_code(results, target=K1_TARGET):
     return min(pairs, key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
 
 
+def largest_step_pct(results):
+    """Largest change of k1 between adjacent trim codes, in percent of the upper code's k1.
+
+    results holds (code, k1) pairs in any order and must cover every code of
+    the bank once.
+    """
+    table = {}
+    for code, k1 in results:
+        code, k1 = int(code), float(k1)
+        if code in table:
+            raise BenchError(f"trim code {code} appears twice")
+        if not math.isfinite(k1) or k1 <= 0:
+            raise BenchError(f"k1 of code {code} is {k1}, not a positive number")
+        table[code] = k1
+    missing = sorted(set(range(TRIM_CODES)) - set(table))
+    if missing or len(table) != TRIM_CODES:
+        raise BenchError(f"trim table lacks codes {missing} or holds codes outside 0 to {TRIM_CODES - 1}")
+    steps = [abs(table[code] / table[code + 1] - 1) for code in range(TRIM_CODES - 1)]
+    return 100 * max(steps)
+
+
 def dac_response(path):
     """Response from the DAC level y, read from a run with every unit on VREFP.
 
@@ -348,8 +369,8 @@ def fitted(path, label):
     return k1, k2, c1, c2, residual
 
 
-def trim_search(header, cells, directory):
-    """Trim code chosen at 27 C and 1.8 V, and its k1."""
+def trim_table(header, cells, directory):
+    """k1 of every trim code at 27 C and 1.8 V, as (code, k1) pairs."""
     # Every code goes into one deck. Parsing costs about 3 s and each code's
     # operating point and sweep about 0.5 s, so a bisection over separate
     # decks would take longer.
@@ -368,13 +389,22 @@ def trim_search(header, cells, directory):
         k1, k2, _, _, residual = fitted(directory / f"trim{code:02d}.txt", f"trim code {code}")
         trim.append((code, k1))
         print(f"  code {code:2d}  k1 {k1:.4f}  k2 {k2:.4f}  residual {residual:.4f}", file=sys.stderr)
+    return trim
+
+
+def trim_search(header, cells, directory):
+    """Trim code chosen at 27 C and 1.8 V, and its k1."""
+    trim = trim_table(header, cells, directory)
     code = pick_trim_code(trim)
     return code, dict(trim)[code]
 
 
 def main():
     header, cells, directory, vdd = environment()
-    code, k1_trim = trim_search(header, cells, directory)
+    trim = trim_table(header, cells, directory)
+    code = pick_trim_code(trim)
+    k1_trim = dict(trim)[code]
+    step = largest_step_pct(trim)
 
     # coefficients at the corner with the code held
     lines = trim_lines(code, vdd) + operating_point_lines() + dac_lines("dac", directory)
@@ -395,6 +425,7 @@ def main():
 
     print(f"trim_code = {code}")
     print(f"k1_trim = {k1_trim:.4f}")
+    print(f"k1_step_max_pct = {step:.3f}")
     print(f"k1 = {k1:.4f}")
     print(f"k2 = {k2:.4f}")
     print(f"leak_c1 = {c1:.4g}")

@@ -11,6 +11,15 @@ noise then set the model in model/dsm.py. The model does not clip the
 op-amp output. out_peak_v is the largest differential output of the run, to
 be held against the op-amp's swing.
 
+The DAC lag is the distributed RC delay of the unit resistors, taken at the
+ports of lf_net and fb_dac so that it reads the same on an extracted cell. A
+separate AC deck holds VGP, VGN, OUTP, OUTN, INP and INN with sources at the
+corner's operating point, in place of the op-amp, and drives the DAC
+references. The current into the virtual-ground sources per volt at the DP
+and DN pins is the units' transfer admittance. Its phase against the lowest
+frequency is fitted by a pure delay, and the fit fails when the magnitude is
+not flat or the phase is not linear in frequency.
+
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise is an estimate from .noise of the loop filter at its
 operating point. It is integrated from 100 Hz to 125 kHz, referred to the
@@ -56,23 +65,79 @@ BAND         = 125e3
 LAG_FMIN     = 100e3
 LAG_FMAX     = 4e6
 LAG_MAX      = 0.3            # Ts, a larger DAC lag means a broken unit
+LAG_POINTS   = 4
+LAG_RESIDUAL = 0.005          # rad rms, phase left after the delay fit
+LAG_FLATNESS = 0.1            # largest change of |h| against the lowest point
+HELD         = ["inp", "inn", "vgp", "vgn", "outp", "outn"]
 OPAMP_LAG    = (-0.05, 0.2)   # Ts, search range of the op-amp's excess delay
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
+def operating_point_lines():
+    return ["op",
+            "echo operating point begins",
+            "print " + " ".join(f"v({node})" for node in HELD),
+            "destroy all"]
+
+
 def corner_lines(code, vdd, directory):
-    lag = ["alter vdrp acmag = 0.5",
-           "alter vdrn acmag = 0.5",
-           f"ac dec 10 {LAG_FMIN:g} {LAG_FMAX:g}",
-           "let hl = (v(xnet.xrup0.n15) - v(vgp)) / (v(drefp) - v(vgp))",
-           "let hr = real(hl)",
-           "let hi = imag(hl)",
-           f"wrdata {directory}/lag.txt hr hi",
-           "destroy all"]
-    return (lf_coeff.trim_lines(code, vdd) + lf_coeff.operating_point_lines()
-            + lf_coeff.dac_lines("dac", directory) + lag + lf_coeff.input_lines(directory))
+    return (lf_coeff.trim_lines(code, vdd) + operating_point_lines()
+            + lf_coeff.dac_lines("dac", directory) + lf_coeff.input_lines(directory))
+
+
+def lag_netlist(header, cells, held):
+    """lf_net and fb_dac alone, every op-amp and input node held by a source."""
+    units = range(lf_coeff.UNITS)
+    dp = " ".join(f"dp{i}" for i in units)
+    dn = " ".join(f"dn{i}" for i in units)
+    low = " ".join("tlo" for _ in units)
+    sources = "\n".join(f"vh{node:<5} {node:<5} 0   dc {held[node]:.9g}" for node in HELD)
+    return f"""model_bench DAC path of lf_net and fb_dac at ports
+.include {header}
+.include {cells}
+
+* supplies and pins
+vdd   vdd    0   {{vdd}}
+vrst  rst    0   0
+ven   en     0   {{vdd}}
+vtlo  tlo    0   0
+vtr0  trim0  0   0
+vtr1  trim1  0   0
+vtr2  trim2  0   0
+vtr3  trim3  0   0
+
+* DAC references carry the AC stimulus; code 0 puts every DP on VREFP
+vdrp  sdrefp 0   dc {{vrefp}} ac 0.5
+vdrn  sdrefn 0   dc {{vrefn}} ac 0.5 180
+rdrp  sdrefp drefp 50
+rdrn  sdrefn drefn 50
+
+* op-amp and input nodes at the corner's operating point
+{sources}
+
+* blocks
+xnet  vdd 0 inp inn vgp vgn outp outn trim0 trim1 trim2 trim3 rst
++     {dp}
++     {dn} lf_net
+xdac  vdd 0 drefp drefn en {low}
++     {dp}
++     {dn} fb_dac
+"""
+
+
+def lag_lines(code, vdd, directory):
+    units = range(lf_coeff.UNITS)
+    return lf_coeff.trim_lines(code, vdd) + [
+        f"ac dec 10 {LAG_FMIN:g} {LAG_FMAX:g}",
+        "let vdp = " + " + ".join(f"v(dp{i})" for i in units),
+        "let vdn = " + " + ".join(f"v(dn{i})" for i in units),
+        "let hl = (vhvgp#branch - vhvgn#branch) / (vdp - vdn)",
+        "let hr = real(hl)",
+        "let hi = imag(hl)",
+        f"wrdata {directory}/lag.txt hr hi",
+        "destroy all"]
 
 
 def noise_lines(code, vdd, directory):
@@ -128,13 +193,35 @@ def read_table(path, columns):
 # ----------------------------------------------------------------------------
 # Block figures
 # ----------------------------------------------------------------------------
-def dac_lag(freq, h):
-    """Delay in Ts of the DAC unit's current, from its phase against the lowest point."""
-    if len(freq) < 4:
-        raise BenchError("DAC lag: too few points")
-    phase = np.unwrap(np.angle(h / h[0]))
+def fit_delay(freq, h):
+    """Pure delay in Ts that fits the phase of h against its lowest frequency."""
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq.ndim != 1 or freq.shape != h.shape:
+        raise BenchError(f"DAC lag: {freq.size} frequencies against {h.size} values")
+    if freq.size < LAG_POINTS:
+        raise BenchError(f"DAC lag: {freq.size} points, at least {LAG_POINTS} needed")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
+        raise BenchError("DAC lag: response holds a non-finite value")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0) or np.any(h == 0):
+        raise BenchError("DAC lag: frequencies not positive and rising, or a zero response")
+
+    ratio = h / h[0]
+    flatness = float(np.max(np.abs(np.abs(ratio) - 1)))
+    if flatness > LAG_FLATNESS:
+        raise BenchError(f"DAC lag: magnitude moves by {flatness:.3f} of its lowest point, "
+                         f"above {LAG_FLATNESS}, so the path is not a pure delay")
+
+    # A step above pi between neighbours would unwrap wrongly. The sweep's
+    # spacing keeps it below 0.5 rad up to LAG_MAX.
+    phase = np.unwrap(np.angle(ratio))
     omega = 2 * np.pi * (freq - freq[0])
-    delay = -np.sum(phase * omega) / np.sum(omega ** 2) / TS
+    delay = -np.sum(phase * omega) / np.sum(omega ** 2)
+    residual = float(np.sqrt(np.mean((phase + omega * delay) ** 2)))
+    if residual > LAG_RESIDUAL:
+        raise BenchError(f"DAC lag: phase is {residual:.3g} rad rms from a pure delay, above "
+                         f"{LAG_RESIDUAL}, so it is not linear in frequency")
+    delay /= TS
     if not 0 <= delay < LAG_MAX:
         raise BenchError(f"DAC lag of {delay:.3f} Ts outside 0 to {LAG_MAX} Ts")
     return float(delay)
@@ -205,6 +292,14 @@ def ideal_params():
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
+def held_voltages(values):
+    """Operating-point voltage of every node that the lag deck holds."""
+    missing = [node for node in HELD if f"v({node})" not in values]
+    if missing:
+        raise BenchError("operating point lacks " + ", ".join(missing))
+    return {node: values[f"v({node})"] for node in HELD}
+
+
 def reference_span():
     try:
         vrefp = float(os.environ["SIGNOFF_VREFP"])
@@ -221,14 +316,24 @@ def main():
     vrefp, vrefn = reference_span()
     code, _ = lf_coeff.trim_search(header, cells, directory)
 
-    # coefficients, DAC lag and noise at the corner
-    saves = ["outp", "outn", "vgp", "vgn", "drefp", "drefn", "inp", "inn", "xnet.xrup0.n15"]
+    # coefficients and operating point at the corner
+    saves = ["outp", "outn", "vgp", "vgn", "drefp", "drefn", "inp", "inn"]
     deck = directory / "model_corner.sp"
     deck.write_text(lf_coeff.netlist(header, cells)
                     + control_block(corner_lines(code, vdd, directory), saves))
     log = directory / "model_corner.log"
     lf_coeff.run_ngspice(deck, log)
-    lf_coeff.check_operating_point(lf_coeff.read_operating_point(log), vdd)
+    values = lf_coeff.read_operating_point(log)
+    lf_coeff.check_operating_point(values, vdd)
+    held = held_voltages(values)
+
+    # DAC lag at ports
+    units = range(lf_coeff.UNITS)
+    saves = ["vhvgp#branch", "vhvgn#branch"] + [f"dp{i}" for i in units] + [f"dn{i}" for i in units]
+    deck = directory / "model_lag.sp"
+    deck.write_text(lag_netlist(header, cells, held)
+                    + control_block(lag_lines(code, vdd, directory), saves))
+    lf_coeff.run_ngspice(deck, directory / "model_lag.log")
 
     # KLU breaks .noise, so this deck asks for the sparse solver.
     deck = directory / "model_noise.sp"
@@ -237,7 +342,7 @@ def main():
     lf_coeff.run_ngspice(deck, directory / "model_noise.log")
 
     # loop parameters
-    delay_dac = dac_lag(*lf_coeff.read_response(directory / "lag.txt"))
+    delay_dac = fit_delay(*lf_coeff.read_response(directory / "lag.txt"))
     freq, h = lf_coeff.dac_response(directory / "dac.txt")
     delay_opamp = opamp_lag(freq, h, delay_dac)
     k1, k2, c1, c2, residual = lf_coeff.fit_dac_path(freq, delayed(freq, h, delay_dac + delay_opamp))

@@ -148,6 +148,53 @@ def test_trim_pick_rejects_empty_and_non_finite():
 
 
 # ----------------------------------------------------------------------------
+# largest k1 step
+# ----------------------------------------------------------------------------
+
+def geometric_bank(step=1.0733):
+    return [(code, 1.6 / step ** code) for code in range(lc.TRIM_CODES)]
+
+
+def test_step_of_a_geometric_bank():
+    assert lc.largest_step_pct(geometric_bank()) == pytest.approx(7.33, abs=0.01)
+    assert lc.largest_step_pct(geometric_bank()[::-1]) == pytest.approx(7.33, abs=0.01)
+
+
+def test_step_of_a_binary_bank():
+    # C1 = 6.72 pF + 0.327 pF x code, k1 going as 1/C^2: 9.9% at code 0, 5.6% at 15
+    table = [(code, 1.0 / (6.72 + 0.327 * code) ** 2) for code in range(lc.TRIM_CODES)]
+    assert lc.largest_step_pct(table) == pytest.approx(100 * ((6.72 + 0.327) ** 2 / 6.72 ** 2 - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("where", [0, 7, 14])
+def test_largest_step_is_found_anywhere_in_either_order(where):
+    table = geometric_bank()
+    wide = [(code, k1 * (1.12 if code <= where else 1.0)) for code, k1 in table]
+    assert lc.largest_step_pct(wide) == pytest.approx(100 * (1.0733 * 1.12 - 1), rel=1e-6)
+    assert lc.largest_step_pct(wide[::-1]) == pytest.approx(100 * (1.0733 * 1.12 - 1), rel=1e-6)
+
+
+def test_step_counts_a_rising_k1_too():
+    table = geometric_bank()
+    table[3] = (3, table[4][1] * 0.9)
+    # k1(2)/k1(3) = 1.0733^2/0.9, the largest of the two disturbed steps
+    assert lc.largest_step_pct(table) == pytest.approx(100 * (1.0733 ** 2 / 0.9 - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("table", [
+    [],
+    geometric_bank()[:-1],
+    geometric_bank() + [(3, 1.0)],
+    [(code, k1 if code != 6 else float("nan")) for code, k1 in geometric_bank()],
+    [(code, k1 if code != 6 else -1.0) for code, k1 in geometric_bank()],
+    [(code + 1, k1) for code, k1 in geometric_bank()],
+])
+def test_step_rejects_a_short_or_broken_table(table):
+    with pytest.raises(lc.BenchError):
+        lc.largest_step_pct(table)
+
+
+# ----------------------------------------------------------------------------
 # ngspice output
 # ----------------------------------------------------------------------------
 

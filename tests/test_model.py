@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import dsm           # noqa: E402
+import lf_coeff      # noqa: E402
 import model_bench   # noqa: E402
 from lf_coeff import BenchError  # noqa: E402
 
@@ -24,6 +25,8 @@ SNDR_QUANTIZATION = 67.1
 # CIFB input path at 4 MHz - 125 kHz, and the plain resonator's.
 ALIAS_CIFB  = 59.7
 ALIAS_PLAIN = 38.3
+# the lag deck's sweep, ten points a decade from 100 kHz to 4 MHz
+LAG_FREQ = np.logspace(5, 6.6, 17)
 
 
 # ----------------------------------------------------------------------------
@@ -100,11 +103,101 @@ def test_run_rejects_bad_input():
 # block figures
 # ----------------------------------------------------------------------------
 
+def delayed_unit(delay, freq=LAG_FREQ):
+    return np.exp(-2j * np.pi * freq * model_bench.TS * delay) / 640e3
+
+
+def rc_line(delay, freq=LAG_FREQ):
+    # transfer admittance of a uniform RC line, whose low-frequency delay is RC/6
+    x = np.sqrt(2j * np.pi * freq * 6 * delay * model_bench.TS)
+    return x / np.sinh(x) / 640e3
+
+
 def test_dac_lag_known_delay():
-    freq = np.logspace(5, 6.6, 17)
-    for delay in (0.01, 0.04):
-        h = 0.0625 * np.exp(-2j * np.pi * freq * model_bench.TS * delay)
-        assert model_bench.dac_lag(freq, h) == pytest.approx(delay, rel=1e-3)
+    assert model_bench.fit_delay(LAG_FREQ, delayed_unit(0.02)) == pytest.approx(0.02, rel=0.1)
+    for delay in (0.01, 0.02, 0.04):
+        assert model_bench.fit_delay(LAG_FREQ, delayed_unit(delay)) == pytest.approx(delay, rel=1e-3)
+    assert model_bench.fit_delay(LAG_FREQ, -delayed_unit(0.02)) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_dac_lag_of_rc_line():
+    # 0.04 Ts is the unit's lag with the perimeter capacitance that the kit leaves out
+    for delay in (0.0097, 0.04):
+        assert model_bench.fit_delay(LAG_FREQ, rc_line(delay)) == pytest.approx(delay, rel=0.01)
+
+
+def test_dac_lag_of_recorded_run():
+    # one unit reads 2.43 ns at tt in an AC run of res_unit alone (review finding 23)
+    freq, h = lf_coeff.read_response(os.path.join(CASES, "model_lag_tt.txt"))
+    assert model_bench.fit_delay(freq, h) == pytest.approx(2.43e-9 / model_bench.TS, rel=0.02)
+    assert 1 / abs(h[0]) == pytest.approx(640e3, rel=0.02)
+
+
+def test_dac_lag_rejects_phase_lead():
+    with pytest.raises(BenchError, match="outside 0 to"):
+        model_bench.fit_delay(LAG_FREQ, delayed_unit(-0.02))
+
+
+def test_dac_lag_rejects_long_delay():
+    with pytest.raises(BenchError, match="outside 0 to"):
+        model_bench.fit_delay(LAG_FREQ, delayed_unit(1.2 * model_bench.LAG_MAX))
+
+
+def test_dac_lag_rejects_too_few_points():
+    with pytest.raises(BenchError, match="at least"):
+        model_bench.fit_delay(LAG_FREQ[:3], delayed_unit(0.02)[:3])
+    with pytest.raises(BenchError, match="frequencies against"):
+        model_bench.fit_delay(LAG_FREQ, delayed_unit(0.02)[:-1])
+
+
+def test_dac_lag_rejects_non_finite_values():
+    h = delayed_unit(0.02)
+    h[5] = np.nan
+    with pytest.raises(BenchError, match="non-finite"):
+        model_bench.fit_delay(LAG_FREQ, h)
+    freq = LAG_FREQ.copy()
+    freq[-1] = np.inf
+    with pytest.raises(BenchError, match="non-finite"):
+        model_bench.fit_delay(freq, delayed_unit(0.02))
+
+
+def test_dac_lag_rejects_unsorted_sweep():
+    with pytest.raises(BenchError, match="rising"):
+        model_bench.fit_delay(LAG_FREQ[::-1], delayed_unit(0.02)[::-1])
+
+
+def test_dac_lag_rejects_curved_phase():
+    # all-pass section at 1 MHz, flat in magnitude
+    s = 2j * np.pi * LAG_FREQ / (2 * np.pi * 1e6)
+    with pytest.raises(BenchError, match="not linear in frequency"):
+        model_bench.fit_delay(LAG_FREQ, (1 - s) / (1 + s))
+
+
+def test_dac_lag_rejects_sloped_magnitude():
+    s = 2j * np.pi * LAG_FREQ / (2 * np.pi * 1e6)
+    with pytest.raises(BenchError, match="magnitude"):
+        model_bench.fit_delay(LAG_FREQ, 1 / (1 + s))
+    with pytest.raises(BenchError, match="magnitude"):
+        model_bench.fit_delay(LAG_FREQ, rc_line(0.2))
+
+
+def test_lag_deck_stays_at_ports(tmp_path):
+    held = {node: 0.9 for node in model_bench.HELD}
+    deck = model_bench.lag_netlist(tmp_path / "header.spice", tmp_path / "cells.spice", held)
+    deck += model_bench.control_block(model_bench.lag_lines(6, 1.8, tmp_path))
+    assert f".include {tmp_path / 'header.spice'}" in deck
+    assert f".include {tmp_path / 'cells.spice'}" in deck
+    assert "set num_threads=1" in deck
+    assert "xnet." not in deck and "xota" not in deck
+    for node in model_bench.HELD:
+        assert f"vh{node}" in deck
+    assert "alter vtr1 dc = 1.8" in deck and "alter vtr0 dc = 0" in deck
+
+
+def test_held_voltages_need_every_node():
+    values = {f"v({node})": 0.9 for node in model_bench.HELD if node != "inn"}
+    with pytest.raises(BenchError, match="inn"):
+        model_bench.held_voltages(values)
 
 
 def test_input_noise_of_white_density():

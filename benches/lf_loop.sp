@@ -55,14 +55,17 @@ lbootn boot_s  xcdac.gaten  1e12
 * ----------------------------------------------------------------------------
 * DC hold
 * ----------------------------------------------------------------------------
-* The integrators block DC, so each output is tied to its virtual ground by
-* 1 TH. The series source keeps the virtual grounds at the input common mode
-* while the outputs sit at VHALF. The hold resonates with C1 and C2 below
-* 0.1 Hz, far below both crossings, and 1e15 H gives the same figures.
-vhp    vgp     hp  {(vrefp + vrefn)/2 - vdd/2}
-lhp    hp      outn  1e12
-vhn    vgn     hn  {(vrefp + vrefn)/2 - vdd/2}
-lhn    hn      outp  1e12
+* The integrators block DC, so a servo through 1 TH holds the virtual-ground
+* DM at minus the output DM, by a DM current into the virtual grounds. The CM
+* is left to the network, as in the modulator. A hold from each output to its
+* virtual ground would tie the input CM to the output CM, and that gives a
+* second, latched point with both near 0 V, which ngspice reached at ss with
+* low-value passives and -20 C. At 1 Hz and above the 1 TH leaves the hold open.
+bhold  herr    0     v = v(vgp) - v(vgn) + v(outp) - v(outn)
+lhold  herr    hs    1e12
+vhold  hs      0     0
+fholdp vgp     0     vhold 1
+fholdn 0       vgn   vhold 1
 
 * ----------------------------------------------------------------------------
 * DM loop break at the op-amp inputs
@@ -89,14 +92,16 @@ xrbc   cmy     cmg  0  sky130_fd_pr__res_high_po_1p41 l=1.85
 * ----------------------------------------------------------------------------
 * Operating point guess
 * ----------------------------------------------------------------------------
-* Without it Newton and gmin stepping fail on the network and DAC, and the
-* fallback transient op leaves the 1 TH holds open.
+* Port nets only: the op-amp and the network are extracted, and an extracted
+* cell keeps no inner net names.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={(vrefp + vrefn)/2} v(vgn)={(vrefp + vrefn)/2}
++ v(gp)={(vrefp + vrefn)/2} v(gn)={(vrefp + vrefn)/2} v(cms)={vdd/2} v(cmy)={vdd/2} v(cmg)={vdd/2}
 + v(vhalf)={vdd/2} v(vcm)={(vrefp + vrefn)/2} v(ibota)=0.6 v(xbias.ng)=0.58 v(xbias.pg)={vdd - 1}
-+ v(xota.vbc)={vdd - 1} v(xota.vbp)={vdd - 1} v(xota.s1p)=0.62 v(xota.s1n)=0.62 v(xota.tail)=0.27
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vgp) v(vgn) v(gp) v(gn) v(outp) v(outn) v(cms) v(cmy)
 + i(vbp) i(vbn) i(vbc) i(vdda)
 
@@ -126,37 +131,18 @@ ac dec 40 1 10g
 let tv = -(v(vgp) - v(vgn))/(v(gp) - v(gn))
 let gain = (v(outp) - v(outn))/(v(gp) - v(gn))
 set dm_voltage = $curplot
-
 alter vbp acmag = 0
 alter vbn acmag = 0
+
 alter ibp acmag = 1
 alter ibn acmag = 1
 ac dec 40 1 10g
 let ti = (2 + i(vbp) - i(vbn))/(i(vbn) - i(vbp))
 let tv = {$dm_voltage}.tv
 * double injection
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_ph = 180/pi*ph(loop)
-let gain_db = db({$dm_voltage}.gain)
-let dc_gain_db = gain_db[40]
-echo "dc_gain_db = $&dc_gain_db"
-
-let n_last = length(loop_mag) - 1
-if (vecmax(loop_mag) gt 1) and (loop_mag[n_last] lt 1)
-  meas ac f_unity_dm when loop_mag=1 fall=last
-  meas ac ph_dm find loop_ph at=$&f_unity_dm
-  if ph_dm le 0
-    let pm_dm_deg = 180 + ph_dm
-  else
-    let pm_dm_deg = ph_dm - 180
-  end
-  let ugf_dm_mhz = f_unity_dm/1e6
-  echo "pm_dm_deg = $&pm_dm_deg"
-  echo "ugf_dm_mhz = $&ugf_dm_mhz"
-else
-  echo "error: DM loop gain has no unity crossing"
-end
+let dm_loop = (tv*ti - 1)/(tv + ti + 2)
+let dm_gain = {$dm_voltage}.gain
+set dm_current = $curplot
 alter ibp acmag = 0
 alter ibn acmag = 0
 
@@ -167,31 +153,25 @@ alter vbc acmag = 1
 ac dec 40 1 10g
 let tv = -v(cms)/v(cmy)
 set cm_voltage = $curplot
-
 alter vbc acmag = 0
+
 alter ibc acmag = 1
 ac dec 40 1 10g
 let ti = (1 + i(vbc))/(-i(vbc))
 let tv = {$cm_voltage}.tv
 * double injection
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_ph = 180/pi*ph(loop)
+let cm_loop = (tv*ti - 1)/(tv + ti + 2)
 
-let n_last = length(loop_mag) - 1
-if (vecmax(loop_mag) gt 1) and (loop_mag[n_last] lt 1)
-  meas ac f_unity_cm when loop_mag=1 fall=last
-  meas ac ph_cm find loop_ph at=$&f_unity_cm
-  if ph_cm le 0
-    let pm_cm_deg = 180 + ph_cm
-  else
-    let pm_cm_deg = ph_cm - 180
-  end
-  let ugf_cm_mhz = f_unity_cm/1e6
-  echo "pm_cm_deg = $&pm_cm_deg"
-  echo "ugf_cm_mhz = $&ugf_cm_mhz"
-else
-  echo "error: CM loop gain has no unity crossing"
-end
+* ----------------------------------------------------------------------------
+* Results
+* ----------------------------------------------------------------------------
+* AC results for scripts/lf_loop.py
+let dm_loop_re = real({$dm_current}.dm_loop)
+let dm_loop_im = imag({$dm_current}.dm_loop)
+let cm_loop_re = real(cm_loop)
+let cm_loop_im = imag(cm_loop)
+let dm_gain_re = real({$dm_current}.dm_gain)
+let dm_gain_im = imag({$dm_current}.dm_gain)
+wrdata lf_loop.txt dm_loop_re dm_loop_im cm_loop_re cm_loop_im dm_gain_re dm_gain_im
 .endc
 .end

@@ -58,9 +58,9 @@ crossing's own process and passives, as at the locked corners. The rows with
 2. Runs
 =======
 
-Every figure below comes from the schematic at commit 43360e8, after the boot
-switch's third redesign, the longer non-overlap delay and the half-clock later
-comparator clock. One run made them, in a clean clone of that commit.
+Every figure below comes from the schematic at commit 8a9b87c, with the
+geometric trim bank and the loop-gain bench that breaks the CM loop at the
+op-amp's ports. One run made them, in a clean clone of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -71,23 +71,19 @@ comparator clock. One run made them, in a clean clone of that commit.
    * - all seven benches at the five crossings
      - ``make crossings JOBS=6`` (bias_start, lf_coeff, lf_loop, wake,
        dc_quarter, supply_ramp and stress)
-     - 24 min 20 s
+     - 27 min 0 s
 
-signoff exited with status 1 because of the k1 miss below, so make stopped
-before printing the table; every row was printed with its figure. The figures of the earlier run at
-commit d03ca01 (before the redesign, without the stress bench) were the same
-for every row that both runs hold: wake_time 1.202 us, mean code 9.375 to
-9.4375, model_agreement 0.25, idle and ramp codes 0.5, k1 1.134 and k2 1.869.
+signoff exited with status 1 because of the k1 and trim_inner_code misses
+below, so make stopped before printing the table; every row was printed with
+its figure.
 
 3. Results
 ==========
 
 The whole circuit converts, wakes and starts at every crossing. The worst
-figures of each row are listed in the table below. At ss_hot the non-overlap
-gap is the smallest of all corners (0.246 ns on a falling edge: the delay
-cells are fast at 1.98 V and 85 C while the boot switch's turn-off is slow),
-and the device stress reads 16.7 mV over the supply. The largest junction
-reverse bias at the crossings is 3.31 V (tt_hot_high), recorded only.
+figures of each row are listed in the table below. The figures of the rows
+that the trim bank does not touch (bias, stress, non-overlap) read as in the
+run of commit 43360e8 before it.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +95,7 @@ reverse bias at the crossings is 3.31 V (tt_hot_high), recorded only.
      - Status
    * - bias_startup
      - at most 2 us
-     - 1.354 us
+     - 1.352 us
      - ff_cold
      - met
    * - biases_ready
@@ -109,13 +105,13 @@ reverse bias at the crossings is 3.31 V (tt_hot_high), recorded only.
      - met
    * - startup_current
      - at most 1%
-     - 1.96e-4 %
+     - 1.95e-4 %
      - ff_cold, 85 C, 1.98 V
      - met
    * - wake_time
      - at most 2 us
-     - 1.202 us
-     - tt_cold_low
+     - 1.215 us
+     - ff_cold
      - met
    * - idle_codes
      - at most 3 codes
@@ -125,12 +121,12 @@ reverse bias at the crossings is 3.31 V (tt_hot_high), recorded only.
    * - mean_code_corners
      - 9.0 to 10.0
      - 9.375 to 9.4375
-     - ff_cold, tt_hot_high
+     - ss_hot, ff_cold
      - met
    * - model_agreement
      - at most 0.5 code
      - 0.25
-     - ff_cold, tt_hot_high
+     - ss_hot
      - met
    * - ramp_idle_codes
      - at most 3 codes
@@ -147,40 +143,94 @@ reverse bias at the crossings is 3.31 V (tt_hot_high), recorded only.
      - 0.246 ns
      - ss_hot
      - met
+   * - pm_differential
+     - at least 55 deg
+     - 77.8 deg
+     - ff_hot_low, -20 C, 1.62 V
+     - met
+   * - pm_common_mode
+     - at least 55 deg
+     - 61.8 deg
+     - ss_hot, -20 C, 1.98 V
+     - met
+   * - lf_loop_gain_dm, lf_loop_gain_cm
+     - at least 40 dB
+     - 70.7 dB, 76.1 dB
+     - ff_cold and ff_hot_low, 85 C, 1.62 V
+     - met
+   * - k1_step
+     - at most 7.5%
+     - 7.457%
+     - ff_cold
+     - met
    * - k2
      - 1.854 to 2.266
-     - 1.869 to 2.127
+     - 1.877 to 2.120
      - ff_cold, 85 C, 1.62 V
      - met
    * - k1
      - 0.9 to 1.1
-     - 1.134
+     - 0.908 to 1.121
      - ss_hot, -20 C, 1.98 V
      - missed
-   * - pm_differential, pm_common_mode
-     - at least 55 deg
-     - no value
-     - ss_hot, -20 C, both supplies
-     - not measured
+   * - trim_inner_code
+     - 1 to 14
+     - 0 and 15
+     - ss_hot and ff_cold
+     - missed
 
-The trim code landed on the bank's ends at two crossings: code 15 at ss_hot
-and code 0 at ff_cold. At ss_hot the slow op-amp and the low-value passives
-both raise k1 relative to the locked corners, and the largest trim capacitance
-still leaves k1 = 1.130 and 1.134 at -20 C (1.020 at 85 C). At ff_cold, k1
-reads 0.908 at 85 C, 0.8% above its limit. The binary bank therefore lacks
-range and resolution at the crossings. The geometric bank of design-review
-finding 15, re-centred on the fixed-width resistor model, is the fix, and the
-k1 miss is listed in ``signoff/pending`` until it lands.
+The trim codes and k1 at each crossing are listed in the table below. The
+trim is chosen at 27 C and 1.8 V and held over the four temperature and
+supply points.
 
-At ss_hot with -20 C, ``lf_loop`` read a DC loop gain of -55 dB and found no
-unity crossing, although its operating-point check passed (output common mode
-0.826 V, input common mode 0.916 V, 105.5 uA). Newton failed there and source
-stepping found the point. The same deck run by plain ngspice without the
-``ngbehavior=hsa`` setting reached the point directly and read a DC gain of
-73.9 dB, 78.2 deg differential and 62.2 deg common-mode margin. The whole
-circuit at the same point (``signoff sim benches/crossings.toml wake dc_quarter
---corner ss_hot --at temp=-20 --at vdd=1.62``) woke in 1.234 us with idle
-codes within 0.5 and converted +FS/4 to a mean code of 9.4375. The loop is
-therefore stable there, and the bench's operating point is at fault. This is
-listed in ``signoff/pending`` until the bench checks the point that each AC
-analysis uses.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - k1 at 27 C
+     - k1 at -20 C (1.62, 1.98 V)
+     - k1 at 85 C (1.62, 1.98 V)
+   * - ss_hot
+     - 15
+     - 1.075
+     - 1.118, 1.121
+     - 1.008, 1.010
+   * - ff_cold
+     - 0
+     - 0.969
+     - 1.005, 1.010
+     - 0.908, 0.912
+   * - ff_hot_low
+     - 14
+     - 1.012
+     - 1.052, 1.055
+     - 0.949, 0.951
+   * - tt_cold_low
+     - 7
+     - 1.015
+     - 1.053, 1.058
+     - 0.951, 0.954
+   * - tt_hot_high
+     - 7
+     - 1.015
+     - 1.053, 1.058
+     - 0.951, 0.954
+
+ss_hot and ff_cold pair the slow and fast transistors with the passives that
+move R C furthest, the two extreme of the nine pairings. They land on the
+bank's end codes, as the bank's span allows (doc/failures.rst, entry 29). At
+ss_hot the bank's largest capacitance still leaves k1 at 1.075 at 27 C, and
+the resistors' temperature drift raises it to 1.121 at -20 C, 1.9% over the
+limit. ff_cold stays inside the window at 0.908 at 85 C. With 15 steps of at
+most 7.5% the bank spans at most 1.72, while both extremes together need about
+1.73, so re-centring only moves the miss from one extreme to both: a bank
+centred between the two extremes (attempt 3, a copy of lf_net with every
+capacitor 0.63% larger, ``signoff sim benches/crossings.toml lf_coeff --corner
+ss_hot,ff_cold --samples 0``) read 1.107 at ss_hot and 0.898 at ff_cold. The
+miss at ss_hot is listed in ``signoff/pending`` (crossings_k1) with this
+analysis.
+
+The loop-gain bench reads both margins at every crossing, including ss_hot at
+-20 C where its former DC hold found a latched operating point (78.5 and
+61.9 deg at 1.62 V, 80.7 and 61.8 deg at 1.98 V).

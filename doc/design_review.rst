@@ -9,12 +9,13 @@ Design review of the plan
 1. Method
 =========
 
-The plan was read three times by reviewers with no part in it, against the
+The plan was read four times by reviewers with no part in it, against the
 specification only. They worked concrete cases by hand (headroom, range,
 stability and start-up at the worst corner, the logic's sequences, the CPU time
 of the longest run) and reported faults that they could show. The first two
-rounds simulated no circuit, and the third ran one operating point of two
-resistor models. Each fix below is in the netlists, the logic or the benches,
+rounds simulated no circuit, the third ran one operating point of two
+resistor models, and the fourth ran operating points, copies of the loop-gain
+bench, the model and transistor tone runs. Each fix below is in the netlists, the logic or the benches,
 and the last column names the run that covers it. A run marked pending is
 listed in ``signoff/pending`` with its reason.
 
@@ -250,3 +251,111 @@ resistor models at tt. The five findings are listed in the table below.
        every corner, temperature and supply point; 4.0% at tt before the
        fix). The planted fault ``startup_gate_grounded`` still fails
        biases_ready.
+
+5. Fourth round
+===============
+
+The fourth round read the landed commit e86d272 (every locked row met on the
+schematic) before the loop filter is drawn, with the kit's resistor,
+capacitor and Magic rules, and ran the kit's nine transistor and passive
+pairings, copies of ``lf_loop``, the model and 512-sample transistor tone runs.
+Its findings are listed in the table below. Findings 19 to 21 are built;
+22 to 26 belong to later work, which the last column names, and each is listed
+in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 19
+     - res_high_po's width follows the MOS poly CD, so R C spans 1.81 over
+       the nine pairings of transistors and passives, not 1.58 as over the
+       locked corners. The binary bank ended on code 15 at ss with low-value
+       passives (k1 1.134 at -20 C).
+     - k1 misses at the two extreme crossings
+     - 15 thermometer units in geometric steps of 1.70^(1/15), decoded from
+       the four pins inside lf_net and centred on the geometric mean of the
+       nine pairings (doc/failures.rst, entry 29). ss with high passives
+       lands on code 1, tt on 7 and ff with low passives on 14. The two
+       extreme pairings land on the end codes; a 4-bit bank with steps of at
+       most 7.5% cannot reach both (architecture, section 6).
+     - ``lf_coeff`` at tt, ss_cold and ff_hot: rows k1_step (at most 7.5%,
+       worst 7.42% at ss_cold), trim_inner_code (1 to 14), k1, k2 and their
+       mismatch rows; ``make crossings`` figures in doc/crossings.rst. The
+       k1 miss at ss with low passives is listed in ``signoff/pending``
+       (crossings_k1).
+   * - 20
+     - On the extracted op-amp the CM loop break by device name fails, and
+       deleting it leaves the CM loop closed with a false 140 deg margin.
+       The model bench's DAC-lag probe names an inner node of res_unit.
+     - loses or falsifies both margin rows and the model rows
+     - CMS and CMG are op-amp ports with the joint resistor outside the cell
+       (adc_core and every bench), and ``lf_loop`` breaks the CM loop
+       between them. The model bench fits a pure delay to the current that
+       the DAC units deliver into held virtual grounds per volt at the DP
+       and DN pins. No bench or script names a node or device inside ota or
+       lf_net.
+     - ``lf_loop`` at every corner, temperature and supply point (rows
+       lf_loop_gain_dm and lf_loop_gain_cm, at least 40 dB); the planted
+       fault cm_joint_inside_ota fails lf_loop_gain_cm (-0.003 dB at tt);
+       ``model`` at every corner; tests of the delay fit in
+       ``tests/test_model.py``.
+   * - 21
+     - At ss with low passives, 1.98 V and -20 C ``lf_loop`` read a DC gain
+       of -55 dB and no unity crossing, because its DC hold tied the input
+       common mode to the output common mode and allowed a latched solution
+       near 0 V.
+     - loses a margin figure at a crossing
+     - The hold sets only the virtual grounds' differential mode from the
+       outputs (doc/failures.rst, entry 30). The nodeset holds port nets
+       only. The bench prints each loop's gain at 1 Hz and gives no margin
+       below 40 dB.
+     - ``lf_loop`` at the locked corners and at the five crossings
+       (78.5 and 61.8 deg at ss_hot, -20 C, doc/crossings.rst).
+   * - 22
+     - The model's SNDR is one 16384-sample run a corner and spreads by
+       0.37 dB over tone phases, so the worst corner and the budget's terms
+       are read from noise.
+     - blurs the SNDR row and its budget
+     - SNDR as the mean over 16 fixed tone phases with its standard error,
+       every term on the same phases.
+     - Not built yet. It comes with the model's last terms; listed in
+       ``signoff/pending`` (review_model_phases).
+   * - 23
+     - The DAC unit's lag is low in schematic and extraction, because the
+       kit's model carries the body's area capacitance only (2.43 ns at tt
+       against about 10 ns with the perimeter term).
+     - understates the loop delay
+     - The model bench adds the perimeter share to the measured lag and says
+       so.
+     - Not built yet. It comes with the model's last terms; listed in
+       ``signoff/pending`` (review_dac_lag_perimeter).
+   * - 24
+     - With P unit i beside N unit i, a linear gradient along the DAC array
+       leaves an even-order bow (HD2 about 0.94 a at -6 dBFS).
+     - hidden even-order distortion
+     - N unit 14 - i placed beside P unit i in the drawn array.
+     - Not built yet. It comes with the drawn loop filter and a model run
+       with a planted 0.5% gradient in both placements; listed in
+       ``signoff/pending`` (review_dac_gradient).
+   * - 25
+     - At 0.9 FS the plate-to-plate voltage of the trim and reset switch
+       pockets reaches about 0.50 V at 1.98 V and 85 C, which forward-biases
+       the n+ to p-well junction.
+     - charge loss at the overload edge
+     - The overload runs print the largest voltage across C1 and C2; above
+       0.4 V hot, the pocket bodies move.
+     - Not built yet. It comes with the overload runs; listed in
+       ``signoff/pending`` (review_pocket_junction).
+   * - 26
+     - The circuit adds a second harmonic near -60 dBc at tt and ss_cold on
+       a 512-sample tone run, which the linear model cannot hold.
+     - the SNDR row on transistors
+     - Trace by single-change runs and fix the P and N asymmetry.
+     - Not built yet. It comes with the tone target; listed in
+       ``signoff/pending`` (review_transistor_hd2).

@@ -351,3 +351,62 @@ transistor-level row read as before within 0.1%, while the model's worst
 SNDR moved from 66.17 dB (ff_hot, run of commit 882f4a4) to 66.67 dB (tt).
 The model takes its coefficients and noise from block simulations at each
 corner; which of its inputs moved was not traced.
+
+29. Trim bank out of range at the extreme pairings
+==================================================
+
+At the crossing ss_hot (ss transistors, low-value passives) the binary bank
+(C1 = 6.72 pF + 0.327 pF x code) ended on code 15 and k1 read 1.134 at
+-20 C, and at ff_cold it ended on code 0 with k1 0.908 at 85 C. A run of
+``lf_coeff`` at 27 C and 1.8 V over the nine pairings of ss, tt and ff
+transistors with low, nominal and high passives (a configuration in the build
+folder that includes signoff/adc.toml, one corner a pairing) fitted every trim
+table to k1 = A/(C1 + 0.40 pF)^2 within 0.06%. The C1 that lands k1 on 1.007
+spans 6.58 pF (ff, high) to 12.10 pF (ss, low), 1.81 with the 0.40 pF added,
+while the binary bank's steps in k1 ran from 9.9% at code 0 to 5.6% at code 15.
+
+The bank became 15 thermometer units growing by 1.70^(1/15) from 0.2564 pF,
+decoded from the four pins inside lf_net, on the same 6.72 pF fixed part. The
+same nine runs then read k1 steps of 7.31 to 7.46% (ff with high passives
+largest), ss with high passives on code 1, tt on 7 and ff with low passives on
+14, and the two extreme pairings on the end codes with k1 = 1.075 (ss, low)
+and 0.969 (ff, high) at 27 C. Over its temperature drift the ss and low
+pairing leaves the k1 window at -20 C (doc/crossings.rst). A bank spanning
+both extremes with 7.5% steps would need 1.73, so the step row and that
+crossing cannot both be met with 15 steps on 0.35 um bodies.
+
+Three attempts are recorded for the ss and low pairing (the crossing ss_hot,
+k1 at -20 C and 1.98 V): the binary bank read 1.134, the geometric bank
+centred on the geometric mean of the nine pairings reads 1.121 (``make
+crossings`` at commit 8a9b87c), and a copy of it with every capacitor 0.63%
+larger, centred between the two extremes, read 1.107 there and 0.898 at
+ff_cold, 85 C (``signoff sim benches/crossings.toml lf_coeff --corner
+ss_hot,ff_cold --samples 0``), so both extremes missed. The bank centred on
+the geometric mean is kept, with the miss listed in ``signoff/pending``.
+
+The larger switch count made ``dc_quarter`` at tt take 578 s of user time,
+against 424 s for the binary bank in the same conditions (both measured while
+other benches shared the cores).
+
+30. Loop-gain bench latched at ss_hot, -20 C
+============================================
+
+At ss_hot with -20 C ``lf_loop`` read a DC gain of -55 dB and no unity
+crossing, while the first operating point had been right. The DC hold tied
+each output to its virtual ground by 1 TH, which also ties the input common
+mode to the output common mode, so a second solution exists with both outputs
+and both virtual grounds near 0 V. The AC analyses that followed the first
+operating point started their own DC solution and fell into it. Without the
+op-amp's inner nodes in the nodeset, the 85 C points instead fell back to
+ngspice's transient operating point, which ran for 16 minutes.
+
+The hold became one 1 TH servo that sets the virtual grounds' differential
+mode from the outputs' and leaves the common mode to the network, as in the
+modulator. Every DC solution then converged by gmin stepping at the three
+corners and at ss_hot. At tt, -20 C and 1.62 V the margins read 80.98 and
+65.51 deg (80.49 and 65.52 before), and at ss_hot, -20 C 78.5 and 61.9 deg.
+The script now refuses a margin when that loop's gain at 1 Hz is below 40 dB
+and prints the gain for its own row. With the CM joint resistor placed back
+inside the op-amp (the planted fault cm_joint_inside_ota), the CM loop gain
+reads -0.003 dB and the CM margin that the data would otherwise give is
+144 deg at 4.1 MHz, where the true margin at that corner is about 65 deg.

@@ -68,7 +68,7 @@ The macro's pins are listed below.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run of commit 00c06d8 made by `.ci/run` on a clean clone
+sign-off run of commit de0e5fc made by `.ci/run` on a clean clone
 (`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
 and temperature points and mismatch samples that each row names). The worst value
 over those runs is given. The verdict of that run is SIGNOFF PASS; the open items
@@ -76,38 +76,41 @@ of `signoff/pending` are not rows of that configuration.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.375 | tt | schematic |
-| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.375 | tt | schematic |
-| Transistor minus model mean code | at most 0.5 | 0.25 | tt | schematic and model |
-| k1 after trim | 0.9 to 1.1 | 0.944 to 1.068 | all | schematic |
-| k2 after trim | 1.854 to 2.266 | 1.905 | ss_cold, 85 C, 1.62 V | schematic |
-| k1, k2 over 10 mismatch samples | as above | 1.018 to 1.033, 1.984 to 2.015 | tt | schematic |
-| Differential phase margin, loaded | at least 55 deg | 77.3 deg | ff_hot, -20 C, 1.62 V | schematic |
-| Common-mode phase margin, loaded | at least 55 deg | 62.3 deg | ff_hot, -20 C, 1.62 V | schematic |
+| Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.4375 | tt | schematic |
+| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.4375 | tt | schematic |
+| Transistor minus model mean code | at most 0.5 | 0.1875 | tt | schematic and model |
+| k1 after trim | 0.9 to 1.1 | 0.949 to 1.069 | all | schematic |
+| k2 after trim | 1.854 to 2.266 | 1.930 | ss_cold, 85 C, 1.62 V | schematic |
+| k1, k2 over 10 mismatch samples | as above | 1.005 to 1.020, 1.979 to 2.011 | tt | schematic |
+| Largest k1 step between adjacent trim codes | at most 7.5% | 7.42% | ss_cold | schematic |
+| Trim code chosen at 27 C | 1 to 14 | 1 to 14 | ss_cold, ff_hot | schematic |
+| Differential phase margin, loaded | at least 55 deg | 77.8 deg | ff_hot, -20 C, 1.62 V | schematic |
+| Common-mode phase margin, loaded | at least 55 deg | 62.2 deg | ff_hot, -20 C, 1.98 V | schematic |
+| Op-amp DM gain and CM loop gain at 1 Hz in the loop-gain bench | at least 40 dB | 71.2 dB, 76.1 dB | ff_hot, 85 C, 1.62 V | schematic |
 | Bias start-up from a supply ramp | at most 2 us | 1.42 us | ss_cold | schematic |
 | Start-up device current after BIAS_OK, share of the core current | at most 1% | 1.4e-4 % | ff_hot, 85 C, 1.98 V | schematic |
 | Wake-up from PD release | at most 2 us | 1.23 us | ss_cold | schematic |
 | Idle codes after 12 samples | at most 3 codes | 0.5 | all | schematic |
 | Idle codes over 5 mismatch samples | at most 3 codes | 0.5 | every sample | schematic |
 | Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | schematic |
-| Power-down current, clock running | at most 1 uA | 0.253 uA | ff_hot | schematic, unrouted logic |
-| Active power | at most 900 uW | 325.8 uW | tt | schematic, unrouted logic |
-| SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.7 dB | tt | model from block simulations |
-| Alias rejection near 4 MHz | at least 40 dB | 59.6 dB | ss_cold | model from block simulations |
+| Power-down current, clock running | at most 1 uA | 0.255 uA | ff_hot | schematic, unrouted logic |
+| Active power | at most 900 uW | 325.7 uW | tt | schematic, unrouted logic |
+| SNDR at -6 dBFS over 125 kHz | at least 60 dB | 65.8 dB | ff_hot | model from block simulations |
+| Alias rejection near 4 MHz | at least 40 dB | 59.55 dB | ss_cold | model from block simulations |
 | Logic bench mismatches, unknown outputs after reset | 0 | 0, 0 | RTL | Icarus |
 | Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.51 ns, 0.126 ns | flow | OpenROAD |
 | Device stress of the boot and tracking switches, over the supply | at most 20 mV | 14.8 mV | tt | schematic |
 | Gap between each plate's tracking switch and its reference drivers | at least 0.2 ns | 0.297 ns | ff_hot | schematic |
-| Power-down current, stretch | at most 0.2 uA | 0.253 uA (missed) | ff_hot | schematic, unrouted logic |
-| SNDR, stretch | at least 63 dB | 66.7 dB | tt | model |
+| Power-down current, stretch | at most 0.2 uA | 0.255 uA (missed) | ff_hot | schematic, unrouted logic |
+| SNDR, stretch | at least 63 dB | 65.8 dB | ff_hot | model |
 
-The main run converts +FS/4 from power-down release at tt with trim code 6 and
-gives the codes 8 7 8 7 9 8 10 9 10 10 8 11 9 9 9 11 9 9 9 11 8 10. The first
+The main run converts +FS/4 from power-down release at tt with trim code 7 and
+gives the codes 8 7 8 7 9 8 10 9 10 10 8 10 10 10 9 9 9 11 8 10 10 9. The first
 four are the code register's reset value and the three held samples, and the
 model on the same input gives a mean of 9.625 over samples 6 to 21.
 
 Active power splits into 229.5 uW of analog supply, 22.8 uW from the references
-and 73.5 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
+and 73.4 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The model bench
 computes the alias rejection from the loop's transfer functions with the measured
 coefficients. The project's own rows (switch on-resistance, sampling error,
@@ -119,22 +122,24 @@ entries 25 and 27). The stress bench also records the largest junction reverse b
 3.29 V at ff_hot, for which the kit here states no rating.
 
 The block benches also ran outside CI at five crossings of process, supply,
-temperature and passives (`make crossings` at commit 43360e8). The whole circuit
-wakes, starts and converts at each of them, and the stress and non-overlap rows hold
-(16.7 mV and 0.246 ns at ss transistors with 1.98 V and 85 C), but k1 reads 1.134 at
-ss transistors with low-value passives, where the trim runs out of range.
-doc/crossings.rst holds the figures and the run that made them.
+temperature and passives (`make crossings` at commit 8a9b87c). The whole circuit
+wakes, starts and converts at each of them, both phase margins hold (77.8 and
+61.8 deg), and so do the stress and non-overlap rows (16.7 mV and 0.246 ns at ss
+transistors with 1.98 V and 85 C). k1 reads 1.121 at ss transistors with low-value
+passives at -20 C, where the trim sits on its last code: the 15 geometric steps of
+at most 7.5% span 1.72, while the two extreme pairings of transistors and passives
+need about 1.73. doc/crossings.rst holds the figures and the run that made them.
 
 The CPU time of the longest runs is recorded in the table below.
 
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
-| dc_quarter at tt, 22 samples, RTL logic | 311 s, of which about 15 s trim search | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit d63d4da, user time of the whole command |
-| power at tt, transistor copy of the logic | 567 s | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores (607 s in the run of commit 882f4a4, over its budget); 622 s of user time for the whole command run alone at commit 1895c0c, over its budget |
-| pd_current at ff_hot, transistor logic | 166 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
+| dc_quarter at tt, 22 samples, RTL logic | 578 s | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit 3477317, user time of the whole command while other benches shared the cores (424 s before the geometric trim bank, same conditions) |
+| power at tt, transistor copy of the logic | 628 s, over its budget | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores (567 s in the run of commit 00c06d8, before the geometric trim bank) |
+| pd_current at ff_hot, transistor logic | 154 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
-| Whole `.ci/run` on a clean clone | 17 min 38 s wall on 8 cores | 30 min | the sign-off run of commit 00c06d8 |
-| `make crossings`, seven benches at five crossings | 24 min 20 s wall on 6 jobs | outside CI | commit 43360e8 |
+| Whole `.ci/run` on a clean clone | 26 min 14 s wall on 8 cores | 30 min | the sign-off run of commit de0e5fc |
+| `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
 
 ## 3. Use
 

@@ -261,7 +261,9 @@ capacitor and Magic rules, and ran the kit's nine transistor and passive
 pairings, copies of ``lf_loop``, the model and 512-sample transistor tone runs.
 Its findings are listed in the table below. Findings 19 to 21 are built;
 22 to 26 belong to later work, which the last column names, and each is listed
-in ``signoff/pending`` until it is built.
+in ``signoff/pending`` until it is built. The figures of the last column come
+from the schematic, in the sign-off run of commit de0e5fc unless another run
+is named.
 
 .. list-table::
    :header-rows: 1

@@ -226,10 +226,21 @@ def run_ngspice(deck, log):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def netlist(header, cells):
+def network_and_dac():
+    """lf_net and fb_dac on the bench's net names, every DAC unit on VREFP."""
     dp = " ".join(f"dp{i}" for i in range(UNITS))
     dn = " ".join(f"dn{i}" for i in range(UNITS))
     low = " ".join("tlo" for _ in range(UNITS))
+    return f"""xnet  vdd 0 inp inn vgp vgn outp outn trim0 trim1 trim2 trim3 rst
++     {dp}
++     {dn} lf_net
+xdac  vdd 0 drefp drefn en {low}
++     {dp}
++     {dn} fb_dac
+"""
+
+
+def netlist(header, cells):
     return f"""lf_coeff loop filter with op-amp, bias and DAC
 .include {header}
 .include {cells}
@@ -267,13 +278,7 @@ vtlo  tlo    0   0
 xbias vdd 0 pd bvrefp bvrefn vcm vhalf ibota biasok bias_gen
 xota  vdd 0 pd ibota vhalf vgp vgn outp outn cms cmg ota
 xrb   cms   cmg  0   sky130_fd_pr__res_high_po_1p41 l=1.85
-xnet  vdd 0 inp inn vgp vgn outp outn trim0 trim1 trim2 trim3 rst
-+     {dp}
-+     {dn} lf_net
-xdac  vdd 0 drefp drefn en {low}
-+     {dp}
-+     {dn} fb_dac
-
+{network_and_dac()}
 * quantizer load stand-in, about 1 pF of sampling array a side
 xlp   outp 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xln   outn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22

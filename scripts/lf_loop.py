@@ -14,6 +14,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import stress  # noqa: E402
+
 COLUMNS = ("frequency", "dm_loop_re", "dm_loop_im", "cm_loop_re", "cm_loop_im",
            "dm_gain_re", "dm_gain_im")
 MIN_POINTS  = 20
@@ -32,33 +36,16 @@ def read_ac(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise LoopError("no AC file %s" % path)
-    with open(path) as handle:
-        names = handle.readline().split()
-        if not names:
-            raise LoopError("%s is empty" % path)
-        if len(set(names)) != len(names):
-            raise LoopError("%s: a column name repeats" % path)
-        missing = [name for name in COLUMNS if name not in names]
-        if missing:
-            raise LoopError("%s: no column %s" % (path, ", ".join(missing)))
-        rows = []
-        for number, line in enumerate(handle, 2):
-            if not line.strip():
-                continue
-            try:
-                values = [float(field) for field in line.split()]
-            except ValueError:
-                raise LoopError("%s:%d: unparsed line %r" % (path, number, line.strip()[:60]))
-            if len(values) != len(names):
-                raise LoopError("%s:%d: %d fields, expected %d"
-                                % (path, number, len(values), len(names)))
-            if not all(math.isfinite(value) for value in values):
-                raise LoopError("%s:%d: value not finite" % (path, number))
-            rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise LoopError("%s holds %d points, at least %d needed" % (path, len(rows), MIN_POINTS))
-    data = np.array(rows)
-    columns = {name: data[:, index] for index, name in enumerate(names)}
+    try:
+        columns = stress.read_waves(path)
+    except stress.StressError as error:
+        raise LoopError(str(error)) from None
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise LoopError("%s: no column %s" % (path, ", ".join(missing)))
+    points = len(columns["frequency"])
+    if points < MIN_POINTS:
+        raise LoopError("%s holds %d points, at least %d needed" % (path, points, MIN_POINTS))
     frequency = columns["frequency"]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise LoopError("%s: frequencies are not positive and rising" % path)

@@ -89,10 +89,6 @@ def corner_lines(code, vdd, directory):
 
 def lag_netlist(header, cells, held):
     """lf_net and fb_dac alone, every op-amp and input node held by a source."""
-    units = range(lf_coeff.UNITS)
-    dp = " ".join(f"dp{i}" for i in units)
-    dn = " ".join(f"dn{i}" for i in units)
-    low = " ".join("tlo" for _ in units)
     sources = "\n".join(f"vh{node:<5} {node:<5} 0   dc {held[node]:.9g}" for node in HELD)
     return f"""model_bench DAC path of lf_net and fb_dac at ports
 .include {header}
@@ -118,13 +114,7 @@ rdrn  sdrefn drefn 50
 {sources}
 
 * blocks
-xnet  vdd 0 inp inn vgp vgn outp outn trim0 trim1 trim2 trim3 rst
-+     {dp}
-+     {dn} lf_net
-xdac  vdd 0 drefp drefn en {low}
-+     {dp}
-+     {dn} fb_dac
-"""
+{lf_coeff.network_and_dac()}"""
 
 
 def lag_lines(code, vdd, directory):

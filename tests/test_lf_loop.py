@@ -151,35 +151,25 @@ def one_pole(gain_db):
     return 10 ** (gain_db / 20) / (1 + S / 1e5)
 
 
+@pytest.mark.parametrize("loop, other, what, margin", [
+    ("cm", "dm", "CM loop gain", 90.566),
+    ("dm", "cm", "op-amp DM gain", DM_PM),
+])
 @pytest.mark.parametrize("gain_db, passes", [(39.9, False), (40.1, True)])
-def test_cm_margin_needs_40_db(tmp_path, monkeypatch, capsys, gain_db, passes):
-    code, output = run(tmp_path, monkeypatch, capsys, cm_loop=one_pole(gain_db))
+def test_margin_needs_40_db(tmp_path, monkeypatch, capsys, loop, other, what, margin,
+                            gain_db, passes):
+    # CM: unity at sqrt(A0^2 - 1) x 100 kHz = 10.115 MHz
+    given = {"cm_loop" if loop == "cm" else "dm_gain": one_pole(gain_db)}
+    code, output = run(tmp_path, monkeypatch, capsys, **given)
     values = figures(output.out)
-    assert values["dc_gain_cm_db"] == pytest.approx(gain_db, abs=0.002)
-    assert "pm_dm_deg" in values
+    assert code == 0
+    assert values["dc_gain_%s_db" % loop] == pytest.approx(gain_db, abs=0.002)
+    assert "pm_%s_deg" % other in values
     if passes:
-        assert code == 0
-        # unity at sqrt(A0^2 - 1) x 100 kHz = 10.115 MHz
-        assert values["pm_cm_deg"] == pytest.approx(90.566, abs=0.01)
+        assert values["pm_%s_deg" % loop] == pytest.approx(margin, abs=0.01)
     else:
-        assert code == 0
-        assert "pm_cm_deg" not in values and "ugf_cm_mhz" not in values
-        assert "CM loop gain at 1 Hz is 39.90 dB, below 40 dB" in output.err
-
-
-@pytest.mark.parametrize("gain_db, passes", [(39.9, False), (40.1, True)])
-def test_dm_margin_needs_40_db(tmp_path, monkeypatch, capsys, gain_db, passes):
-    code, output = run(tmp_path, monkeypatch, capsys, dm_gain=one_pole(gain_db))
-    values = figures(output.out)
-    assert values["dc_gain_dm_db"] == pytest.approx(gain_db, abs=0.002)
-    assert "pm_cm_deg" in values
-    if passes:
-        assert code == 0
-        assert values["pm_dm_deg"] == pytest.approx(DM_PM, abs=0.01)
-    else:
-        assert code == 0
-        assert "pm_dm_deg" not in values and "ugf_dm_mhz" not in values
-        assert "op-amp DM gain at 1 Hz is 39.90 dB, below 40 dB" in output.err
+        assert "pm_%s_deg" % loop not in values and "ugf_%s_mhz" % loop not in values
+        assert "%s at 1 Hz is 39.90 dB, below 40 dB" % what in output.err
 
 
 def test_zero_gain_fails(tmp_path, monkeypatch, capsys):
@@ -218,8 +208,8 @@ def test_loop_above_unity_at_the_last_frequency_fails(tmp_path, monkeypatch, cap
     ("empty.txt", "is empty"),
     ("missing_column.txt", "no column cm_loop_im"),
     ("garbled.txt", "garbled.txt:5: unparsed line"),
-    ("ragged.txt", "ragged.txt:11: 6 fields, expected 7"),
-    ("nonfinite.txt", "nonfinite.txt:7: value not finite"),
+    ("ragged.txt", "ragged.txt:11: 6 columns, expected 7"),
+    ("nonfinite.txt", "nonfinite.txt holds values that are not finite"),
     ("short.txt", "holds 5 points"),
     ("falling_frequency.txt", "frequencies are not positive and rising"),
 ])

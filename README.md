@@ -68,7 +68,7 @@ The macro's pins are listed below.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run of commit de0e5fc made by `.ci/run` on a clean clone
+sign-off run of commit 3005814 made by `.ci/run` on a clean clone
 (`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
 and temperature points and mismatch samples that each row names). The worst value
 over those runs is given. The verdict of that run is SIGNOFF PASS; the open items
@@ -135,10 +135,10 @@ The CPU time of the longest runs is recorded in the table below.
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
 | dc_quarter at tt, 22 samples, RTL logic | 578 s | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit 3477317, user time of the whole command while other benches shared the cores (424 s before the geometric trim bank, same conditions) |
-| power at tt, transistor copy of the logic | 628 s, over its budget | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores (567 s in the run of commit 00c06d8, before the geometric trim bank) |
-| pd_current at ff_hot, transistor logic | 154 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
+| power at tt, transistor copy of the logic | 642 s, over its budget | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores (628 s in the run of commit de0e5fc, 567 s in the run of commit 00c06d8 before the geometric trim bank) |
+| pd_current at ff_hot, transistor logic | 218 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
-| Whole `.ci/run` on a clean clone | 26 min 14 s wall on 8 cores | 30 min | the sign-off run of commit de0e5fc |
+| Whole `.ci/run` on a clean clone | 28 min 15 s wall on 8 cores | 30 min | the sign-off run of commit 3005814 (26 min 14 s for commit de0e5fc) |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
 
 ## 3. Use

@@ -14,7 +14,7 @@ VVP       := $(BUILD)/rtl/adc_ctrl.vvp
 LOGIC_NET := $(BUILD)/logic/adc_ctrl_cells.spice
 SETUP     := $(BUILD)/.setup
 
-.PHONY: all setup tools test convert signoff check crossings clean
+.PHONY: all setup tools test convert signoff check crossings tone clean
 
 all: $(VVP) $(LOGIC_NET)
 
@@ -69,6 +69,16 @@ crossings: all $(SETUP)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 	@cat $(BUILD)/crossings/spec/table.md
+
+# Transistor-level tone run at one corner, outside CI (about 5 CPU hours for
+# 512 samples): make tone CORNER=ss_cold SAMPLES=256 FREQ=46875 TRACE=NAME
+CORNER  ?= tt
+SAMPLES ?= 512
+FREQ    ?= 39062.5
+TRACE   ?=
+tone: all $(SETUP)
+	$(PYTHON) scripts/tone_run.py --corner $(CORNER) --samples $(SAMPLES) --freq $(FREQ) \
+	    $(if $(TRACE),--trace $(TRACE))
 
 clean:
 	rm -rf $(BUILD)

@@ -8,6 +8,9 @@ dc_quarter: whole modulator at +FS/4 from power-down release, RTL logic
 .param t_stop    = {t_release + 22*250n + 150n}
 .param vcm_in    = {(vrefp + vrefn)/2}
 .param u_in      = {(vrefp - vrefn)/4}
+.param u_amp     = 0
+.param f_tone    = 1k
+.param t_tone    = 0
 .param trim_code = 6
 
 .include benches/modulator_rtl.spice

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * modulator_rtl.spice  whole modulator with RTL logic and bench sources
 * ----------------------------------------------------------------------------
-* Decks that include this file drive vdd and pd, and set tclk, vcm_in, u_in and
-* trim_code.
+* Decks that include this file drive vdd and pd, and set tclk, vcm_in, u_in,
+* u_amp, f_tone, t_tone and trim_code.
 
 .include analog/adc_core.spice
 .include rtl/adc_ctrl_rtl.spice
@@ -14,9 +14,11 @@ vrp     vrp_s   0       {vrefp}
 rrp     vrp_s   vrefp   50
 vrn     vrn_s   0       {vrefn}
 rrn     vrn_s   vrefn   50
-vinp    inp_s   0       {vcm_in + u_in/2}
+* u_in is the differential DC input; u_amp, f_tone and t_tone add a
+* differential sine (u_amp = 0 in the DC decks).
+vinp    inp_s   0       dc {vcm_in + u_in/2} sin({vcm_in + u_in/2} {u_amp/2} {f_tone} {t_tone})
 rinp    inp_s   inp     100
-vinn    inn_s   0       {vcm_in - u_in/2}
+vinn    inn_s   0       dc {vcm_in - u_in/2} sin({vcm_in - u_in/2} {-u_amp/2} {f_tone} {t_tone})
 rinn    inn_s   inn     100
 
 * ----------------------------------------------------------------------------

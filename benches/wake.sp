@@ -8,6 +8,9 @@ wake: whole modulator from power-down release with idle input, RTL logic
 .param t_stop    = {t_release + 12*250n + 50n}
 .param vcm_in    = {(vrefp + vrefn)/2}
 .param u_in      = 0
+.param u_amp     = 0
+.param f_tone    = 1k
+.param t_tone    = 0
 .param trim_code = 6
 
 .include benches/modulator_rtl.spice

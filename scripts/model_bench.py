@@ -301,11 +301,11 @@ def reference_span():
     return vrefp, vrefn
 
 
-def main():
-    header, cells, directory, vdd = lf_coeff.environment()
-    vrefp, vrefn = reference_span()
-    code, _ = lf_coeff.trim_search(header, cells, directory)
+def corner_model(header, cells, directory, vdd, code):
+    """Loop parameters, input-referred noise power (V^2) and the fitted figures.
 
+    Runs the block decks at the corner with the given trim code.
+    """
     # coefficients and operating point at the corner
     saves = ["outp", "outn", "vgp", "vgn", "drefp", "drefn", "inp", "inn"]
     deck = directory / "model_corner.sp"
@@ -345,10 +345,20 @@ def main():
     noise_power = input_noise(read_table(directory / "gain.txt", 3),
                               read_table(directory / "noise.txt", 2))
 
-    span = vrefp - vrefn
     params = dsm.LoopParams(k1=k1, k2=k2, delay=LOOP_DELAY + delay_dac + delay_opamp,
                             leak_c1=c1, leak_c2=c2, stf_gain=a2 / (k1 / 2),
                             stf_zero=a1 / (k2 / 2))
+    return params, noise_power, {"delay_dac": delay_dac, "delay_opamp": delay_opamp}
+
+
+def main():
+    header, cells, directory, vdd = lf_coeff.environment()
+    vrefp, vrefn = reference_span()
+    code, _ = lf_coeff.trim_search(header, cells, directory)
+    params, noise_power, lags = corner_model(header, cells, directory, vdd, code)
+    k1, k2, c1, c2 = params.k1, params.k2, params.leak_c1, params.leak_c2
+    delay_dac, delay_opamp = lags["delay_dac"], lags["delay_opamp"]
+    span = vrefp - vrefn
 
     # model runs
     try:

@@ -30,6 +30,12 @@ comparator) is left out because the loop shapes it.
 The alias rejection is computed from the model's transfer functions with the
 measured coefficients (continuous input path times the sampled loop's NTF),
 not from a simulated tone.
+
+The model is linear and holds no distortion: its SNDR has no harmonic of the
+circuit's own. The circuit's harmonics are read from the transistor-level tone
+runs of `make tone` (scripts/tone_bench.py), which print the model's figures
+beside the circuit's on the same input; doc/failures.rst, entry 31, holds the
+runs that bound them and traces the second harmonic to its block.
 """
 
 import os

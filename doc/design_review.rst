@@ -260,8 +260,10 @@ schematic) before the loop filter is drawn, with the kit's resistor,
 capacitor and Magic rules, and ran the kit's nine transistor and passive
 pairings, copies of ``lf_loop``, the model and 512-sample transistor tone runs.
 Its findings are listed in the table below. Findings 19 to 21 are built;
-22 to 26 belong to later work, which the last column names, and each is listed
-in ``signoff/pending`` until it is built. The figures of the last column come
+22 to 25 belong to later work, which the last column names, and each is listed
+in ``signoff/pending`` until it is built. For finding 26 the tone target and
+the trace are built; the trace found the cause, given as finding 27, whose fix
+is listed in ``signoff/pending`` until it is in the product. The figures of the last column come
 from the schematic, in the sign-off run of commit de0e5fc unless another run
 is named.
 
@@ -359,5 +361,27 @@ is named.
        a 512-sample tone run, which the linear model cannot hold.
      - the SNDR row on transistors
      - Trace by single-change runs and fix the P and N asymmetry.
-     - Not built yet. It comes with the tone target; listed in
-       ``signoff/pending`` (review_transistor_hd2).
+     - ``make tone`` runs the whole circuit with the tone and prints the
+       tone, HD2, HD3 and SNDR beside the model's on the same input; its
+       spectrum script has short tests in ``tests/test_tone.py``. Seven
+       256-sample runs at ss_cold at commit 3bcfb52, one change at a time,
+       are in doc/failures.rst, entry 31: HD2 -61.35 dBc unchanged
+       (model -75.31 dBc), -59.19 to -62.92 dBc with ideal references, equal
+       switch resistance or the old timing, -67.96 dBc with the k0 array at
+       a mid-scale zero state (finding 27).
+   * - 27
+     - The k0 array rests at code 0 while HOLDK is low (P plates at VREFN, N
+       plates at VREFP), so at HOLDK its P plates only rise and its N plates
+       only fall, by an amount that follows the code. The one-way kick on the
+       top plates is even in the input: HD2 -61.35 dBc and SNDR 61.02 dB at
+       ss_cold on 256 codes, against the model's -75.31 dBc and 69.50 dB.
+     - the SNDR row on transistors
+     - A mid-scale zero state: the 8-unit k0 group rests code-high and 8 of
+       the fixed group's 16 units turn the other way to give back the
+       offset, so the plates step by code - 8 units either way
+       (benches/trace/k0_mid.patch). It read HD2 -67.96 dBc and SNDR
+       67.15 dB in the same conditions.
+     - ``make tone CORNER=ss_cold SAMPLES=256 FREQ=46875 TRACE=k0_mid`` at
+       commit 3bcfb52. Not in the product yet: the changed sar_cdac, its
+       512-sample runs at tt, ss_cold and ff_hot and its sign-off run are
+       listed in ``signoff/pending`` (review_transistor_hd2).

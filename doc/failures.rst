@@ -410,3 +410,111 @@ and prints the gain for its own row. With the CM joint resistor placed back
 inside the op-amp (the planted fault cm_joint_inside_ota), the CM loop gain
 reads -0.003 dB and the CM margin that the data would otherwise give is
 144 deg at 4.1 MHz, where the true margin at that corner is about 65 deg.
+
+31. Second harmonic on transistors from the k0 array's zero state
+=================================================================
+
+A 512-sample transistor tone run of commit e86d272 (the ``dc_quarter`` deck
+with a -6 dBFS differential sine at 46.875 kHz, at each corner's own trim code)
+read HD2 near -60 dBc at tt and ss_cold and about -67 dBc at ff_hot, 5 to
+14 dB above the model's on the same input, where a fully differential
+schematic without mismatch makes even order only through an asymmetry between
+its P and N halves or between what they share.
+
+``make tone`` (scripts/tone_run.py) runs the whole circuit with the tone in a
+copy of the tree and prints the tone, HD2, HD3 and the in-band SNDR of the
+Hann-windowed codes beside the model's on the same sampled input and window.
+A trace change (benches/trace/NAME.patch) is applied to the copy only. The
+runs below were made one change at a time at ss_cold with 256 codes, 16
+dropped first, at 46.875 kHz (bin 3), with trim code 1, side by side on the
+cores at commit 3bcfb52:
+``make tone CORNER=ss_cold SAMPLES=256 FREQ=46875 TRACE=NAME`` (no TRACE for
+the first row). The model's figures are the same in each run except the
+equal-resistance one, whose changed DAC switches move the model's fitted
+parameters and with them its quantization pattern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 11 11 11 11 11 10
+
+   * - Change
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - SNDR (dB)
+     - Model HD2
+     - Model SNDR
+     - CPU (s)
+   * - none
+     - -61.35
+     - -64.61
+     - 61.02
+     - -75.31
+     - 69.50
+     - 12495
+   * - ideal references (0 ohm) for all (ideal_refs)
+     - -59.19
+     - -57.60
+     - 58.56
+     - -75.31
+     - 69.50
+     - 12232
+   * - ideal references for the NRZ DAC alone (ideal_refs_dac)
+     - -59.47
+     - -65.25
+     - 59.41
+     - -75.31
+     - 69.50
+     - 12496
+   * - ideal references for the CDACs alone (ideal_refs_cdac)
+     - -61.11
+     - -61.83
+     - 60.55
+     - -75.31
+     - 69.50
+     - 12675
+   * - k0 array held at a mid-scale zero state (k0_mid)
+     - -67.96
+     - -67.09
+     - 67.15
+     - -75.31
+     - 69.50
+     - 12679
+   * - equal DAC switch resistance to VREFP and VREFN (equal_ron)
+     - -62.92
+     - -60.91
+     - 62.91
+     - -66.28
+     - 65.59
+     - 12544
+   * - comparator clock and HOLD timing of commit 8446130 (old_timing)
+     - -59.83
+     - -61.42
+     - 59.12
+     - -75.31
+     - 69.50
+     - 10741
+
+Ideal references, equal switch resistance and the old timing each leave HD2
+within 2.2 dB of the unchanged circuit, so none of the shared reference
+source, the DAC's switch asymmetry and the timing changes since commit
+8446130 is the cause. The k0 array's zero state is the main one. While HOLDK is low its P
+plates sit at VREFN and its N plates at VREFP (code 0), so at HOLDK the P
+plates only rise and the N plates only fall, by an amount that follows the
+code. The kick on the top plates and on the held op-amp outputs is then one
+way and grows with the code, which is even in the input about mid-scale. With
+the mid-scale zero state of the trace (the 8-unit group at VREFP on the P
+side, and 8 of the fixed group's 16 units turned the other way to give back
+its offset) the plates step by code - 8 units, up or down, and HD2 fell by
+6.6 dB to -67.96 dBc, the SNDR rising from 61.02 to 67.15 dB. With 256 codes
+the model's own HD2 on the same input is -75.31 dBc, so the circuit still
+holds about 7 dB of second harmonic of its own at ss_cold.
+
+The mid-scale zero state was checked for its codes by the quantizer bench at
+tt in a copy of the tree with the k0_mid patch (all ten codes right, offset
+compensation unchanged). It is not yet in the product: the fix, its
+512-sample tone runs at tt, ss_cold and ff_hot and the sign-off run of the
+changed sar_cdac are listed in ``signoff/pending`` (review_transistor_hd2).
+A 512-sample run of the trace at tt and at ff_hot was started beside the
+runs above and stopped unfinished after about 2 h 45 min of CPU each, to
+free the cores for the sign-off run; each 256-sample run at ss_cold took
+3.0 to 3.5 h of CPU with nine runs on 8 cores.

@@ -121,6 +121,19 @@ a non-overlap delay in sar_cdac that follows it over the corners (doc/failures.r
 entries 25 and 27). The stress bench also records the largest junction reverse bias,
 3.29 V at ff_hot, for which the kit here states no rating.
 
+The model is linear, so the circuit's own distortion is read from transistor
+tone runs (`make tone`, outside CI), which print the tone, HD2, HD3 and in-band
+SNDR of the codes beside the model's on the same sampled input and window. At
+ss_cold with 256 codes of a -6 dBFS tone at 46.875 kHz, commit 3bcfb52 reads HD2
+-61.35 dBc, HD3 -64.61 dBc and SNDR 61.02 dB on the schematic, against the
+model's -75.31 dBc and 69.50 dB on the same input. 512-code runs of commit e86d272
+read HD2 near -60 dBc at tt and about -67 dBc at ff_hot (doc/design_review.rst,
+finding 26); the transistor SNDR at tt and ff_hot has not been run on the present
+netlists. One-change runs traced the second harmonic to the k0 array's code-0
+zero state; a mid-scale zero state read HD2 -67.96 dBc and SNDR 67.15 dB at
+ss_cold as a trace change and is not yet in the product (doc/failures.rst,
+entry 31; `signoff/pending`, review_transistor_hd2).
+
 The block benches also ran outside CI at five crossings of process, supply,
 temperature and passives (`make crossings` at commit 8a9b87c). The whole circuit
 wakes, starts and converts at each of them, both phase margins hold (77.8 and
@@ -140,6 +153,7 @@ The CPU time of the longest runs is recorded in the table below.
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
 | Whole `.ci/run` on a clean clone | 28 min 15 s wall on 8 cores | 30 min | the sign-off run of commit 3005814 (26 min 14 s for commit de0e5fc) |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
+| `make tone` at ss_cold, 256 codes | 12495 s (10741 to 12679 s over the seven trace runs) | outside CI | `make tone CORNER=ss_cold SAMPLES=256 FREQ=46875` at commit 3bcfb52, user and system time of the run with nine runs on 8 cores |
 
 ## 3. Use
 
@@ -147,6 +161,11 @@ Two commands do all set-up and runs on a fresh machine with the tools named belo
 
     make convert     # 22-sample conversion at +FS/4 at tt, prints the codes and their mean
     make check       # build, tests and the whole sign-off, as CI runs it (.ci/run)
+
+Longer runs outside CI: `make crossings` (block benches at five crossings of the
+ranges) and `make tone CORNER=tt SAMPLES=512` (the whole circuit with a -6 dBFS
+tone, one ngspice thread; TRACE=NAME applies benches/trace/NAME.patch to a copy
+of the tree).
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow
 scripts, Python 3 with the packages of requirements.txt, and `signoff`. sky130A must

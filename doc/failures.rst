@@ -509,9 +509,10 @@ its offset) the plates step by code - 8 units, up or down, and HD2 fell by
 the model's own HD2 on the same input is -75.31 dBc, so the circuit still
 holds about 7 dB of second harmonic of its own at ss_cold.
 
-The mid-scale zero state was checked for its codes by the quantizer bench at
-tt in a copy of the tree with the k0_mid patch (all ten codes right, offset
-compensation unchanged). It is not yet in the product: the fix, its
+No recorded quantizer-bench run of the mid-scale zero state exists (an
+unrecorded one in a copy of the tree is not quoted here), so its codes are
+to be checked by the sign-off run of the changed sar_cdac. It is not yet in
+the product: the fix, its
 512-sample tone runs at tt, ss_cold and ff_hot and the sign-off run of the
 changed sar_cdac are listed in ``signoff/pending`` (review_transistor_hd2).
 A 512-sample run of the trace at tt and at ff_hot was started beside the

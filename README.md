@@ -127,11 +127,11 @@ SNDR of the codes beside the model's on the same sampled input and window. At
 ss_cold with 256 codes of a -6 dBFS tone at 46.875 kHz, commit 3bcfb52 reads HD2
 -61.35 dBc, HD3 -64.61 dBc and SNDR 61.02 dB on the schematic, against the
 model's -75.31 dBc and 69.50 dB on the same input. 512-code runs of commit e86d272
-read HD2 near -60 dBc at tt and about -67 dBc at ff_hot (doc/design_review.rst,
-finding 26); the transistor SNDR at tt and ff_hot has not been run on the present
+read HD2 near -60 dBc at tt and about -67 dBc at ff_hot on the schematic
+(doc/design_review.rst, finding 26); the transistor SNDR at tt and ff_hot has not been run on the present
 netlists. One-change runs traced the second harmonic to the k0 array's code-0
 zero state; a mid-scale zero state read HD2 -67.96 dBc and SNDR 67.15 dB at
-ss_cold as a trace change and is not yet in the product (doc/failures.rst,
+ss_cold on the schematic as a trace change (same run conditions, commit 3bcfb52) and is not yet in the product (doc/failures.rst,
 entry 31; `signoff/pending`, review_transistor_hd2).
 
 The block benches also ran outside CI at five crossings of process, supply,

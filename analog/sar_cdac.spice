@@ -69,14 +69,21 @@ xpgn0    B0B HOLD       VSS VSS VDD VDD PGN0    sky130_fd_sc_hd__nand2_1
 xngn0    B0B HOLDB      VSS VSS VDD VDD NGN0    sky130_fd_sc_hd__nor2_1
 
 * k0 array selects
-* While HOLDK is low the array sits at its zero state (P plates at VREFN, N
-* plates at VREFP). With HOLDK high it carries the code on K3..K0. HOLDK rises
+* While HOLDK is low the array sits at its mid-scale zero state, code 8: the
+* 8-unit group's P plates at VREFP and N plates at VREFN, the others the other
+* way. With HOLDK high it carries the code on K3..K0, so the plates step by
+* code - 8 and both ways. A code-0 zero state stepped P plates only up and N
+* plates only down, by the code, a kick even in the input that read HD2
+* -61.35 dBc against -67.96 dBc with this state (doc/failures.rst, entry 31).
+* K3's select is a NOR on HOLDKB, so its zero state is the code-high one; the
+* fixed group gives back the 8 units of offset this moves. HOLDK rises
 * just after HOLD, once the main plates are driven, and falls only after the
 * tracking switches are on. A return to zero while the main bottom plates
 * float between driver and switch pushed the floating N plates to 1.75 V,
 * over the supply (ss_cold); a k0 step while they float moves the top plates
 * with nothing to hold them.
-xkp3     K3  HOLDK      VSS VSS VDD VDD KGP3    sky130_fd_sc_hd__nand2_1
+xholdkb  HOLDK          VSS VSS VDD VDD HOLDKB  sky130_fd_sc_hd__inv_1
+xkp3     K3  HOLDKB     VSS VSS VDD VDD KGP3    sky130_fd_sc_hd__nor2_1
 xkn3     KGP3           VSS VSS VDD VDD KGN3    sky130_fd_sc_hd__inv_1
 xkp2     K2  HOLDK      VSS VSS VDD VDD KGP2    sky130_fd_sc_hd__nand2_1
 xkn2     KGP2           VSS VSS VDD VDD KGN2    sky130_fd_sc_hd__inv_1
@@ -98,13 +105,15 @@ xbootp VDD VSS TRACKE OUTP GATEP boot_switch
 xbootn VDD VSS TRACKE OUTN GATEN boot_switch
 
 * Widths in proportion to the group capacitance for equal time constants
-xmtfp      BFP    GATEP   OUTP   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmtfp      BFP    GATEP   OUTP   VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmtfp2     BFP2   GATEP   OUTP   VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmtdp      BDP    GATEP   OUTP   VSS   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xmtm3p     BM3P   GATEP   OUTP   VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmtm2p     BM2P   GATEP   OUTP   VSS   sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmtm1p     BM1P   GATEP   OUTP   VSS   sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmtm0p     BM0P   GATEP   OUTP   VSS   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xmtfn      BFN    GATEN   OUTN   VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmtfn      BFN    GATEN   OUTN   VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmtfn2     BFN2   GATEN   OUTN   VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmtdn      BDN    GATEN   OUTN   VSS   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xmtm3n     BM3N   GATEN   OUTN   VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmtm2n     BM2N   GATEN   OUTN   VSS   sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -115,12 +124,21 @@ xmtm0n     BM0N   GATEN   OUTN   VSS   sky130_fd_pr__nfet_01v8      w=0.42 l=0.1
 * Reference drivers
 * ----------------------------------------------------------------------------
 
-* Fixed group, P side to VREFN and N side to VREFP
+* Fixed group, 16 C_u a side in two halves
+* The first half goes P side to VREFN and N side to VREFP at HOLD, the second
+* half the other way; the second half gives back the 8 units of offset that
+* the k0 array's mid-scale zero state moves. Each half has half the drivers
+* and half the tracking switch of the whole group, for the same time constant.
 * The off device on each side matches the junction load of the other side.
-xmpfp      BFP    VDD     VREFP  VDD   sky130_fd_pr__pfet_01v8      w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
-xmnfp      BFP    HOLD    VREFN  VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xmpfn      BFN    HOLDB   VREFP  VDD   sky130_fd_pr__pfet_01v8      w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
-xmnfn      BFN    VSS     VREFN  VSS   sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmpfp      BFP    VDD     VREFP  VDD   sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmnfp      BFP    HOLD    VREFN  VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmpfn      BFN    HOLDB   VREFP  VDD   sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmnfn      BFN    VSS     VREFN  VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* Second half, P side to VREFP and N side to VREFN
+xmpfp2     BFP2   HOLDB   VREFP  VDD   sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmnfp2     BFP2   VSS     VREFN  VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmpfn2     BFN2   VDD     VREFP  VDD   sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmnfn2     BFN2   HOLD    VREFN  VSS   sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * Odd unit, both sides to VREFN
 * It brings the sampling capacitance to 32 C_u without adding to the
@@ -191,14 +209,14 @@ xcfp5      TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcfp6      TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcfp7      TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcfp8      TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfp9      TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfp10     TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfp11     TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfp12     TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfp13     TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfp14     TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfp15     TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfp16     TOPP   BFP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfp9      TOPP   BFP2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfp10     TOPP   BFP2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfp11     TOPP   BFP2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfp12     TOPP   BFP2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfp13     TOPP   BFP2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfp14     TOPP   BFP2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfp15     TOPP   BFP2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfp16     TOPP   BFP2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcdp       TOPP   BDP    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcm3p1     TOPP   BM3P   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcm3p2     TOPP   BM3P   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
@@ -224,14 +242,14 @@ xcfn5      TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcfn6      TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcfn7      TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcfn8      TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfn9      TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfn10     TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfn11     TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfn12     TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfn13     TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfn14     TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfn15     TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcfn16     TOPN   BFN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfn9      TOPN   BFN2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfn10     TOPN   BFN2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfn11     TOPN   BFN2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfn12     TOPN   BFN2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfn13     TOPN   BFN2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfn14     TOPN   BFN2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfn15     TOPN   BFN2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcfn16     TOPN   BFN2   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcdn       TOPN   BDN    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcm3n1     TOPN   BM3N   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xcm3n2     TOPN   BM3N   sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
@@ -308,7 +326,8 @@ xcvcm     VCM    VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cwtopp    TOPP   VSS    32f
 cwtopn    TOPN   VSS    32f
 * Bottom plates: met3 plate to substrate 0.5 fF per unit and 2 fF of routing
-cwbfp     BFP    VSS    10f
+cwbfp     BFP    VSS    5f
+cwbfp2    BFP2   VSS    5f
 cwbdp     BDP    VSS    2.5f
 cwbm3p    BM3P   VSS    6f
 cwbm2p    BM2P   VSS    4f
@@ -318,7 +337,8 @@ cwbk3p    BK3P   VSS    6f
 cwbk2p    BK2P   VSS    4f
 cwbk1p    BK1P   VSS    3f
 cwbk0p    BK0P   VSS    2.5f
-cwbfn     BFN    VSS    10f
+cwbfn     BFN    VSS    5f
+cwbfn2    BFN2   VSS    5f
 cwbdn     BDN    VSS    2.5f
 cwbm3n    BM3N   VSS    6f
 cwbm2n    BM2N   VSS    4f

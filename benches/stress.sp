@@ -112,8 +112,8 @@ set nodes = ( v(vdd) v(outp) v(outn) v(track) v(xdut.gatep) v(xdut.gaten)
 + v(xdut.xbootp.tracki) v(xdut.xbootp.qb)
 + v(xdut.xbootn.trackb) v(xdut.xbootn.ct) v(xdut.xbootn.cb) v(xdut.xbootn.ng) v(xdut.xbootn.x)
 + v(xdut.xbootn.tracki) v(xdut.xbootn.qb)
-+ v(xdut.bfp) v(xdut.bdp) v(xdut.bm3p) v(xdut.bm2p) v(xdut.bm1p) v(xdut.bm0p)
-+ v(xdut.bfn) v(xdut.bdn) v(xdut.bm3n) v(xdut.bm2n) v(xdut.bm1n) v(xdut.bm0n)
++ v(xdut.bfp) v(xdut.bfp2) v(xdut.bdp) v(xdut.bm3p) v(xdut.bm2p) v(xdut.bm1p) v(xdut.bm0p)
++ v(xdut.bfn) v(xdut.bfn2) v(xdut.bdn) v(xdut.bm3n) v(xdut.bm2n) v(xdut.bm1n) v(xdut.bm0n)
 + v(vrefp) v(vrefn) v(xdut.hold) v(xdut.holdb)
 + v(xdut.pgp3) v(xdut.pgp2) v(xdut.pgp1) v(xdut.pgp0) v(xdut.ngp3) v(xdut.ngp2) v(xdut.ngp1) v(xdut.ngp0)
 + v(xdut.pgn3) v(xdut.pgn2) v(xdut.pgn1) v(xdut.pgn0) v(xdut.ngn3) v(xdut.ngn2) v(xdut.ngn1) v(xdut.ngn0) )

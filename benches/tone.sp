@@ -27,6 +27,11 @@ vdd     vdd     0       {vdd}
 vpd     pd_s    0       pwl(0 {vdd} {t_release} {vdd} {t_release + 0.2n} 0)
 rpd     pd_s    pd      50
 
+* KLU in place of the default Sparse 1.3 solver: a 20-code copy of this deck
+* at ss_cold (commit 3bcfb52) took 536 s of CPU with KLU against 782 s with
+* Sparse 1.3, and both gave the same 16 codes at the same instants.
+* The tone runs have no .noise, which KLU breaks.
+.options klu
 .tran 0.5n {t_stop}
 
 .control

@@ -108,12 +108,13 @@ def test_devices_from_reduced_netlists():
     assert found["xdut.xmt"][1] == {"d": "xdut.bp", "g": "xdut.gatep", "s": "outp", "b": "0"}
 
 
-def test_project_netlists_hold_twelve_tracking_switches():
+def test_project_netlists_hold_fourteen_tracking_switches():
     found = stress.devices(os.path.join(ROOT, "benches", "stress.sp"),
                            os.path.join(ROOT, "analog", "sar_cdac.spice"),
                            os.path.join(ROOT, "analog", "boot_switch.spice"))
     names = [name for name, _, _ in found]
-    assert len([name for name in names if name.count(".") == 1]) == 12
+    # seven plate groups a side: fixed (two halves), odd unit and four switched
+    assert len([name for name in names if name.count(".") == 1]) == 14
     inner_p = sorted(name.split(".")[-1] for name in names if ".xbootp." in name)
     inner_n = sorted(name.split(".")[-1] for name in names if ".xbootn." in name)
     assert inner_p and inner_p == inner_n
@@ -244,7 +245,7 @@ def test_project_plates_each_have_drivers_and_are_saved():
     track, found = stress.plates(os.path.join(ROOT, "benches", "stress.sp"),
                                  os.path.join(ROOT, "analog", "sar_cdac.spice"),
                                  os.path.join(ROOT, "analog", "boot_switch.spice"))
-    assert len(found) == 12
+    assert len(found) == 14
     assert all(len(drivers) == 2 for _, _, drivers in found)
     with open(os.path.join(ROOT, "benches", "stress.sp")) as handle:
         saved = set(re.findall(r"v\(([^)]+)\)", handle.read().split(".control", 1)[1]))

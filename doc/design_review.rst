@@ -378,10 +378,15 @@ is named.
      - the SNDR row on transistors
      - A mid-scale zero state: the 8-unit k0 group rests code-high and 8 of
        the fixed group's 16 units turn the other way to give back the
-       offset, so the plates step by code - 8 units either way
-       (benches/trace/k0_mid.patch). It read HD2 -67.96 dBc and SNDR
-       67.15 dB in the same conditions.
+       offset, so the plates step by code - 8 units either way. As a trace
+       change (k0_mid.patch of commit 3bcfb52) it read HD2 -67.96 dBc and
+       SNDR 67.15 dB in the same conditions; it is in analog/sar_cdac.spice
+       since commit 6582e4c.
      - ``make tone CORNER=ss_cold SAMPLES=256 FREQ=46875 TRACE=k0_mid`` at
-       commit 3bcfb52. Not in the product yet: the changed sar_cdac, its
-       512-sample runs at tt, ss_cold and ff_hot and its sign-off run are
-       listed in ``signoff/pending`` (review_transistor_hd2).
+       commit 3bcfb52. The product at commit 106ddc5, 256 codes at
+       46.875 kHz (``make tone CORNER=C SAMPLES=256 FREQ=46875``, schematic):
+       HD2 -71.99, -67.96 and -61.00 dBc and SNDR 62.56, 67.15 and 60.18 dB at
+       tt, ss_cold and ff_hot (model -68.05, -75.31 and -76.33 dBc). The
+       sign-off run of commit 1056df2 passes with it. HD2 at ff_hot has a
+       second cause (doc/failures.rst, entry 32); the row stays in
+       ``signoff/pending`` (review_transistor_hd2).

@@ -509,13 +509,91 @@ its offset) the plates step by code - 8 units, up or down, and HD2 fell by
 the model's own HD2 on the same input is -75.31 dBc, so the circuit still
 holds about 7 dB of second harmonic of its own at ss_cold.
 
-No recorded quantizer-bench run of the mid-scale zero state exists (an
-unrecorded one in a copy of the tree is not quoted here), so its codes are
-to be checked by the sign-off run of the changed sar_cdac. It is not yet in
-the product: the fix, its
-512-sample tone runs at tt, ss_cold and ff_hot and the sign-off run of the
-changed sar_cdac are listed in ``signoff/pending`` (review_transistor_hd2).
 A 512-sample run of the trace at tt and at ff_hot was started beside the
 runs above and stopped unfinished after about 2 h 45 min of CPU each, to
 free the cores for the sign-off run; each 256-sample run at ss_cold took
 3.0 to 3.5 h of CPU with nine runs on 8 cores.
+
+Fix. The mid-scale zero state is in analog/sar_cdac.spice since commit
+6582e4c (the trace change k0_mid.patch of commit 3bcfb52, with its comments
+rewritten), and the stress bench probes the fixed group's second half.
+``signoff sim signoff/adc.toml quantizer stress --corner tt`` on that tree
+read quantizer_codes 0, an overstress of 12.9 mV and a non-overlap gap of
+0.487 ns on the schematic. From commit 106ddc5 the tone deck runs on KLU,
+which gave the same codes as Sparse 1.3 on a 20-code run at ss_cold in 536 s
+of CPU against 782 s. The product's tone runs at commit 106ddc5, 256 codes at
+46.875 kHz, each corner at its own trim code, side by side with six to seven
+runs on 8 cores (``make tone CORNER=C SAMPLES=256 FREQ=46875``; the last row
+with ``TRACE=equal_ron``), read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 11 11 11 11 11 10
+
+   * - Corner
+     - Trim
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - SNDR (dB)
+     - Model HD2
+     - Model SNDR
+     - CPU (s)
+   * - tt
+     - 7
+     - -71.99
+     - -58.94
+     - 62.56
+     - -68.05
+     - 65.82
+     - 7539
+   * - ss_cold
+     - 1
+     - -67.96
+     - -67.09
+     - 67.15
+     - -75.31
+     - 69.50
+     - 7317
+   * - ff_hot
+     - 14
+     - -61.00
+     - -63.38
+     - 60.18
+     - -76.33
+     - 70.32
+     - 7450
+   * - ss_cold, equal DAC switch resistance (equal_ron)
+     - 1
+     - -69.84
+     - -62.75
+     - 66.95
+     - -66.28
+     - 65.59
+     - 7028
+
+The ss_cold run repeats the k0_mid trace run's figures to the last digit.
+On 256 codes HD2 is below the -70 dBc aim at tt, 2 dB above it at ss_cold,
+and 15 dB above the model's at ff_hot, where a second cause acts
+(entry 32). With equal switch resistance on top of the fix, HD2 at ss_cold
+reads -69.84 dBc, less than 2 dB from the product's; with 256 codes the
+model's own HD2 moves by 9 dB between the two runs, so a 2 dB step is within
+what the quantization pattern alone moves and the switch resistance is not
+taken as a cause.
+
+32. Second harmonic at ff_hot after the k0 fix
+==============================================
+
+With the k0 array's mid-scale zero state in the product (entry 31), the
+256-code tone run at ff_hot of commit 106ddc5 (trim code 14, 46.875 kHz,
+``make tone CORNER=ff_hot SAMPLES=256 FREQ=46875``, schematic) read HD2
+-61.00 dBc, HD3 -63.38 dBc and SNDR 60.18 dB, against the model's -76.33 dBc
+and 70.32 dB on the same input, while tt and ss_cold read -71.99 and
+-67.96 dBc. A 512-code run of commit e86d272, with the code-0 zero state,
+had read about -67 dBc at ff_hot, so a second cause acts at ff_hot, and the
+mid-scale zero state may add to it there.
+
+Two one-change runs at ff_hot, 256 codes at 46.875 kHz, were started at
+commit 2734bed beside the 512-code runs and the sign-off run:
+``make tone CORNER=ff_hot SAMPLES=256 FREQ=46875 TRACE=k0_zero`` (the
+code-0 zero state put back, benches/trace/k0_zero.patch) and ``TRACE=ideal_refs``
+(0 ohm references for all).

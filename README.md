@@ -68,7 +68,7 @@ The macro's pins are listed below.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run of commit 3005814 made by `.ci/run` on a clean clone
+sign-off run of commit 1056df2 made by `.ci/run` on a clean clone
 (`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
 and temperature points and mismatch samples that each row names). The worst value
 over those runs is given. The verdict of that run is SIGNOFF PASS; the open items
@@ -77,7 +77,7 @@ of `signoff/pending` are not rows of that configuration.
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.4375 | tt | schematic |
-| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.4375 | tt | schematic |
+| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.375 | ff_hot | schematic |
 | Transistor minus model mean code | at most 0.5 | 0.1875 | tt | schematic and model |
 | k1 after trim | 0.9 to 1.1 | 0.949 to 1.069 | all | schematic |
 | k2 after trim | 1.854 to 2.266 | 1.930 | ss_cold, 85 C, 1.62 V | schematic |
@@ -91,26 +91,26 @@ of `signoff/pending` are not rows of that configuration.
 | Start-up device current after BIAS_OK, share of the core current | at most 1% | 1.4e-4 % | ff_hot, 85 C, 1.98 V | schematic |
 | Wake-up from PD release | at most 2 us | 1.23 us | ss_cold | schematic |
 | Idle codes after 12 samples | at most 3 codes | 0.5 | all | schematic |
-| Idle codes over 5 mismatch samples | at most 3 codes | 0.5 | every sample | schematic |
+| Idle codes over 5 mismatch samples | at most 3 codes | 1.5 | tt sample 2 | schematic |
 | Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | schematic |
 | Power-down current, clock running | at most 1 uA | 0.255 uA | ff_hot | schematic, unrouted logic |
-| Active power | at most 900 uW | 325.7 uW | tt | schematic, unrouted logic |
+| Active power | at most 900 uW | 325.9 uW | tt | schematic, unrouted logic |
 | SNDR at -6 dBFS over 125 kHz | at least 60 dB | 65.8 dB | ff_hot | model from block simulations |
 | Alias rejection near 4 MHz | at least 40 dB | 59.55 dB | ss_cold | model from block simulations |
 | Logic bench mismatches, unknown outputs after reset | 0 | 0, 0 | RTL | Icarus |
 | Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.51 ns, 0.126 ns | flow | OpenROAD |
-| Device stress of the boot and tracking switches, over the supply | at most 20 mV | 14.8 mV | tt | schematic |
-| Gap between each plate's tracking switch and its reference drivers | at least 0.2 ns | 0.297 ns | ff_hot | schematic |
+| Device stress of the boot and tracking switches, over the supply | at most 20 mV | 13.9 mV | ss_cold | schematic |
+| Gap between each plate's tracking switch and its reference drivers | at least 0.2 ns | 0.296 ns | ff_hot | schematic |
 | Power-down current, stretch | at most 0.2 uA | 0.255 uA (missed) | ff_hot | schematic, unrouted logic |
 | SNDR, stretch | at least 63 dB | 65.8 dB | ff_hot | model |
 
 The main run converts +FS/4 from power-down release at tt with trim code 7 and
-gives the codes 8 7 8 7 9 8 10 9 10 10 8 10 10 10 9 9 9 11 8 10 10 9. The first
+gives the codes 8 7 8 7 9 8 10 10 9 9 10 9 10 10 9 9 10 10 9 9 10 9. The first
 four are the code register's reset value and the three held samples, and the
 model on the same input gives a mean of 9.625 over samples 6 to 21.
 
-Active power splits into 229.5 uW of analog supply, 22.8 uW from the references
-and 73.4 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
+Active power splits into 229.5 uW of analog supply, 22.9 uW from the references
+and 73.5 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The model bench
 computes the alias rejection from the loop's transfer functions with the measured
 coefficients. The project's own rows (switch on-resistance, sampling error,
@@ -119,7 +119,7 @@ device stress and the non-overlap gap) are met at every corner. The boot switch
 keeps every device within 20 mV of the supply, and its slower turn-off is covered by
 a non-overlap delay in sar_cdac that follows it over the corners (doc/failures.rst,
 entries 25 and 27). The stress bench also records the largest junction reverse bias,
-3.29 V at ff_hot, for which the kit here states no rating.
+3.27 V at ff_hot, for which the kit here states no rating.
 
 The model is linear, so the circuit's own distortion is read from transistor
 tone runs (`make tone`, outside CI), which print the tone, HD2, HD3 and in-band
@@ -151,7 +151,7 @@ The CPU time of the longest runs is recorded in the table below.
 | power at tt, transistor copy of the logic | 642 s, over its budget | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores (628 s in the run of commit de0e5fc, 567 s in the run of commit 00c06d8 before the geometric trim bank) |
 | pd_current at ff_hot, transistor logic | 218 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
-| Whole `.ci/run` on a clean clone | 28 min 15 s wall on 8 cores | 30 min | the sign-off run of commit 3005814 (26 min 14 s for commit de0e5fc) |
+| Whole `.ci/run` on a clean clone | 28 min 15 s wall on 8 cores | 30 min | the sign-off run of commit 3005814 (26 min 14 s for commit de0e5fc); the run of commit 1056df2 took 75 min 52 s with JOBS=3 beside five tone runs, one ngspice thread each |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
 | `make tone` at ss_cold, 256 codes | 12495 s (10741 to 12679 s over the seven trace runs) | outside CI | `make tone CORNER=ss_cold SAMPLES=256 FREQ=46875` at commit 3bcfb52, user and system time of the run with nine runs on 8 cores |
 

@@ -386,7 +386,10 @@ is named.
        commit 3bcfb52. The product at commit 106ddc5, 256 codes at
        46.875 kHz (``make tone CORNER=C SAMPLES=256 FREQ=46875``, schematic):
        HD2 -71.99, -67.96 and -61.00 dBc and SNDR 62.56, 67.15 and 60.18 dB at
-       tt, ss_cold and ff_hot (model -68.05, -75.31 and -76.33 dBc). The
-       sign-off run of commit 1056df2 passes with it. HD2 at ff_hot has a
-       second cause (doc/failures.rst, entry 32); the row stays in
-       ``signoff/pending`` (review_transistor_hd2).
+       tt, ss_cold and ff_hot (model -68.05, -75.31 and -76.33 dBc); 512
+       codes at 39.0625 kHz (``make tone CORNER=C``): HD2 -75.14, -78.27 and
+       -77.91 dBc and SNDR 66.07, 68.24 and 67.97 dB, within the -70 dBc aim
+       at the three corners. The sign-off run of commit 1056df2 passes with
+       it. The 256-code reading at ff_hot has a cause not yet found
+       (doc/failures.rst, entry 32); it stays in ``signoff/pending``
+       (review_transistor_hd2).

@@ -123,16 +123,27 @@ entries 25 and 27). The stress bench also records the largest junction reverse b
 
 The model is linear, so the circuit's own distortion is read from transistor
 tone runs (`make tone`, outside CI), which print the tone, HD2, HD3 and in-band
-SNDR of the codes beside the model's on the same sampled input and window. At
-ss_cold with 256 codes of a -6 dBFS tone at 46.875 kHz, commit 3bcfb52 reads HD2
--61.35 dBc, HD3 -64.61 dBc and SNDR 61.02 dB on the schematic, against the
-model's -75.31 dBc and 69.50 dB on the same input. 512-code runs of commit e86d272
-read HD2 near -60 dBc at tt and about -67 dBc at ff_hot on the schematic
-(doc/design_review.rst, finding 26); the transistor SNDR at tt and ff_hot has not been run on the present
-netlists. One-change runs traced the second harmonic to the k0 array's code-0
-zero state; a mid-scale zero state read HD2 -67.96 dBc and SNDR 67.15 dB at
-ss_cold on the schematic as a trace change (same run conditions, commit 3bcfb52) and is not yet in the product (doc/failures.rst,
-entry 31; `signoff/pending`, review_transistor_hd2).
+SNDR of the codes beside the model's on the same sampled input and window.
+One-change runs traced the second harmonic to the k0 array's code-0 zero state
+(doc/failures.rst, entry 31); the mid-scale zero state is in sar_cdac since
+commit 6582e4c. The table gives the schematic's figures with a -6 dBFS tone,
+each corner at its own trim code, from `make tone CORNER=C SAMPLES=N FREQ=F` at
+commit 106ddc5 (one ngspice thread a run, up to eight runs on 8 cores).
+
+| Corner | Trim | Record | HD2 (dBc) | HD3 (dBc) | SNDR (dB) | Model HD2 | Model SNDR |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 512 codes, 39.0625 kHz | -75.14 | -67.36 | 66.07 | -80.07 | 69.00 |
+| tt | 7 | 256 codes, 46.875 kHz | -71.99 | -58.94 | 62.56 | -68.05 | 65.82 |
+| ss_cold | 1 | 512 codes, 39.0625 kHz | -78.27 | -72.35 | 68.24 | -73.99 | 66.37 |
+| ss_cold | 1 | 256 codes, 46.875 kHz | -67.96 | -67.09 | 67.15 | -75.31 | 69.50 |
+| ff_hot | 14 | 512 codes, 39.0625 kHz | -77.91 | -69.28 | 67.97 | -76.44 | 68.19 |
+| ff_hot | 14 | 256 codes, 46.875 kHz | -61.00 | -63.38 | 60.18 | -76.33 | 70.32 |
+
+The aim for HD2 is at most -70 dBc at tt, ss_cold and ff_hot on 512 codes.
+The 256-code run at ff_hot reads HD2 -61.00 dBc at 46.875 kHz, 15 dB above the
+model's; its cause is not found and it stays open in `signoff/pending`
+(review_transistor_hd2; doc/failures.rst, entry 32). Before the fix, commit
+3bcfb52 read HD2 -61.35 dBc and SNDR 61.02 dB at ss_cold on 256 codes.
 
 The block benches also ran outside CI at five crossings of process, supply,
 temperature and passives (`make crossings` at commit 8a9b87c). The whole circuit
@@ -154,6 +165,7 @@ The CPU time of the longest runs is recorded in the table below.
 | Whole `.ci/run` on a clean clone | 28 min 15 s wall on 8 cores | 30 min | the sign-off run of commit 3005814 (26 min 14 s for commit de0e5fc); the run of commit 1056df2 took 75 min 52 s with JOBS=3 beside five tone runs, one ngspice thread each |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
 | `make tone` at ss_cold, 256 codes | 12495 s (10741 to 12679 s over the seven trace runs) | outside CI | `make tone CORNER=ss_cold SAMPLES=256 FREQ=46875` at commit 3bcfb52, user and system time of the run with nine runs on 8 cores |
+| `make tone`, 512 codes, KLU | 14030, 15153 and 14669 s at ss_cold, tt and ff_hot | outside CI | `make tone CORNER=C` at commit 106ddc5, user and system time of each run with six to eight runs on 8 cores (256 codes: 7317 to 7539 s) |
 
 ## 3. Use
 

@@ -607,3 +607,11 @@ The -61.00 dBc reading at ff_hot stands at 46.875 kHz on 256 codes only;
 whether it is a harmonic of the tone at that frequency or a spur of the
 short record near 94 kHz has not been told apart, since no 512-code run at
 46.875 kHz was made.
+
+With ideal references (``TRACE=ideal_refs``, commit 2734bed) the ff_hot
+256-code run read HD2 -65.75 dBc, HD3 -63.18 dBc and SNDR 61.42 dB (model
+-76.33 dBc and 70.32 dB, 7962 s of CPU): 4.8 dB less HD2 than the product,
+still 10 dB above the model's, so the shared references are not the whole
+cause.
+The k0_zero run at ff_hot had not finished when this entry was written
+(over 2 h 15 min of CPU); its figure is not recorded here.

@@ -613,5 +613,11 @@ With ideal references (``TRACE=ideal_refs``, commit 2734bed) the ff_hot
 -76.33 dBc and 70.32 dB, 7962 s of CPU): 4.8 dB less HD2 than the product,
 still 10 dB above the model's, so the shared references are not the whole
 cause.
-The k0_zero run at ff_hot had not finished when this entry was written
-(over 2 h 15 min of CPU); its figure is not recorded here.
+The k0_zero run at ff_hot (8284 s of CPU) gave the product's codes to the
+last one: its copy of sar_cdac still held the mid-scale zero state. The
+patch carries git's own headers, and git apply, run in a copy that lies
+inside the project's work tree (build/tone/), skips such a patch's paths
+without an error, so the change never reached the copy. The run says
+nothing about the zero state at ff_hot; tone_run.py is to apply patches
+outside the work tree or fail when nothing changed (signoff/pending,
+tone_run_patch_check).

@@ -615,9 +615,12 @@ still 10 dB above the model's, so the shared references are not the whole
 cause.
 The k0_zero run at ff_hot (8284 s of CPU) gave the product's codes to the
 last one: its copy of sar_cdac still held the mid-scale zero state. The
-patch carries git's own headers, and git apply, run in a copy that lies
-inside the project's work tree (build/tone/), skips such a patch's paths
-without an error, so the change never reached the copy. The run says
-nothing about the zero state at ff_hot; tone_run.py is to apply patches
-outside the work tree or fail when nothing changed (signoff/pending,
-tone_run_patch_check).
+patch, written by ``git diff -R``, carried git's own headers with the a/ and
+b/ prefixes swapped, and git apply, run in a copy that lies inside the
+project's work tree (build/tone/), skipped it without an error, so the
+change never reached the copy. The run says nothing about the zero state at
+ff_hot and was not repeated. Fix: tone_run.py now applies a patch with
+GIT_CEILING_DIRECTORIES set, so git treats the copy as a plain folder, and
+fails when a file that the patch names is left unchanged; k0_zero.patch has
+its prefixes put right. tests/test_tone.py applies a patch with git headers
+in a copy inside a git work tree, a case that fails on the old script.

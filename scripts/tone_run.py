@@ -12,6 +12,7 @@ the CPU seconds of the run.
 """
 
 import argparse
+import os
 import pathlib
 import re
 import resource
@@ -45,11 +46,36 @@ def copy_tree(root, target):
         shutil.copy2(root / name, destination)
 
 
+def patched_paths(patch):
+    """Paths that a unified diff changes, from its '+++ b/PATH' lines."""
+    paths = [line[6:].split("\t")[0].strip() for line in patch.read_text().splitlines()
+             if line.startswith("+++ b/")]
+    if not paths:
+        raise RunError(f"{patch.name} names no file to change")
+    return paths
+
+
 def apply_patch(tree, patch):
+    """Apply a patch to the copy and fail unless every file it names changed.
+
+    The copies lie inside the project's work tree (build/tone/), where git
+    apply takes paths from the outer repository's root and skips those
+    outside the current folder without an error. GIT_CEILING_DIRECTORIES
+    stops git from finding that repository, so the copy is patched as a
+    plain folder.
+    """
+    paths = patched_paths(patch)
+    before = {path: (tree / path).read_bytes() if (tree / path).is_file() else None
+              for path in paths}
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(pathlib.Path(tree).resolve().parent))
     result = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=tree,
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, env=env)
     if result.returncode != 0:
         raise RunError(f"{patch.name} does not apply: {result.stderr.strip()}")
+    unchanged = [path for path in paths if (tree / path).is_file()
+                 and (tree / path).read_bytes() == before[path]]
+    if unchanged:
+        raise RunError(f"{patch.name} left unchanged: {', '.join(unchanged)}")
 
 
 def set_command(tree, samples, freq):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import pathlib
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -222,3 +223,27 @@ def test_a_patch_that_does_not_apply_fails(tmp_path):
         "--- a/absent.txt\n+++ b/absent.txt\n@@ -1 +1 @@\n-x\n+y\n")
     with pytest.raises(tone_run.RunError, match="does not apply"):
         tone_run.apply_patch(tmp_path, tmp_path / "broken.patch")
+
+
+GIT_PATCH = ("diff --git a/analog/cell.spice b/analog/cell.spice\n"
+             "index 1111111..2222222 100644\n"
+             "--- a/analog/cell.spice\n+++ b/analog/cell.spice\n"
+             "@@ -1 +1 @@\n-r1 a b 1k\n+r1 a b 2k\n")
+
+
+def test_a_git_patch_changes_a_copy_inside_a_work_tree(tmp_path):
+    # The copies of make tone lie inside the project's work tree, where git
+    # apply skipped a patch with git headers without an error.
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    tree = tmp_path / "build" / "tone" / "run" / "tree"
+    (tree / "analog").mkdir(parents=True)
+    (tree / "analog" / "cell.spice").write_text("r1 a b 1k\n")
+    (tmp_path / "git.patch").write_text(GIT_PATCH)
+    tone_run.apply_patch(tree, tmp_path / "git.patch")
+    assert (tree / "analog" / "cell.spice").read_text() == "r1 a b 2k\n"
+
+
+def test_a_patch_without_files_fails(tmp_path):
+    (tmp_path / "empty.patch").write_text("# Trace change with no diff\n")
+    with pytest.raises(tone_run.RunError, match="names no file"):
+        tone_run.apply_patch(tmp_path, tmp_path / "empty.patch")

@@ -82,6 +82,7 @@ xngn0    B0B HOLDB      VSS VSS VDD VDD NGN0    sky130_fd_sc_hd__nor2_1
 * float between driver and switch pushed the floating N plates to 1.75 V,
 * over the supply (ss_cold); a k0 step while they float moves the top plates
 * with nothing to hold them.
+* Smallest inverter: HOLDKB drives one NOR input.
 xholdkb  HOLDK          VSS VSS VDD VDD HOLDKB  sky130_fd_sc_hd__inv_1
 xkp3     K3  HOLDKB     VSS VSS VDD VDD KGP3    sky130_fd_sc_hd__nor2_1
 xkn3     KGP3           VSS VSS VDD VDD KGN3    sky130_fd_sc_hd__inv_1
@@ -325,7 +326,10 @@ xcvcm     VCM    VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * comparator at about 0.08 fF/um, so 32 fF a side.
 cwtopp    TOPP   VSS    32f
 cwtopn    TOPN   VSS    32f
-* Bottom plates: met3 plate to substrate 0.5 fF per unit and 2 fF of routing
+* Bottom plates: met3 plate to substrate 0.5 fF per unit and 2 fF of routing.
+* The fixed group's two halves carry the whole group's 10 fF, 5 fF each;
+* the rule would give each half its own 2 fF of routing (6 fF), which the
+* drawn array is to settle.
 cwbfp     BFP    VSS    5f
 cwbfp2    BFP2   VSS    5f
 cwbdp     BDP    VSS    2.5f

@@ -521,7 +521,8 @@ rewritten), and the stress bench probes the fixed group's second half.
 read quantizer_codes 0, an overstress of 12.9 mV and a non-overlap gap of
 0.487 ns on the schematic. From commit 106ddc5 the tone deck runs on KLU,
 which gave the same codes as Sparse 1.3 on a 20-code run at ss_cold in 536 s
-of CPU against 782 s. The product's tone runs at commit 106ddc5, 256 codes at
+of CPU against 782 s. The product's tone runs on the schematic at commit
+106ddc5, 256 codes at
 46.875 kHz, each corner at its own trim code, side by side with six to seven
 runs on 8 cores (``make tone CORNER=C SAMPLES=256 FREQ=46875``; the last row
 with ``TRACE=equal_ron``), read:
@@ -609,7 +610,7 @@ short record near 94 kHz has not been told apart, since no 512-code run at
 46.875 kHz was made.
 
 With ideal references (``TRACE=ideal_refs``, commit 2734bed) the ff_hot
-256-code run read HD2 -65.75 dBc, HD3 -63.18 dBc and SNDR 61.42 dB (model
+256-code run on the schematic read HD2 -65.75 dBc, HD3 -63.18 dBc and SNDR 61.42 dB (model
 -76.33 dBc and 70.32 dB, 7962 s of CPU): 4.8 dB less HD2 than the product,
 still 10 dB above the model's, so the shared references are not the whole
 cause.

@@ -82,7 +82,6 @@ xngn0    B0B HOLDB      VSS VSS VDD VDD NGN0    sky130_fd_sc_hd__nor2_1
 * float between driver and switch pushed the floating N plates to 1.75 V,
 * over the supply (ss_cold); a k0 step while they float moves the top plates
 * with nothing to hold them.
-* Smallest inverter: HOLDKB drives one NOR input.
 xholdkb  HOLDK          VSS VSS VDD VDD HOLDKB  sky130_fd_sc_hd__inv_1
 xkp3     K3  HOLDKB     VSS VSS VDD VDD KGP3    sky130_fd_sc_hd__nor2_1
 xkn3     KGP3           VSS VSS VDD VDD KGN3    sky130_fd_sc_hd__inv_1

@@ -19,6 +19,9 @@ supply_ramp: whole modulator from a supply ramp with PD low, RTL logic
 vdd     vdd     0       pwl(0 0 {t_ramp} {vdd})
 vpd     pd      0       0
 
+* KLU solves the whole circuit's matrix faster than the default solver.
+* This bench runs no .noise, which KLU would break.
+.options klu
 .tran 0.5n {t_stop}
 
 .control

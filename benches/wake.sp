@@ -19,6 +19,9 @@ vdd     vdd     0       {vdd}
 vpd     pd_s    0       pwl(0 {vdd} {t_release} {vdd} {t_release + 0.2n} 0)
 rpd     pd_s    pd      50
 
+* KLU solves the whole circuit's matrix faster than the default solver.
+* This bench runs no .noise, which KLU would break.
+.options klu
 .tran 0.5n {t_stop}
 
 .control

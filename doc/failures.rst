@@ -625,3 +625,24 @@ GIT_CEILING_DIRECTORIES set, so git treats the copy as a plain folder, and
 fails when a file that the patch names is left unchanged; k0_zero.patch has
 its prefixes put right. tests/test_tone.py applies a patch with git headers
 in a copy inside a git work tree, a case that fails on the old script.
+
+33. Whole-circuit bench time-out in the sign-off run
+=====================================================
+
+The sign-off run on a clean clone of commit f0e9d51 (``.ci/run``, eight
+benches at once on eight cores) failed three rows (``mean_code_typical``,
+``mean_code_corners`` and ``model_agreement``) because ``dc_quarter`` at tt
+had not finished after its 20 minutes. The same deck at ss_cold took 19 min
+8 s of wall time in that run. Alone on a free core the tt deck took 614 s of
+CPU, so eight heavy runs at once slowed each about two times. The circuit
+was not the cause: the same deck with the sar_cdac of commit 6582e4c^ (the
+code-0 zero state) took 821 s alone.
+
+The whole-circuit decks (``dc_quarter``, ``wake`` and ``supply_ramp``) now
+solve with KLU, as ``power`` and the tone deck already did. Alone at tt the
+``dc_quarter`` deck took 526 s of CPU with KLU against 614 s with the
+default solver and gave the same 22 codes (8 7 8 7 9 8 10 10 9 9 10 9 10 10
+9 9 10 10 9 9 10 9). ``signoff sim signoff/adc.toml wake supply_ramp
+--corner tt --samples 0`` with KLU gave the same codes and figures as the
+failed run (wake 1.15533 us, idle code error 0.5, bias ok after 0.91474 us
+on the ramp).

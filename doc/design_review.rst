@@ -389,7 +389,7 @@ is named.
        tt, ss_cold and ff_hot (model -68.05, -75.31 and -76.33 dBc); 512
        codes at 39.0625 kHz (``make tone CORNER=C``): HD2 -75.14, -78.27 and
        -77.91 dBc and SNDR 66.07, 68.24 and 67.97 dB, within the -70 dBc aim
-       at the three corners. The sign-off run of commit 1056df2 passes with
-       it. The 256-code reading at ff_hot has a cause not yet found
-       (doc/failures.rst, entry 32); it stays in ``signoff/pending``
+       at the three corners. The sign-off runs of commits 1056df2 and
+       19a6637 pass with it. The 256-code reading at ff_hot has a cause not
+       yet found (doc/failures.rst, entry 32); it stays in ``signoff/pending``
        (review_transistor_hd2).

@@ -646,3 +646,5 @@ default solver and gave the same 22 codes (8 7 8 7 9 8 10 10 9 9 10 9 10 10
 --corner tt --samples 0`` with KLU gave the same codes and figures as the
 failed run (wake 1.15533 us, idle code error 0.5, bias ok after 0.91474 us
 on the ramp).
+In the sign-off run of commit 19a6637 the tt deck took 11 min 19 s of wall
+time beside seven other runs, and the whole run passed in 25 min 38 s.

@@ -68,7 +68,7 @@ The macro's pins are listed below.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run of commit 1056df2 made by `.ci/run` on a clean clone
+sign-off run of commit 19a6637 made by `.ci/run` on a clean clone
 (`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
 and temperature points and mismatch samples that each row names). The worst value
 over those runs is given. The verdict of that run is SIGNOFF PASS; the open items
@@ -158,11 +158,11 @@ The CPU time of the longest runs is recorded in the table below.
 
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
-| dc_quarter at tt, 22 samples, RTL logic | 578 s | 600 s | `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit 3477317, user time of the whole command while other benches shared the cores (424 s before the geometric trim bank, same conditions) |
-| power at tt, transistor copy of the logic | 642 s, over its budget | 600 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores (628 s in the run of commit de0e5fc, 567 s in the run of commit 00c06d8 before the geometric trim bank) |
-| pd_current at ff_hot, transistor logic | 218 s | 300 s | ngspice's analysis time in the sign-off run above, with eight runs sharing 8 cores |
+| dc_quarter at tt, 22 samples, RTL logic | 526 s | 600 s | ngspice's user time for the whole-circuit deck of commit 19a6637 (KLU) alone on a free core; 614 s with the default solver at commit f0e9d51, same conditions |
+| power at tt, transistor copy of the logic | 657 s, over its budget | 600 s | ngspice's analysis time in the sign-off run of commit 19a6637, with eight runs sharing 8 cores (869 s in the failed run of commit f0e9d51, 642 s in the run of commit 3005814) |
+| pd_current at ff_hot, transistor logic | 208 s | 300 s | ngspice's analysis time in the sign-off run of commit 19a6637, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
-| Whole `.ci/run` on a clean clone | 28 min 15 s wall on 8 cores | 30 min | the sign-off run of commit 3005814 (26 min 14 s for commit de0e5fc); the run of commit 1056df2 took 75 min 52 s with JOBS=3 beside five tone runs, one ngspice thread each |
+| Whole `.ci/run` on a clean clone | 25 min 38 s wall on 8 cores | 30 min | the sign-off run of commit 19a6637; the run of commit f0e9d51 failed when dc_quarter at tt and ff_hot passed their 20 minutes on the default solver (doc/failures.rst, entry 33); 28 min 15 s for commit 3005814 |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
 | `make tone` at ss_cold, 256 codes | 12495 s (10741 to 12679 s over the seven trace runs) | outside CI | `make tone CORNER=ss_cold SAMPLES=256 FREQ=46875` at commit 3bcfb52, user and system time of the run with nine runs on 8 cores |
 | `make tone`, 512 codes, KLU | 14030, 15153 and 14669 s at ss_cold, tt and ff_hot | outside CI | `make tone CORNER=C` at commit 106ddc5, user and system time of each run with six to eight runs on 8 cores (256 codes: 7317 to 7539 s) |

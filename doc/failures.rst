@@ -632,19 +632,25 @@ in a copy inside a git work tree, a case that fails on the old script.
 The sign-off run on a clean clone of commit f0e9d51 (``.ci/run``, eight
 benches at once on eight cores) failed three rows (``mean_code_typical``,
 ``mean_code_corners`` and ``model_agreement``) because ``dc_quarter`` at tt
-had not finished after its 20 minutes. The same deck at ss_cold took 19 min
-8 s of wall time in that run. Alone on a free core the tt deck took 614 s of
-CPU, so eight heavy runs at once slowed each about two times. The circuit
-was not the cause: the same deck with the sar_cdac of commit 6582e4c^ (the
-code-0 zero state) took 821 s alone.
+and at ff_hot had not finished after its 20 minutes. The same bench at
+ss_cold took 19 min 8 s of wall time in that run. The tt deck that this run
+wrote took 614 s of CPU when run alone with ngspice on a free core, so the
+runs sharing the cores slowed it about two times. The circuit was not the
+cause. The same deck with the sar_cdac of commit 6582e4c^ (the code-0 zero
+state) took 821 s alone.
 
 The whole-circuit decks (``dc_quarter``, ``wake`` and ``supply_ramp``) now
-solve with KLU, as ``power`` and the tone deck already did. Alone at tt the
-``dc_quarter`` deck took 526 s of CPU with KLU against 614 s with the
-default solver and gave the same 22 codes (8 7 8 7 9 8 10 10 9 9 10 9 10 10
-9 9 10 10 9 9 10 9). ``signoff sim signoff/adc.toml wake supply_ramp
---corner tt --samples 0`` with KLU gave the same codes and figures as the
-failed run (wake 1.15533 us, idle code error 0.5, bias ok after 0.91474 us
-on the ramp).
-In the sign-off run of commit 19a6637 the tt deck took 11 min 19 s of wall
-time beside seven other runs, and the whole run passed in 25 min 38 s.
+solve with KLU, as ``power`` and the tone deck already did. The tt deck above
+with ``.options klu`` added, as commit 19a6637 has it, took 526 s of CPU
+alone and gave the same 22 codes on the schematic (8 7 8 7 9 8 10 10 9 9 10
+9 10 10 9 9 10 10 9 9 10 9). Eight copies of that deck cut to its first
+1.3 us, run at once, each took 1.27 times their time alone with the default
+solver and 1.1 times with KLU. The rest of the slowdown in the sign-off run
+was not traced. ``signoff sim signoff/adc.toml wake supply_ramp --corner tt
+--samples 0`` at commit 19a6637 gave the same codes and figures on the
+schematic as the failed run (wake 1.15533 us, idle code error 0.5, and
+BIAS_OK 0.91474 us after the start of the supply ramp).
+
+In the sign-off run of commit 19a6637 the tt bench of ``dc_quarter`` took
+11 min 19 s of wall time beside seven other runs, and the whole run passed
+in 25 min 38 s.

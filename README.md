@@ -158,7 +158,7 @@ The CPU time of the longest runs is recorded in the table below.
 
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
-| dc_quarter at tt, 22 samples, RTL logic | 526 s | 600 s | ngspice's user time for the whole-circuit deck of commit 19a6637 (KLU) alone on a free core; 614 s with the default solver at commit f0e9d51, same conditions |
+| dc_quarter at tt, 22 samples, RTL logic | 526 s | 600 s | ngspice's user time alone on a free core for the tt deck of the sign-off run of commit f0e9d51 with `.options klu` added as in commit 19a6637 (614 s with the default solver, same conditions) |
 | power at tt, transistor copy of the logic | 657 s, over its budget | 600 s | ngspice's analysis time in the sign-off run of commit 19a6637, with eight runs sharing 8 cores (869 s in the failed run of commit f0e9d51, 642 s in the run of commit 3005814) |
 | pd_current at ff_hot, transistor logic | 208 s | 300 s | ngspice's analysis time in the sign-off run of commit 19a6637, with eight runs sharing 8 cores |
 | pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |

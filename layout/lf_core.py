@@ -1,0 +1,929 @@
+# ----------------------------------------------------------------------------
+# lf_core.py  drawn loop filter cells from device primitives
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import os
+import re
+import sys
+import time
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Op-amp device table (mirrors analog/ota.spice)
+# ----------------------------------------------------------------------------
+# MOS terminals are D G S B, resistors A B body, MIMs top plate then bottom.
+# Placement: row/fingers for MOS, res/segments, mim/column, cell/column.
+OTA_DEVICES = [
+    # instance  model                              terminals               w      l       placement
+    ("XPDI",    "sky130_fd_sc_hd__inv_1",          "PD VSS VSS VDD VDD PDB", None,  None,   "cell/0"),
+    ("XPD0",    "sky130_fd_pr__nfet_01v8",         "IB PD VSS VSS",        1,     0.15,   "bias/1"),
+    ("XPD1",    "sky130_fd_pr__pfet_01v8",         "VBP PDB VDD VDD",      1,     0.15,   "source/1"),
+    ("XPD2",    "sky130_fd_pr__pfet_01v8",         "VBC PDB VDD VDD",      1,     0.15,   "source/1"),
+    ("XB0",     "sky130_fd_pr__nfet_01v8",         "IB IB VSS VSS",        8,     1,      "bias/2"),
+    ("XB1",     "sky130_fd_pr__nfet_01v8",         "TAIL IB VSS VSS",      64,    1,      "bias/16"),
+    ("XB2",     "sky130_fd_pr__nfet_01v8",         "TLC IB VSS VSS",       32,    1,      "bias/8"),
+    ("XB3",     "sky130_fd_pr__nfet_01v8",         "VBP IB VSS VSS",       8,     1,      "bias/2"),
+    ("XB4",     "sky130_fd_pr__pfet_01v8",         "VBP VBP VDD VDD",      8,     0.5,    "source/2"),
+    ("XB5",     "sky130_fd_pr__pfet_01v8",         "OUTP VBP VDD VDD",     80,    0.5,    "source/20"),
+    ("XB6",     "sky130_fd_pr__pfet_01v8",         "OUTN VBP VDD VDD",     80,    0.5,    "source/20"),
+    ("XM1",     "sky130_fd_pr__nfet_01v8",         "S1P INP TAIL VSS",     64,    1,      "pair/8"),
+    ("XM2",     "sky130_fd_pr__nfet_01v8",         "S1N INN TAIL VSS",     64,    1,      "pair/8"),
+    ("XM3",     "sky130_fd_pr__pfet_01v8",         "S1P VBC VDD VDD",      64,    0.5,    "load/8"),
+    ("XM4",     "sky130_fd_pr__pfet_01v8",         "S1N VBC VDD VDD",      64,    0.5,    "load/8"),
+    ("XM5",     "sky130_fd_pr__nfet_01v8",         "OUTP S1P VSS VSS",     48,    0.5,    "second/12"),
+    ("XM6",     "sky130_fd_pr__nfet_01v8",         "OUTN S1N VSS VSS",     48,    0.5,    "second/12"),
+    ("XCC1",    "sky130_fd_pr__cap_mim_m3_1",      "S1P ZP",               23.5,  23.5,   "mim/0"),
+    ("XCC2",    "sky130_fd_pr__cap_mim_m3_1",      "S1N ZN",               23.5,  23.5,   "mim/1"),
+    ("XRZ1",    "sky130_fd_pr__res_high_po_1p41",  "ZP OUTP VSS",          1.41,  20.19,  "res/2"),
+    ("XRZ2",    "sky130_fd_pr__res_high_po_1p41",  "ZN OUTN VSS",          1.41,  20.19,  "res/2"),
+    ("XRS1",    "sky130_fd_pr__res_high_po_0p35",  "OUTP CMS VSS",         0.35,  400,    "res/8"),
+    ("XRS2",    "sky130_fd_pr__res_high_po_0p35",  "OUTN CMS VSS",         0.35,  400,    "res/8"),
+    ("XCS1",    "sky130_fd_pr__cap_mim_m3_1",      "OUTP CMS",             10,    10,     "mim/2"),
+    ("XCS2",    "sky130_fd_pr__cap_mim_m3_1",      "OUTN CMS",             10,    10,     "mim/3"),
+    ("XC1",     "sky130_fd_pr__nfet_01v8_lvt",     "VBC CMG TLC VSS",      32,    1,      "cmfb/4"),
+    ("XC2",     "sky130_fd_pr__nfet_01v8_lvt",     "VDD VHALF TLC VSS",    32,    1,      "cmfb/4"),
+    ("XC3",     "sky130_fd_pr__pfet_01v8",         "VBC VBC VDD VDD",      32,    0.5,    "load/4"),
+]
+
+# Rows from the bottom up. Order tokens: NAME or NAME:fingers, d for a
+# dummy tied to its neighbour strip, | for a diffusion break.
+OTA_ROWS = [
+    # row       well  strips down  gates below  substrate ring  order
+    ("bias",    "p",  "VSS",       "",          False,          "d XB0 XB1 XB2 XB3 d | XPD0"),
+    ("second",  "p",  "VSS",       "",          False,          "d XM5 XM6 d"),
+    ("pair",    "p",  "TAIL",      "XM2",       True,           "d XM1:2 XM2:4 XM1:4 XM2:4 XM1:2 d"),
+    ("cmfb",    "p",  "TLC",       "",          False,          "d XC1 XC2 d"),
+    ("load",    "n",  "VDD",       "",          False,          "d XM3 XC3 XM4 d"),
+    ("source",  "n",  "VDD",       "",          False,          "d XB5 XB4 XB6 d | XPD1 | XPD2"),
+]
+
+# Columns above the rows, left to right, each stacked from the bottom up.
+OTA_COLUMNS = [
+    ["res"],
+    ["mim/0", "mim/2"],
+    ["mim/1", "mim/3", "cell/0"],
+]
+
+OTA_PORTS = "VDD VSS PD IB VHALF INP INN OUTP OUTN CMS CMG"
+
+CELLS = {
+    "ota": (OTA_DEVICES, OTA_ROWS, OTA_COLUMNS, OTA_PORTS),
+}
+
+# ----------------------------------------------------------------------------
+# Design rules (nm), from the kit's Magic tech file
+# ----------------------------------------------------------------------------
+GRID            = 5
+LICON           = 170
+LICON_SPACE     = 170
+LICON_GATE      = 55     # licon.11
+DIFF_LICON      = 120
+POLY_LICON      = 80     # licon.8a
+POLY_ENDCAP     = 130    # poly.8
+POLY_SPACE      = 210    # poly.2
+LI_MIN_AREA     = 56100  # li.6, nm2 over 1000
+MCON            = 170
+MCON_SPACE      = 190
+MET1_MCON       = 60     # met1 overlap of mcon, one direction
+VIA1            = 150
+VIA1_SPACE      = 170
+VIA2            = 200
+VIA3            = 200
+VIA3_SPACE      = 200
+TAP_HEIGHT      = 410
+IMPLANT_DIFF    = 125    # nsd/psd.5
+NWELL_DIFF      = 180    # diff/tap.8, diff/tap.10
+LVTN_GATE       = 180
+RES_CONTACT     = 2000   # licon.1c, p+ poly resistor contact
+RES_END         = 2160   # extend xpc xhrpoly
+RES_LICON_W     = 190
+RES_RPM         = 200
+RES_NPC         = 95
+MIM_MET3        = 200
+MIM_VIA3        = 300
+MIM_MET4        = 195
+
+# Drawing choices
+SD_MIN          = 440    # S/D strip width
+GATE_PITCH_MIN  = 800    # finger pitch that leaves a gate exit between met1 strips
+WIRE1           = 260    # met1 strips, via1 inside by 55
+TRACK           = 300    # met2 tracks
+TRACK_PITCH     = 600
+SPINE           = 400    # met3 lines
+SPINE_PITCH     = 800
+BAR_GAP         = 400    # diffusion to gate bar
+BAR_HEIGHT      = 350
+TAP_GAP         = 340    # gate bar to tap strip
+TAP_MARGIN      = 1200   # tap strip beyond the row's diffusion
+CHANNEL_GAP     = 600
+ROW_GAP         = 600
+RES_GAP         = 1000
+NWELL_MARGIN    = 400
+
+MOS_MODELS = {
+    "sky130_fd_pr__nfet_01v8":     ("n", 150, None),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", 150, "lvtn.drawing"),
+    "sky130_fd_pr__pfet_01v8":     ("p", 150, None),
+}
+RES_MODELS = {
+    "sky130_fd_pr__res_high_po_0p35": 350,
+    "sky130_fd_pr__res_high_po_1p41": 1410,
+}
+MIM_MODELS = {"sky130_fd_pr__cap_mim_m3_1"}
+KIT_CELLS = {"sky130_fd_sc_hd__inv_1"}
+
+LAYER_NAMES = [
+    "nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "poly.res",
+    "licon1.drawing", "li1.drawing", "mcon.drawing", "met1.drawing", "via.drawing",
+    "met2.drawing", "via2.drawing", "met3.drawing", "met3.label", "met3.pin",
+    "via3.drawing", "met4.drawing", "capm.drawing", "nsdm.drawing", "psdm.drawing",
+    "npc.drawing", "rpm.drawing", "lvtn.drawing",
+]
+
+
+class LayoutError(Exception):
+    pass
+
+
+def nm(value):
+    scaled = round(value * 1000)
+    if scaled % GRID:
+        raise LayoutError(f"size {value} um is off the {GRID} nm grid")
+    return scaled
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+# ----------------------------------------------------------------------------
+# Kit files
+# ----------------------------------------------------------------------------
+
+def kit_paths():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set")
+    kit = os.path.join(root, "sky130A")
+    paths = {
+        "lyp":   os.path.join(kit, "libs.tech", "klayout", "tech", "sky130A.lyp"),
+        "tech":  os.path.join(kit, "libs.tech", "magic", "sky130A.tech"),
+        "cells": os.path.join(kit, "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds"),
+    }
+    for name, path in paths.items():
+        if not os.path.isfile(path):
+            raise LayoutError(f"missing kit file {path}")
+    return paths
+
+
+def read_layers(lyp_path):
+    if not os.path.isfile(lyp_path):
+        raise LayoutError(f"missing layer properties {lyp_path}")
+    with open(lyp_path) as handle:
+        text = handle.read()
+    found = {}
+    for name, layer, datatype in re.findall(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>", text):
+        found[name] = (int(layer), int(datatype))
+    layers = {}
+    for name in LAYER_NAMES:
+        if name not in found:
+            raise LayoutError(f"unknown layer {name} in {lyp_path}")
+        layers[name] = found[name]
+    return layers
+
+
+# ----------------------------------------------------------------------------
+# Canvas: shapes by layer name, plus the wiring record
+# ----------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, layout, cell, layers):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in layers.items()}
+        self.wires2 = []
+        self.stubs = []
+        self.report = {}
+
+    def add(self, name, shape):
+        if name not in self.index:
+            raise LayoutError(f"unknown layer {name}")
+        self.cell.shapes(self.index[name]).insert(shape)
+
+    def rect(self, name, x1, y1, x2, y2):
+        self.add(name, box(x1, y1, x2, y2))
+
+    def square(self, name, x, y, size):
+        half = size // 2
+        self.add(name, db.Box(x - half, y - half, x - half + size, y - half + size))
+
+    def track(self, net, x, y):
+        self.wires2.append((net, x, y))
+
+    def via1(self, x, y):
+        self.square("via.drawing", x, y, VIA1)
+
+    def label(self, net, x, y):
+        self.add("met3.label", db.Text(net, x, y))
+        self.add("met3.pin", db.Box(x - SPINE // 2, y - SPINE // 2, x + SPINE // 2, y + SPINE // 2))
+        self.add("met3.pin", db.Text(net, x, y))
+
+    def count(self, instance, model, **figures):
+        entry = self.report.setdefault(instance, {"model": model, "count": 0, "area_um2": 0.0})
+        entry["count"] += figures.get("count", 1)
+        entry["area_um2"] += figures.get("area_um2", 0.0)
+
+
+def contact_column(canvas, x, y1, y2, cut, space, layer):
+    """Centred column of square cuts between y1 and y2."""
+    pitch = cut + space
+    count = (y2 - y1 - cut) // pitch + 1
+    if count < 1:
+        raise LayoutError(f"no room for a {layer} cut in {y2 - y1} nm")
+    start = y1 + (y2 - y1 - (count - 1) * pitch - cut) // 2
+    start -= start % GRID
+    for k in range(count):
+        y = start + k * pitch
+        canvas.rect(layer, x - cut // 2, y, x - cut // 2 + cut, y + cut)
+    return start, start + (count - 1) * pitch + cut
+
+
+def contact_row(canvas, x1, x2, y, cut, space, layer):
+    pitch = cut + space
+    count = (x2 - x1 - cut) // pitch + 1
+    if count < 1:
+        raise LayoutError(f"no room for a {layer} cut in {x2 - x1} nm")
+    start = x1 + (x2 - x1 - (count - 1) * pitch - cut) // 2
+    start -= start % GRID
+    for k in range(count):
+        x = start + k * pitch
+        canvas.rect(layer, x, y - cut // 2, x + cut, y - cut // 2 + cut)
+
+
+# ----------------------------------------------------------------------------
+# Device table reading
+# ----------------------------------------------------------------------------
+
+class Device:
+    def __init__(self, row):
+        self.name, self.model, terminals, w, l, placement = row
+        self.terminals = terminals.split()
+        self.place, _, amount = placement.partition("/")
+        self.amount = int(amount) if amount else 1
+        self.w = w
+        self.l = l
+        if self.model in MOS_MODELS:
+            self.kind = "mos"
+            if len(self.terminals) != 4:
+                raise LayoutError(f"{self.name}: a MOS device takes D G S B")
+            well, lmin, _ = MOS_MODELS[self.model]
+            self.l_nm = nm(l)
+            if self.l_nm < lmin:
+                raise LayoutError(f"{self.name}: no rule for l={l} on {self.model} (minimum {lmin / 1000})")
+            w_nm = nm(w)
+            if w_nm % self.amount or (w_nm // self.amount) % GRID:
+                raise LayoutError(f"{self.name}: w={w} does not split into {self.amount} fingers")
+            self.finger_w = w_nm // self.amount
+            if self.finger_w < 420:
+                raise LayoutError(f"{self.name}: finger width {self.finger_w / 1000} under the 0.42 um rule")
+        elif self.model in RES_MODELS:
+            self.kind = "res"
+            width = RES_MODELS[self.model]
+            if w is not None and nm(w) != width:
+                raise LayoutError(f"{self.name}: {self.model} is drawn {width / 1000} um wide, not {w}")
+            self.w_nm = width
+            total = nm(l)
+            if total % self.amount or (total // self.amount) % GRID:
+                raise LayoutError(f"{self.name}: l={l} does not split into {self.amount} segments")
+            self.segment = total // self.amount
+            if self.segment < 500:
+                raise LayoutError(f"{self.name}: no rule for a {self.segment / 1000} um segment")
+        elif self.model in MIM_MODELS:
+            self.kind = "mim"
+            self.w_nm, self.l_nm = nm(w), nm(l)
+            if min(self.w_nm, self.l_nm) < 2000:
+                raise LayoutError(f"{self.name}: no rule for a MIM under 2 um")
+        elif self.model in KIT_CELLS:
+            self.kind = "cell"
+        else:
+            raise LayoutError(f"{self.name}: model {self.model} is not drawn")
+
+    @property
+    def drain(self):
+        return self.terminals[0]
+
+    @property
+    def gate(self):
+        return self.terminals[1]
+
+    @property
+    def source(self):
+        return self.terminals[2]
+
+
+# ----------------------------------------------------------------------------
+# MOS finger row
+# ----------------------------------------------------------------------------
+
+class Finger:
+    def __init__(self, device, gate, left, right, width, length, model):
+        self.device = device
+        self.gate = gate
+        self.left = left
+        self.right = right
+        self.width = width
+        self.length = length
+        self.model = model
+        self.x = 0
+        self.side = "top"
+
+
+def plan_fingers(row_name, order, devices):
+    """Fingers left to right; None in the list stands for a diffusion break."""
+    used = {name: 0 for name, dev in devices.items() if dev.kind == "mos" and dev.place == row_name}
+    tokens = order.split()
+    fingers = []
+    current = None
+    pending_dummies = 0
+
+    def next_device(k):
+        for token in tokens[k + 1:]:
+            if token in ("d", "|"):
+                continue
+            return devices[token.partition(":")[0]]
+        raise LayoutError(f"row {row_name}: a dummy has no device beside it")
+
+    for k, token in enumerate(tokens):
+        if token == "|":
+            fingers.append(None)
+            current = None
+            continue
+        if token == "d":
+            if current is None:
+                dev = next_device(k)
+                net = dev.source
+                fingers.append(Finger(None, net, net, net, dev.finger_w, dev.l_nm, dev.model))
+                current = net
+            else:
+                last = fingers[-1]
+                fingers.append(Finger(None, current, current, current, last.width, last.length, last.model))
+            continue
+        name, _, amount = token.partition(":")
+        if name not in devices:
+            raise LayoutError(f"row {row_name}: unknown device {name}")
+        dev = devices[name]
+        if dev.kind != "mos" or dev.place != row_name:
+            raise LayoutError(f"row {row_name}: {name} is not placed in this row")
+        count = int(amount) if amount else dev.amount - used[name]
+        used[name] += count
+        for _ in range(count):
+            if current is None:
+                left, right = dev.source, dev.drain
+            elif current == dev.source:
+                left, right = dev.source, dev.drain
+            elif current == dev.drain:
+                left, right = dev.drain, dev.source
+            else:
+                fingers.append(None)
+                left, right = dev.source, dev.drain
+            fingers.append(Finger(dev, dev.gate, left, right, dev.finger_w, dev.l_nm, dev.model))
+            current = right
+    for name, count in used.items():
+        if count != devices[name].amount:
+            raise LayoutError(f"row {row_name}: {name} has {count} of {devices[name].amount} fingers placed")
+    return fingers
+
+
+def sd_width(lengths):
+    return max([SD_MIN] + [GATE_PITCH_MIN - length for length in lengths])
+
+
+def draw_row(canvas, row, devices, y0):
+    """Draw one row with its channels, bottom channel edge at y0; return the top edge and tracks."""
+    name, well, down_nets, bottom_gates, ring, order = row
+    down = set(down_nets.split())
+    below = set(bottom_gates.split())
+    fingers = plan_fingers(name, order, devices)
+    implant = "nsdm.drawing" if well == "p" else "psdm.drawing"
+    tap_implant = "psdm.drawing" if well == "p" else "nsdm.drawing"
+    tap_net = "VSS" if well == "p" else "VDD"
+
+    # strips and fingers along x
+    islands = []
+    island = None
+    x = 0
+    for k, finger in enumerate(fingers):
+        if finger is None:
+            island = None
+            x += 700
+            continue
+        if island is None:
+            island = {"strips": [], "fingers": [], "width": finger.width}
+            islands.append(island)
+            left_sd = sd_width([finger.length])
+            island["strips"].append((x, x + left_sd, finger.left))
+            x += left_sd
+        if finger.width != island["width"]:
+            raise LayoutError(f"row {name}: fingers of one diffusion differ in width")
+        finger.x = x + finger.length // 2
+        island["fingers"].append(finger)
+        x += finger.length
+        following = fingers[k + 1] if k + 1 < len(fingers) else None
+        lengths = [finger.length] + ([following.length] if following else [])
+        right_sd = sd_width(lengths)
+        island["strips"].append((x, x + right_sd, finger.right))
+        x += right_sd
+    row_right = x
+    height = max(island["width"] for island in islands)
+
+    # which side each gate bar sits on
+    for island in islands:
+        for finger in island["fingers"]:
+            if finger.device is None:
+                finger.side = "bottom" if finger.gate in down else "top"
+            else:
+                finger.side = "bottom" if finger.device.name in below else "top"
+
+    # channel contents
+    top_nets, bottom_nets = [], []
+    for island in islands:
+        for x1, x2, net in island["strips"]:
+            target = bottom_nets if net in down else top_nets
+            if net not in target:
+                target.append(net)
+        for finger in island["fingers"]:
+            target = bottom_nets if finger.side == "bottom" else top_nets
+            if finger.gate not in target:
+                target.append(finger.gate)
+    if tap_net not in bottom_nets:
+        bottom_nets.append(tap_net)
+
+    # vertical plan
+    tap_bottom = BAR_GAP + BAR_HEIGHT + TAP_GAP + TAP_HEIGHT
+    bottom_first = y0 + TRACK_PITCH // 2 + (len(bottom_nets) - 1) * TRACK_PITCH
+    origin = bottom_first + CHANNEL_GAP + tap_bottom
+    bottom_y = {net: bottom_first - k * TRACK_PITCH for k, net in enumerate(bottom_nets)}
+    top_edge = origin + height + BAR_GAP + BAR_HEIGHT
+    if ring:
+        top_edge += TAP_GAP + TAP_HEIGHT
+    top_first = top_edge + CHANNEL_GAP
+    top_y = {net: top_first + k * TRACK_PITCH for k, net in enumerate(top_nets)}
+    row_top = top_first + (len(top_nets) - 1) * TRACK_PITCH + TRACK_PITCH // 2
+
+    # diffusion, contacts and strips
+    left_edge = islands[0]["strips"][0][0]
+    for island in islands:
+        xs = island["strips"][0][0]
+        xe = island["strips"][-1][1]
+        width = island["width"]
+        canvas.rect("diff.drawing", xs, origin, xe, origin + width)
+        for x1, x2, net in island["strips"]:
+            xc = (x1 + x2) // 2
+            xc -= xc % GRID
+            low, high = contact_column(canvas, xc, origin + DIFF_LICON, origin + width - DIFF_LICON,
+                                       LICON, LICON_SPACE, "licon1.drawing")
+            canvas.rect("li1.drawing", xc - LICON // 2, low - 80, xc - LICON // 2 + LICON, high + 80)
+            mlow, mhigh = contact_column(canvas, xc, low - 80, high + 80, MCON, MCON_SPACE, "mcon.drawing")
+            if net in down:
+                y_end = bottom_y[net] - TRACK // 2
+                canvas.rect("met1.drawing", xc - WIRE1 // 2, y_end, xc + WIRE1 // 2, mhigh + MET1_MCON)
+                canvas.via1(xc, bottom_y[net])
+                canvas.track(net, xc - 200, bottom_y[net])
+            else:
+                y_end = top_y[net] + TRACK // 2
+                canvas.rect("met1.drawing", xc - WIRE1 // 2, mlow - MET1_MCON, xc + WIRE1 // 2, y_end)
+                canvas.via1(xc, top_y[net])
+                canvas.track(net, xc - 200, top_y[net])
+
+        # gates
+        for finger in island["fingers"]:
+            half = finger.length // 2
+            if finger.side == "top":
+                canvas.rect("poly.drawing", finger.x - half, origin - POLY_ENDCAP,
+                            finger.x - half + finger.length, origin + height + BAR_GAP)
+            else:
+                canvas.rect("poly.drawing", finger.x - half, origin - BAR_GAP,
+                            finger.x - half + finger.length, origin + width + POLY_ENDCAP)
+            model = finger.model
+            if finger.device is not None:
+                area = finger.length * finger.width / 1e6
+                canvas.count(finger.device.name, model, count=0, area_um2=area)
+                canvas.report[finger.device.name]["fingers"] = \
+                    canvas.report[finger.device.name].get("fingers", 0) + 1
+            else:
+                canvas.count("dummy", model, area_um2=finger.length * finger.width / 1e6)
+            lvt = MOS_MODELS[model][2]
+            if lvt:
+                canvas.rect(lvt, finger.x - half - LVTN_GATE, origin - LVTN_GATE,
+                            finger.x - half + finger.length + LVTN_GATE, origin + width + LVTN_GATE)
+        canvas.rect(implant, xs - IMPLANT_DIFF, origin - IMPLANT_DIFF, xe + IMPLANT_DIFF,
+                    origin + width + IMPLANT_DIFF)
+
+    # gate bars, one per net and side
+    all_fingers = [f for island in islands for f in island["fingers"]]
+    bars = {}
+    for k, finger in enumerate(all_fingers):
+        key = (finger.side, finger.gate, k if finger.device is None else -1)
+        bars.setdefault(key, []).append(finger)
+    spans = []
+    for (side, net, _), members in bars.items():
+        reach = max(LICON // 2 + POLY_LICON, 250)
+        x1 = min(f.x - max(f.length // 2, reach) for f in members)
+        x2 = max(f.x + max(f.length // 2, reach) for f in members)
+        for other_side, ox1, ox2, other in spans:
+            if other_side == side and x1 < ox2 + POLY_SPACE and ox1 < x2 + POLY_SPACE:
+                raise LayoutError(f"row {name}: gate bars of {net} and {other} overlap on the {side}")
+        spans.append((side, x1, x2, net))
+        if side == "top":
+            b1 = origin + height + BAR_GAP
+        else:
+            b1 = origin - BAR_GAP - BAR_HEIGHT
+        b2 = b1 + BAR_HEIGHT
+        yc = (b1 + b2) // 2
+        canvas.rect("poly.drawing", x1, b1, x2, b2)
+        canvas.rect("npc.drawing", x1 - 100, b1 - 10, x2 + 100, b2 + 10)
+        for finger in members:
+            canvas.square("licon1.drawing", finger.x, yc, LICON)
+        lx1 = min(f.x for f in members) - 250
+        lx2 = max(f.x for f in members) + 250
+        canvas.rect("li1.drawing", lx1, yc - 115, lx2, yc + 115)
+        centre = (x1 + x2) // 2
+        exit_finger = min(members, key=lambda f: abs(f.x - centre))
+        canvas.square("mcon.drawing", exit_finger.x, yc, MCON)
+        if side == "top":
+            canvas.rect("met1.drawing", exit_finger.x - WIRE1 // 2, yc - 145,
+                        exit_finger.x + WIRE1 // 2, top_y[net] + TRACK // 2)
+            canvas.via1(exit_finger.x, top_y[net])
+            canvas.track(net, exit_finger.x - 200, top_y[net])
+        else:
+            canvas.rect("met1.drawing", exit_finger.x - WIRE1 // 2, bottom_y[net] - TRACK // 2,
+                        exit_finger.x + WIRE1 // 2, yc + 145)
+            canvas.via1(exit_finger.x, bottom_y[net])
+            canvas.track(net, exit_finger.x - 200, bottom_y[net])
+
+    # substrate or well taps
+    tx1 = left_edge - TAP_MARGIN
+    tx2 = row_right + TAP_MARGIN
+    tap_low = origin - tap_bottom
+    strips = [tap_low]
+    if ring:
+        strips.append(top_edge - TAP_HEIGHT)
+    for ty in strips:
+        canvas.rect("tap.drawing", tx1, ty, tx2, ty + TAP_HEIGHT)
+        contact_row(canvas, tx1 + DIFF_LICON, tx2 - DIFF_LICON, ty + TAP_HEIGHT // 2, LICON,
+                    LICON_SPACE, "licon1.drawing")
+        canvas.rect("li1.drawing", tx1, ty + TAP_HEIGHT // 2 - 105, tx2, ty + TAP_HEIGHT // 2 + 105)
+        canvas.rect(tap_implant, tx1 - IMPLANT_DIFF, ty - IMPLANT_DIFF, tx2 + IMPLANT_DIFF,
+                    ty + TAP_HEIGHT + IMPLANT_DIFF)
+    if ring:
+        for cx in (tx1, tx2 - TAP_HEIGHT):
+            canvas.rect("tap.drawing", cx, tap_low, cx + TAP_HEIGHT, top_edge)
+            contact_column(canvas, cx + TAP_HEIGHT // 2, tap_low + TAP_HEIGHT + DIFF_LICON,
+                           top_edge - TAP_HEIGHT - DIFF_LICON, LICON, LICON_SPACE, "licon1.drawing")
+            canvas.rect("li1.drawing", cx + TAP_HEIGHT // 2 - 105, tap_low, cx + TAP_HEIGHT // 2 + 105,
+                        top_edge)
+            canvas.rect(tap_implant, cx - IMPLANT_DIFF, tap_low - IMPLANT_DIFF, cx + TAP_HEIGHT + IMPLANT_DIFF,
+                        top_edge + IMPLANT_DIFF)
+    exit_x = row_right + 800
+    exit_x -= exit_x % GRID
+    tap_y = tap_low + TAP_HEIGHT // 2
+    canvas.square("mcon.drawing", exit_x, tap_y, MCON)
+    canvas.rect("met1.drawing", exit_x - WIRE1 // 2, bottom_y[tap_net] - TRACK // 2,
+                exit_x + WIRE1 // 2, tap_y + 145)
+    canvas.via1(exit_x, bottom_y[tap_net])
+    canvas.track(tap_net, exit_x - 200, bottom_y[tap_net])
+
+    extent = {"x1": tx1 - IMPLANT_DIFF, "x2": tx2 + IMPLANT_DIFF, "y1": y0, "y2": row_top,
+              "well_y1": tap_low - NWELL_DIFF - 200, "well_y2": top_edge + 200}
+    return extent
+
+
+# ----------------------------------------------------------------------------
+# res_high_po segments
+# ----------------------------------------------------------------------------
+
+def res_end(canvas, x1, x2, yc, width):
+    """Contact end of one segment between x1 and x2 (poly beyond the body)."""
+    half = width // 2
+    lo = yc - half
+    licon_rows = max(1, (width - 2 * POLY_LICON - RES_LICON_W) // 360 + 1)
+    span = RES_LICON_W + (licon_rows - 1) * 360
+    first = yc - span // 2
+    first -= first % GRID
+    for k in range(licon_rows):
+        y = first + k * 360
+        if x2 > x1:
+            canvas.rect("licon1.drawing", x1, y, x1 + RES_CONTACT, y + RES_LICON_W)
+        else:
+            canvas.rect("licon1.drawing", x1 - RES_CONTACT, y, x1, y + RES_LICON_W)
+    canvas.rect("li1.drawing", x1, lo, x2, lo + width)
+    start = min(x1, x2) + 100
+    stop = max(x1, x2) - 100
+    contact_row(canvas, start, stop, yc, MCON, MCON_SPACE, "mcon.drawing")
+    pad = max(half, 145)
+    canvas.rect("met1.drawing", x1, yc - pad, x2, yc + pad)
+
+
+def draw_resistors(canvas, devices, x0, y0):
+    """Each resistor a stack of horizontal segments, terminals on the right."""
+    y = y0 + 600
+    x_right = x0
+    bottom = y
+    for dev in devices:
+        width = dev.w_nm
+        pitch = width + RES_GAP
+        body_x1 = x0 + RES_END
+        body_x2 = body_x1 + dev.segment
+        ends = []
+        for k in range(dev.amount):
+            yc = y + width // 2 + k * pitch
+            canvas.rect("poly.drawing", x0, yc - width // 2, body_x2 + RES_END, yc - width // 2 + width)
+            canvas.rect("poly.res", body_x1, yc - width // 2, body_x2, yc - width // 2 + width)
+            res_end(canvas, body_x1, x0, yc, width)
+            res_end(canvas, body_x2, body_x2 + RES_END, yc, width)
+            ends.append(yc)
+            canvas.count(dev.name, dev.model, count=0, area_um2=width * dev.segment / 1e6)
+            segments = canvas.report[dev.name].setdefault("segments", 0)
+            canvas.report[dev.name]["segments"] = segments + 1
+        canvas.report[dev.name]["count"] = 1
+        for k in range(dev.amount - 1):
+            on_left = k % 2 == 0
+            xa, xb = (x0, body_x1) if on_left else (body_x2, body_x2 + RES_END)
+            canvas.rect("met1.drawing", xa, ends[k], xb, ends[k + 1])
+        first, second = dev.terminals[0], dev.terminals[1]
+        right_via = body_x2 + RES_END - 300
+        canvas.via1(right_via, ends[0])
+        canvas.track(first, right_via - 200, ends[0])
+        top = ends[-1] + width // 2
+        if dev.amount % 2 == 0:
+            canvas.via1(right_via, ends[-1])
+            canvas.track(second, right_via - 200, ends[-1])
+        else:
+            jog = ends[-1] + max(width // 2, 145) + 1000
+            canvas.rect("met1.drawing", x0 + 170, ends[-1], x0 + 170 + WIRE1, jog + TRACK // 2)
+            canvas.via1(x0 + 300, jog)
+            canvas.track(second, x0 + 100, jog)
+            top = jog + TRACK // 2
+        y = top + 1500
+        x_right = max(x_right, body_x2 + RES_END)
+    top_edge = y - 1500 + 600
+    canvas.rect("rpm.drawing", x0 - RES_RPM, bottom - RES_RPM - 600, x_right + RES_RPM, top_edge)
+    canvas.rect("psdm.drawing", x0 - RES_RPM, bottom - RES_RPM - 600, x_right + RES_RPM, top_edge)
+    canvas.rect("npc.drawing", x0 - RES_NPC, bottom - RES_NPC - 600, x_right + RES_NPC, top_edge - 105)
+    for dev in devices:
+        canvas.report[dev.name]["model"] = dev.model
+    return x_right + RES_RPM, top_edge
+
+
+# ----------------------------------------------------------------------------
+# MIM unit
+# ----------------------------------------------------------------------------
+
+def draw_mim(canvas, dev, x0, y0):
+    """Plates at x0, y0; top plate out through met4 and a met3 landing on the right."""
+    x1 = x0 + MIM_MET3
+    y1 = y0 + MIM_MET3
+    x2 = x1 + dev.w_nm
+    y2 = y1 + dev.l_nm
+    top, bottom = dev.terminals
+    canvas.rect("capm.drawing", x1, y1, x2, y2)
+    canvas.rect("met3.drawing", x0, y0, x2 + MIM_MET3, y2 + MIM_MET3)
+    canvas.rect("met4.drawing", x1 + MIM_MET4, y1 + MIM_MET4, x2 - MIM_MET4, y2 - MIM_MET4)
+    pitch = VIA3 + VIA3_SPACE
+    nx = (dev.w_nm - 2 * MIM_VIA3 - VIA3) // pitch + 1
+    ny = (dev.l_nm - 2 * MIM_VIA3 - VIA3) // pitch + 1
+    sx = x1 + (dev.w_nm - (nx - 1) * pitch - VIA3) // 2
+    sy = y1 + (dev.l_nm - (ny - 1) * pitch - VIA3) // 2
+    sx -= sx % GRID
+    sy -= sy % GRID
+    for i in range(nx):
+        for j in range(ny):
+            canvas.rect("via3.drawing", sx + i * pitch, sy + j * pitch, sx + i * pitch + VIA3,
+                        sy + j * pitch + VIA3)
+
+    # bottom plate tab
+    tab_x2 = x2 + 3200
+    canvas.rect("met3.drawing", x2, y0, tab_x2, y0 + 800)
+    canvas.square("via2.drawing", tab_x2 - 300, y0 + 400, VIA2)
+    canvas.track(bottom, tab_x2 - 500, y0 + 400)
+
+    # top plate landing
+    land_y2 = y2 - MIM_MET4
+    land_y1 = land_y2 - 1000
+    canvas.rect("met4.drawing", x2 - 2000, land_y1, tab_x2, land_y2)
+    canvas.rect("met3.drawing", x2 + 1200, land_y1, tab_x2, land_y2)
+    canvas.square("via3.drawing", x2 + 1600, land_y1 + 500, VIA3)
+    canvas.square("via2.drawing", tab_x2 - 300, land_y1 + 500, VIA2)
+    canvas.track(top, tab_x2 - 500, land_y1 + 500)
+    canvas.count(dev.name, dev.model, area_um2=dev.w_nm * dev.l_nm / 1e6)
+    return tab_x2, y2 + MIM_MET3
+
+
+# ----------------------------------------------------------------------------
+# Kit standard cell with its own taps
+# ----------------------------------------------------------------------------
+
+def draw_kit_cell(canvas, dev, cells_gds, x0, y0):
+    """Place the kit cell at x0 + 1.5 um, taps on its left, pins out to the right."""
+    source = db.Layout()
+    source.read(cells_gds)
+    if not source.has_cell(dev.model):
+        raise LayoutError(f"{dev.model} is not in {cells_gds}")
+    target = canvas.layout.create_cell(dev.model)
+    target.copy_tree(source.cell(dev.model))
+    origin_x = x0 + 1500
+    origin_y = y0 + 300
+    canvas.cell.insert(db.CellInstArray(target.cell_index(), db.Trans(origin_x, origin_y)))
+
+    labels = {}
+    for layer_index in source.layer_indexes():
+        for shape in source.cell(dev.model).shapes(layer_index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text_string, (shape.text_pos.x, shape.text_pos.y))
+    a_pin, y_pin = labels.get("A"), labels.get("Y")
+    if a_pin is None or y_pin is None:
+        raise LayoutError(f"{dev.model} has no A or Y label")
+    a_net, vgnd, vnb, vpb, vpwr, y_net = dev.terminals
+    rail_low, rail_high = 0, 2720
+
+    # taps for the cell's well and substrate
+    nwell_x1 = origin_x - 1300
+    canvas.rect("nwell.drawing", nwell_x1, origin_y + 1305, origin_x + 100, origin_y + 2910)
+    for ty1, implant, rail in ((1850, "nsdm.drawing", rail_high), (350, "psdm.drawing", rail_low)):
+        tx1 = origin_x - 950
+        canvas.rect("tap.drawing", tx1, origin_y + ty1, tx1 + 450, origin_y + ty1 + 450)
+        canvas.rect(implant, tx1 - IMPLANT_DIFF, origin_y + ty1 - IMPLANT_DIFF, tx1 + 450 + IMPLANT_DIFF,
+                    origin_y + ty1 + 450 + IMPLANT_DIFF)
+        xc = tx1 + 225
+        canvas.square("licon1.drawing", xc, origin_y + ty1 + 225, LICON)
+        canvas.rect("li1.drawing", xc - 85, origin_y + min(ty1, rail) - 85, xc + 85,
+                    origin_y + max(ty1 + 450, rail) + 85)
+        canvas.square("mcon.drawing", xc, origin_y + rail, MCON)
+        canvas.rect("met1.drawing", origin_x - 1300, origin_y + rail - 240, origin_x + 200,
+                    origin_y + rail + 240)
+
+    # pins out on met2
+    outs = [
+        (a_net, a_pin[0], a_pin[1], True),
+        (y_net, y_pin[0], 1900, True),
+        (vgnd, 1150, rail_low, False),
+        (vpwr, 1150, rail_high, False),
+    ]
+    for net, px, py, on_li in outs:
+        x = origin_x + px
+        y = origin_y + py
+        if on_li:
+            canvas.square("mcon.drawing", x, y, MCON)
+            canvas.rect("met1.drawing", x - 130, y - 160, x + 130, y + 160)
+        canvas.via1(x, y)
+        canvas.track(net, x - 200, y)
+    canvas.count(dev.name, dev.model)
+    return origin_x + 1380 + 300, origin_y + 2910
+
+
+# ----------------------------------------------------------------------------
+# Cell assembly
+# ----------------------------------------------------------------------------
+
+def build(cell_name, layers, paths):
+    if cell_name not in CELLS:
+        raise LayoutError(f"unknown cell {cell_name}")
+    table, rows, columns, ports = CELLS[cell_name]
+    devices = {}
+    for row in table:
+        dev = Device(row)
+        if dev.name in devices:
+            raise LayoutError(f"{dev.name} appears twice")
+        devices[dev.name] = dev
+    row_names = {row[0] for row in rows}
+    for dev in devices.values():
+        if dev.kind == "mos" and dev.place not in row_names:
+            raise LayoutError(f"{dev.name}: no row {dev.place}")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell_name)
+    canvas = Canvas(layout, top, layers)
+
+    # rows
+    y = 0
+    extents = []
+    for row in rows:
+        extent = draw_row(canvas, row, devices, y)
+        extents.append((row[1], extent))
+        y = extent["y2"] + ROW_GAP
+    rows_top = y
+    nrows = [e for well, e in extents if well == "n"]
+    if nrows:
+        canvas.rect("nwell.drawing", min(e["x1"] for e in nrows) - NWELL_MARGIN,
+                    min(e["well_y1"] for e in nrows),
+                    max(e["x2"] for e in nrows) + NWELL_MARGIN, max(e["well_y2"] for e in nrows))
+    rows_right = max(e["x2"] for well, e in extents)
+
+    # columns above the rows
+    x = 0
+    objects_right = 0
+    for index, column in enumerate(columns):
+        cy = rows_top + 1500 + index * 1300
+        cx_right = x
+        for place in column:
+            if place == "res":
+                members = [d for d in devices.values() if d.kind == "res"]
+                right, cy_top = draw_resistors(canvas, members, x, cy)
+            else:
+                kind, _, slot = place.partition("/")
+                members = [d for d in devices.values() if d.kind == kind and d.place == kind
+                           and d.amount == int(slot)]
+                if len(members) != 1:
+                    raise LayoutError(f"placement {place} holds {len(members)} devices")
+                if kind == "mim":
+                    right, cy_top = draw_mim(canvas, members[0], x, cy)
+                else:
+                    right, cy_top = draw_kit_cell(canvas, members[0], paths["cells"], x, cy)
+            cx_right = max(cx_right, right)
+            cy = cy_top + 2000
+        x = cx_right + 3000
+        objects_right = max(objects_right, cx_right)
+    for dev in devices.values():
+        if dev.kind == "mos":
+            canvas.report[dev.name]["count"] = 1
+    placed = {d.name for d in devices.values() if d.kind != "mos"}
+    missing = placed - set(canvas.report)
+    if missing:
+        raise LayoutError(f"not placed: {' '.join(sorted(missing))}")
+
+    # met3 lines, one per net
+    nets = []
+    for net, _, _ in canvas.wires2:
+        if net not in nets:
+            nets.append(net)
+    spine_x0 = max(rows_right, objects_right) + 2000
+    spine_x = {net: spine_x0 + k * SPINE_PITCH for k, net in enumerate(nets)}
+    span = {}
+    for net, _, yc in canvas.wires2:
+        lo, hi = span.get(net, (yc, yc))
+        span[net] = (min(lo, yc), max(hi, yc))
+    wires = []
+    for net, x_left, yc in canvas.wires2:
+        sx = spine_x[net]
+        wire = box(min(x_left, sx - 300), yc - TRACK // 2, sx + 300, yc + TRACK // 2)
+        wires.append((net, wire))
+        canvas.add("met2.drawing", wire)
+        canvas.square("via2.drawing", sx, yc, VIA2)
+    for net, (lo, hi) in span.items():
+        sx = spine_x[net]
+        canvas.rect("met3.drawing", sx - SPINE // 2, lo - 400, sx + SPINE // 2, hi + 400)
+
+    # met2 clash check between nets
+    ordered = sorted(wires, key=lambda item: item[1].bottom)
+    for i, (net, shape) in enumerate(ordered):
+        grown = shape.enlarged(140, 140)
+        for other, other_shape in ordered[i + 1:]:
+            if other_shape.bottom > grown.top:
+                break
+            if other != net and grown.overlaps(other_shape):
+                raise LayoutError(f"met2 of {net} and {other} clash near {shape.center()}")
+
+    # port labels
+    for port in ports.split():
+        if port not in span:
+            raise LayoutError(f"port {port} has no wire")
+        lo, hi = span[port]
+        canvas.label(port, spine_x[port], (lo + hi) // 2 - ((lo + hi) // 2) % GRID)
+
+    canvas.report["_cell"] = {"bbox_um": [v / 1000 for v in (top.bbox().left, top.bbox().bottom,
+                                                             top.bbox().right, top.bbox().top)]}
+    return layout, canvas.report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw a loop filter cell")
+    parser.add_argument("cell")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--report", help="JSON of what was drawn")
+    parser.add_argument("--lyp", help="layer properties, default the kit's sky130A.lyp")
+    args = parser.parse_args(argv)
+    start = time.time()
+    try:
+        paths = kit_paths()
+        layers = read_layers(args.lyp or paths["lyp"])
+        layout, report = build(args.cell, layers, paths)
+    except LayoutError as error:
+        print(f"lf_core: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    layout.write(args.out)
+    report["_cell"]["seconds"] = round(time.time() - start, 2)
+    if args.report:
+        with open(args.report, "w") as handle:
+            json.dump(report, handle, indent=1, sort_keys=True)
+    box_um = report["_cell"]["bbox_um"]
+    print(f"{args.cell}: {box_um[2] - box_um[0]:.2f} x {box_um[3] - box_um[1]:.2f} um, "
+          f"{report['_cell']['seconds']} s, {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -89,6 +89,7 @@ MCON_SPACE      = 190
 MET1_MCON       = 60     # met1 overlap of mcon, one direction
 VIA1            = 150
 VIA1_SPACE      = 170
+VIA1_END        = 165    # via.5a, met1 past via1 on the track side
 VIA2            = 200
 VIA3            = 200
 VIA3_SPACE      = 200
@@ -104,6 +105,7 @@ RES_NPC         = 95
 MIM_MET3        = 200
 MIM_VIA3        = 300
 MIM_MET4        = 195
+MIM_LAND        = 2000   # capm.11 and capm.2b, other met3 off the plate
 
 # Drawing choices
 SD_MIN          = 440    # S/D strip width
@@ -487,12 +489,12 @@ def draw_row(canvas, row, devices, y0):
             canvas.rect("li1.drawing", xc - LICON // 2, low - 80, xc - LICON // 2 + LICON, high + 80)
             mlow, mhigh = contact_column(canvas, xc, low - 80, high + 80, MCON, MCON_SPACE, "mcon.drawing")
             if net in down:
-                y_end = bottom_y[net] - TRACK // 2
+                y_end = bottom_y[net] - VIA1_END
                 canvas.rect("met1.drawing", xc - WIRE1 // 2, y_end, xc + WIRE1 // 2, mhigh + MET1_MCON)
                 canvas.via1(xc, bottom_y[net])
                 canvas.track(net, xc - 200, bottom_y[net])
             else:
-                y_end = top_y[net] + TRACK // 2
+                y_end = top_y[net] + VIA1_END
                 canvas.rect("met1.drawing", xc - WIRE1 // 2, mlow - MET1_MCON, xc + WIRE1 // 2, y_end)
                 canvas.via1(xc, top_y[net])
                 canvas.track(net, xc - 200, top_y[net])
@@ -514,12 +516,14 @@ def draw_row(canvas, row, devices, y0):
                     canvas.report[finger.device.name].get("fingers", 0) + 1
             else:
                 canvas.count("dummy", model, area_um2=finger.length * finger.width / 1e6)
-            lvt = MOS_MODELS[model][2]
-            if lvt:
-                canvas.rect(lvt, finger.x - half - LVTN_GATE, origin - LVTN_GATE,
-                            finger.x - half + finger.length + LVTN_GATE, origin + width + LVTN_GATE)
         canvas.rect(implant, xs - IMPLANT_DIFF, origin - IMPLANT_DIFF, xe + IMPLANT_DIFF,
                     origin + width + IMPLANT_DIFF)
+        implants = {MOS_MODELS[f.model][2] for f in island["fingers"]}
+        if len(implants) > 1:
+            raise LayoutError(f"row {name}: one diffusion mixes threshold implants")
+        lvt = implants.pop()
+        if lvt:
+            canvas.rect(lvt, xs - LVTN_GATE, origin - LVTN_GATE, xe + LVTN_GATE, origin + width + LVTN_GATE)
 
     # gate bars, one per net and side
     all_fingers = [f for island in islands for f in island["fingers"]]
@@ -528,6 +532,7 @@ def draw_row(canvas, row, devices, y0):
         key = (finger.side, finger.gate, k if finger.device is None else -1)
         bars.setdefault(key, []).append(finger)
     spans = []
+    npc_spans = {}
     for (side, net, _), members in bars.items():
         reach = max(LICON // 2 + POLY_LICON, 250)
         x1 = min(f.x - max(f.length // 2, reach) for f in members)
@@ -543,7 +548,8 @@ def draw_row(canvas, row, devices, y0):
         b2 = b1 + BAR_HEIGHT
         yc = (b1 + b2) // 2
         canvas.rect("poly.drawing", x1, b1, x2, b2)
-        canvas.rect("npc.drawing", x1 - 100, b1 - 10, x2 + 100, b2 + 10)
+        npc = npc_spans.setdefault(side, [x1, x2, b1, b2])
+        npc[0], npc[1] = min(npc[0], x1), max(npc[1], x2)
         for finger in members:
             canvas.square("licon1.drawing", finger.x, yc, LICON)
         lx1 = min(f.x for f in members) - 250
@@ -554,14 +560,17 @@ def draw_row(canvas, row, devices, y0):
         canvas.square("mcon.drawing", exit_finger.x, yc, MCON)
         if side == "top":
             canvas.rect("met1.drawing", exit_finger.x - WIRE1 // 2, yc - 145,
-                        exit_finger.x + WIRE1 // 2, top_y[net] + TRACK // 2)
+                        exit_finger.x + WIRE1 // 2, top_y[net] + VIA1_END)
             canvas.via1(exit_finger.x, top_y[net])
             canvas.track(net, exit_finger.x - 200, top_y[net])
         else:
-            canvas.rect("met1.drawing", exit_finger.x - WIRE1 // 2, bottom_y[net] - TRACK // 2,
+            canvas.rect("met1.drawing", exit_finger.x - WIRE1 // 2, bottom_y[net] - VIA1_END,
                         exit_finger.x + WIRE1 // 2, yc + 145)
             canvas.via1(exit_finger.x, bottom_y[net])
             canvas.track(net, exit_finger.x - 200, bottom_y[net])
+
+    for x1, x2, b1, b2 in npc_spans.values():
+        canvas.rect("npc.drawing", x1 - 100, b1 - 10, x2 + 100, b2 + 10)
 
     # substrate or well taps
     tx1 = left_edge - TAP_MARGIN
@@ -590,7 +599,7 @@ def draw_row(canvas, row, devices, y0):
     exit_x -= exit_x % GRID
     tap_y = tap_low + TAP_HEIGHT // 2
     canvas.square("mcon.drawing", exit_x, tap_y, MCON)
-    canvas.rect("met1.drawing", exit_x - WIRE1 // 2, bottom_y[tap_net] - TRACK // 2,
+    canvas.rect("met1.drawing", exit_x - WIRE1 // 2, bottom_y[tap_net] - VIA1_END,
                 exit_x + WIRE1 // 2, tap_y + 145)
     canvas.via1(exit_x, bottom_y[tap_net])
     canvas.track(tap_net, exit_x - 200, bottom_y[tap_net])
@@ -662,7 +671,7 @@ def draw_resistors(canvas, devices, x0, y0):
             canvas.track(second, right_via - 200, ends[-1])
         else:
             jog = ends[-1] + max(width // 2, 145) + 1000
-            canvas.rect("met1.drawing", x0 + 170, ends[-1], x0 + 170 + WIRE1, jog + TRACK // 2)
+            canvas.rect("met1.drawing", x0 + 170, ends[-1], x0 + 170 + WIRE1, jog + VIA1_END)
             canvas.via1(x0 + 300, jog)
             canvas.track(second, x0 + 100, jog)
             top = jog + TRACK // 2
@@ -704,7 +713,7 @@ def draw_mim(canvas, dev, x0, y0):
                         sy + j * pitch + VIA3)
 
     # bottom plate tab
-    tab_x2 = x2 + 3200
+    tab_x2 = x2 + MIM_LAND + 1600
     canvas.rect("met3.drawing", x2, y0, tab_x2, y0 + 800)
     canvas.square("via2.drawing", tab_x2 - 300, y0 + 400, VIA2)
     canvas.track(bottom, tab_x2 - 500, y0 + 400)
@@ -713,8 +722,8 @@ def draw_mim(canvas, dev, x0, y0):
     land_y2 = y2 - MIM_MET4
     land_y1 = land_y2 - 1000
     canvas.rect("met4.drawing", x2 - 2000, land_y1, tab_x2, land_y2)
-    canvas.rect("met3.drawing", x2 + 1200, land_y1, tab_x2, land_y2)
-    canvas.square("via3.drawing", x2 + 1600, land_y1 + 500, VIA3)
+    canvas.rect("met3.drawing", x2 + MIM_LAND, land_y1, tab_x2, land_y2)
+    canvas.square("via3.drawing", x2 + MIM_LAND + 400, land_y1 + 500, VIA3)
     canvas.square("via2.drawing", tab_x2 - 300, land_y1 + 500, VIA2)
     canvas.track(top, tab_x2 - 500, land_y1 + 500)
     canvas.count(dev.name, dev.model, area_um2=dev.w_nm * dev.l_nm / 1e6)
@@ -868,23 +877,32 @@ def build(cell_name, layers, paths):
     wires = []
     for net, x_left, yc in canvas.wires2:
         sx = spine_x[net]
-        wire = box(min(x_left, sx - 300), yc - TRACK // 2, sx + 300, yc + TRACK // 2)
-        wires.append((net, wire))
-        canvas.add("met2.drawing", wire)
-        canvas.square("via2.drawing", sx, yc, VIA2)
+        wires.append((net, box(min(x_left, sx - 300), yc - TRACK // 2, sx + 300, yc + TRACK // 2)))
     for net, (lo, hi) in span.items():
         sx = spine_x[net]
         canvas.rect("met3.drawing", sx - SPINE // 2, lo - 400, sx + SPINE // 2, hi + 400)
 
-    # met2 clash check between nets
+    # met2 clash check, and same-net wires that nearly touch filled as one
     ordered = sorted(wires, key=lambda item: item[1].bottom)
+    merged = set()
     for i, (net, shape) in enumerate(ordered):
         grown = shape.enlarged(140, 140)
-        for other, other_shape in ordered[i + 1:]:
+        for j in range(i + 1, len(ordered)):
+            other, other_shape = ordered[j]
             if other_shape.bottom > grown.top:
                 break
-            if other != net and grown.overlaps(other_shape):
+            if not grown.overlaps(other_shape):
+                continue
+            if other != net:
                 raise LayoutError(f"met2 of {net} and {other} clash near {shape.center()}")
+            fill = box(max(shape.left, other_shape.left), shape.bottom,
+                       min(shape.right, other_shape.right), other_shape.top)
+            canvas.add("met2.drawing", fill)
+            merged.add(j)
+    for j, (net, shape) in enumerate(ordered):
+        canvas.add("met2.drawing", shape)
+        if j not in merged:
+            canvas.square("via2.drawing", spine_x[net], shape.center().y, VIA2)
 
     # port labels
     for port in ports.split():

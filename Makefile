@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PY ?= $(PYTHON_EXE)
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,tt_cold_low,tt_hot_high
@@ -12,11 +13,12 @@ JOBS    ?= $(shell nproc)
 RTL       := rtl/adc_ctrl.sv
 VVP       := $(BUILD)/rtl/adc_ctrl.vvp
 LOGIC_NET := $(BUILD)/logic/adc_ctrl_cells.spice
+OTA_GDS   := $(BUILD)/gds/ota.gds
 SETUP     := $(BUILD)/.setup
 
 .PHONY: all setup tools test convert signoff check crossings tone clean
 
-all: $(VVP) $(LOGIC_NET)
+all: $(VVP) $(LOGIC_NET) $(OTA_GDS)
 
 # ----------------------------------------------------------------------------
 # set-up
@@ -43,6 +45,14 @@ $(VVP): $(RTL) rtl/adc_ctrl_cosim.sv | tools
 
 $(LOGIC_NET): $(RTL) scripts/gen_logic_spice.py $(SETUP)
 	$(PYTHON) scripts/gen_logic_spice.py $(RTL) --top adc_ctrl --out $@
+
+# ----------------------------------------------------------------------------
+# drawn cells
+# ----------------------------------------------------------------------------
+
+$(BUILD)/gds/ota.gds: layout/lf_core.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PY) layout/lf_core.py ota --out $@ --report $(BUILD)/gds/ota.json
 
 # ----------------------------------------------------------------------------
 # runs

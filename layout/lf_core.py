@@ -59,12 +59,12 @@ OTA_ROWS = [
     ("source",  "n",  "VDD",       "",          False,          "d XB5 XB4 XB6 d | XPD1 | XPD2"),
 ]
 
-# Columns above the rows, left to right, each stacked from the bottom up.
-OTA_COLUMNS = [
-    ["res"],
-    ["mim/0", "mim/2"],
-    ["mim/1", "mim/3", "cell/0"],
-]
+# Passives and the kit cell, stacked from the bottom up above the rows and
+# in one column right of the met3 lines.
+OTA_COLUMNS = {
+    "above": ["res"],
+    "right": ["mim/0", "mim/1", "mim/2", "mim/3", "cell/0"],
+}
 
 OTA_PORTS = "VDD VSS PD IB VHALF INP INN OUTP OUTN CMS CMG"
 
@@ -106,6 +106,8 @@ MIM_MET3        = 200
 MIM_VIA3        = 300
 MIM_MET4        = 195
 MIM_LAND        = 2000   # capm.11 and capm.2b, other met3 off the plate
+MIM_TAB_GAP     = 2500   # capm.2b, plate tab to the top plate's met3 landing
+FREE_Y          = 600    # met2 wire pitch when a wire picks its height
 
 # Drawing choices
 SD_MIN          = 440    # S/D strip width
@@ -123,6 +125,7 @@ CHANNEL_GAP     = 600
 ROW_GAP         = 600
 RES_GAP         = 1000
 NWELL_MARGIN    = 400
+OBJECT_GAP      = 3000
 
 MOS_MODELS = {
     "sky130_fd_pr__nfet_01v8":     ("n", 150, None),
@@ -135,6 +138,7 @@ RES_MODELS = {
 }
 MIM_MODELS = {"sky130_fd_pr__cap_mim_m3_1"}
 KIT_CELLS = {"sky130_fd_sc_hd__inv_1"}
+KIT_CELL_WIRES = (0, 1190, 1900, 2720)    # VGND, A, Y, VPWR heights in the cell
 
 LAYER_NAMES = [
     "nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "poly.res",
@@ -223,6 +227,17 @@ class Canvas:
 
     def track(self, net, x, y):
         self.wires2.append((net, x, y))
+
+    def free_y(self, first, last):
+        """First height from first towards last that no met2 wire is near."""
+        step = 100 if last >= first else -100
+        taken = [y for _, _, y in self.wires2]
+        y = first - first % GRID
+        while (y - last) * step <= 0:
+            if all(abs(y - other) >= FREE_Y for other in taken):
+                return y
+            y += step
+        return None
 
     def via1(self, x, y):
         self.square("via.drawing", x, y, VIA1)
@@ -492,12 +507,12 @@ def draw_row(canvas, row, devices, y0):
                 y_end = bottom_y[net] - VIA1_END
                 canvas.rect("met1.drawing", xc - WIRE1 // 2, y_end, xc + WIRE1 // 2, mhigh + MET1_MCON)
                 canvas.via1(xc, bottom_y[net])
-                canvas.track(net, xc - 200, bottom_y[net])
+                canvas.track(net, xc, bottom_y[net])
             else:
                 y_end = top_y[net] + VIA1_END
                 canvas.rect("met1.drawing", xc - WIRE1 // 2, mlow - MET1_MCON, xc + WIRE1 // 2, y_end)
                 canvas.via1(xc, top_y[net])
-                canvas.track(net, xc - 200, top_y[net])
+                canvas.track(net, xc, top_y[net])
 
         # gates
         for finger in island["fingers"]:
@@ -562,12 +577,12 @@ def draw_row(canvas, row, devices, y0):
             canvas.rect("met1.drawing", exit_finger.x - WIRE1 // 2, yc - 145,
                         exit_finger.x + WIRE1 // 2, top_y[net] + VIA1_END)
             canvas.via1(exit_finger.x, top_y[net])
-            canvas.track(net, exit_finger.x - 200, top_y[net])
+            canvas.track(net, exit_finger.x, top_y[net])
         else:
             canvas.rect("met1.drawing", exit_finger.x - WIRE1 // 2, bottom_y[net] - VIA1_END,
                         exit_finger.x + WIRE1 // 2, yc + 145)
             canvas.via1(exit_finger.x, bottom_y[net])
-            canvas.track(net, exit_finger.x - 200, bottom_y[net])
+            canvas.track(net, exit_finger.x, bottom_y[net])
 
     for x1, x2, b1, b2 in npc_spans.values():
         canvas.rect("npc.drawing", x1 - 100, b1 - 10, x2 + 100, b2 + 10)
@@ -602,7 +617,7 @@ def draw_row(canvas, row, devices, y0):
     canvas.rect("met1.drawing", exit_x - WIRE1 // 2, bottom_y[tap_net] - VIA1_END,
                 exit_x + WIRE1 // 2, tap_y + 145)
     canvas.via1(exit_x, bottom_y[tap_net])
-    canvas.track(tap_net, exit_x - 200, bottom_y[tap_net])
+    canvas.track(tap_net, exit_x, bottom_y[tap_net])
 
     extent = {"x1": tx1 - IMPLANT_DIFF, "x2": tx2 + IMPLANT_DIFF, "y1": y0, "y2": row_top,
               "well_y1": tap_low - NWELL_DIFF - 200, "well_y2": top_edge + 200}
@@ -664,16 +679,16 @@ def draw_resistors(canvas, devices, x0, y0):
         first, second = dev.terminals[0], dev.terminals[1]
         right_via = body_x2 + RES_END - 300
         canvas.via1(right_via, ends[0])
-        canvas.track(first, right_via - 200, ends[0])
+        canvas.track(first, right_via, ends[0])
         top = ends[-1] + width // 2
         if dev.amount % 2 == 0:
             canvas.via1(right_via, ends[-1])
-            canvas.track(second, right_via - 200, ends[-1])
+            canvas.track(second, right_via, ends[-1])
         else:
             jog = ends[-1] + max(width // 2, 145) + 1000
             canvas.rect("met1.drawing", x0 + 170, ends[-1], x0 + 170 + WIRE1, jog + VIA1_END)
             canvas.via1(x0 + 300, jog)
-            canvas.track(second, x0 + 100, jog)
+            canvas.track(second, x0 + 300, jog)
             top = jog + TRACK // 2
         y = top + 1500
         x_right = max(x_right, body_x2 + RES_END)
@@ -691,14 +706,16 @@ def draw_resistors(canvas, devices, x0, y0):
 # ----------------------------------------------------------------------------
 
 def draw_mim(canvas, dev, x0, y0):
-    """Plates at x0, y0; top plate out through met4 and a met3 landing on the right."""
-    x1 = x0 + MIM_MET3
+    """Plates right of x0 from y0 up, both plates out to the left on met2."""
+    tab_x1 = x0
+    plate_x1 = x0 + MIM_LAND + 1600
+    x1 = plate_x1 + MIM_MET3
     y1 = y0 + MIM_MET3
     x2 = x1 + dev.w_nm
     y2 = y1 + dev.l_nm
     top, bottom = dev.terminals
     canvas.rect("capm.drawing", x1, y1, x2, y2)
-    canvas.rect("met3.drawing", x0, y0, x2 + MIM_MET3, y2 + MIM_MET3)
+    canvas.rect("met3.drawing", plate_x1, y0, x2 + MIM_MET3, y2 + MIM_MET3)
     canvas.rect("met4.drawing", x1 + MIM_MET4, y1 + MIM_MET4, x2 - MIM_MET4, y2 - MIM_MET4)
     pitch = VIA3 + VIA3_SPACE
     nx = (dev.w_nm - 2 * MIM_VIA3 - VIA3) // pitch + 1
@@ -712,22 +729,24 @@ def draw_mim(canvas, dev, x0, y0):
             canvas.rect("via3.drawing", sx + i * pitch, sy + j * pitch, sx + i * pitch + VIA3,
                         sy + j * pitch + VIA3)
 
-    # bottom plate tab
-    tab_x2 = x2 + MIM_LAND + 1600
-    canvas.rect("met3.drawing", x2, y0, tab_x2, y0 + 800)
-    canvas.square("via2.drawing", tab_x2 - 300, y0 + 400, VIA2)
-    canvas.track(bottom, tab_x2 - 500, y0 + 400)
-
-    # top plate landing
-    land_y2 = y2 - MIM_MET4
-    land_y1 = land_y2 - 1000
-    canvas.rect("met4.drawing", x2 - 2000, land_y1, tab_x2, land_y2)
-    canvas.rect("met3.drawing", x2 + MIM_LAND, land_y1, tab_x2, land_y2)
-    canvas.square("via3.drawing", x2 + MIM_LAND + 400, land_y1 + 500, VIA3)
-    canvas.square("via2.drawing", tab_x2 - 300, land_y1 + 500, VIA2)
-    canvas.track(top, tab_x2 - 500, land_y1 + 500)
+    # top plate landing, then the bottom plate tab well below it
+    land_y = canvas.free_y(y2 - MIM_MET4 - 500, y1 + MIM_MET4 + 500)
+    tab_y = None
+    if land_y is not None:
+        tab_y = canvas.free_y(y0 + 400, min(land_y - MIM_TAB_GAP, y2 - 400))
+    if tab_y is None:
+        raise LayoutError(f"{dev.name}: no free height for its plate wires")
+    land_x2 = x1 - MIM_LAND
+    canvas.rect("met4.drawing", tab_x1, land_y - 500, x1 + 2000, land_y + 500)
+    canvas.rect("met3.drawing", tab_x1, land_y - 500, land_x2, land_y + 500)
+    canvas.square("via3.drawing", land_x2 - 400, land_y, VIA3)
+    canvas.square("via2.drawing", tab_x1 + 300, land_y, VIA2)
+    canvas.track(top, tab_x1 + 300, land_y)
+    canvas.rect("met3.drawing", tab_x1, tab_y - 400, plate_x1, tab_y + 400)
+    canvas.square("via2.drawing", tab_x1 + 300, tab_y, VIA2)
+    canvas.track(bottom, tab_x1 + 300, tab_y)
     canvas.count(dev.name, dev.model, area_um2=dev.w_nm * dev.l_nm / 1e6)
-    return tab_x2, y2 + MIM_MET3
+    return x2 + MIM_MET3, y2 + MIM_MET3
 
 
 # ----------------------------------------------------------------------------
@@ -735,7 +754,7 @@ def draw_mim(canvas, dev, x0, y0):
 # ----------------------------------------------------------------------------
 
 def draw_kit_cell(canvas, dev, cells_gds, x0, y0):
-    """Place the kit cell at x0 + 1.5 um, taps on its left, pins out to the right."""
+    """Kit cell at x0 + 1.5 um with taps on its left and pins out to the left."""
     source = db.Layout()
     source.read(cells_gds)
     if not source.has_cell(dev.model):
@@ -744,6 +763,8 @@ def draw_kit_cell(canvas, dev, cells_gds, x0, y0):
     target.copy_tree(source.cell(dev.model))
     origin_x = x0 + 1500
     origin_y = y0 + 300
+    while not all(canvas.free_y(origin_y + y, origin_y + y) is not None for y in KIT_CELL_WIRES):
+        origin_y += 100
     canvas.cell.insert(db.CellInstArray(target.cell_index(), db.Trans(origin_x, origin_y)))
 
     labels = {}
@@ -775,11 +796,13 @@ def draw_kit_cell(canvas, dev, cells_gds, x0, y0):
 
     # pins out on met2
     outs = [
-        (a_net, a_pin[0], a_pin[1], True),
-        (y_net, y_pin[0], 1900, True),
-        (vgnd, 1150, rail_low, False),
-        (vpwr, 1150, rail_high, False),
+        (a_net, a_pin[0], KIT_CELL_WIRES[1], True),
+        (y_net, y_pin[0], KIT_CELL_WIRES[2], True),
+        (vgnd, 230, rail_low, False),
+        (vpwr, 230, rail_high, False),
     ]
+    if a_pin[1] != KIT_CELL_WIRES[1]:
+        raise LayoutError(f"{dev.model}: pin A is not where the wires expect it")
     for net, px, py, on_li in outs:
         x = origin_x + px
         y = origin_y + py
@@ -787,7 +810,7 @@ def draw_kit_cell(canvas, dev, cells_gds, x0, y0):
             canvas.square("mcon.drawing", x, y, MCON)
             canvas.rect("met1.drawing", x - 130, y - 160, x + 130, y + 160)
         canvas.via1(x, y)
-        canvas.track(net, x - 200, y)
+        canvas.track(net, x, y)
     canvas.count(dev.name, dev.model)
     return origin_x + 1380 + 300, origin_y + 2910
 
@@ -831,30 +854,37 @@ def build(cell_name, layers, paths):
                     max(e["x2"] for e in nrows) + NWELL_MARGIN, max(e["well_y2"] for e in nrows))
     rows_right = max(e["x2"] for well, e in extents)
 
-    # columns above the rows
-    x = 0
-    objects_right = 0
-    for index, column in enumerate(columns):
-        cy = rows_top + 1500 + index * 1300
-        cx_right = x
-        for place in column:
-            if place == "res":
+    # met3 lines right of the rows, one per net
+    nets = []
+    for dev in devices.values():
+        for net in dev.terminals:
+            if net not in nets:
+                nets.append(net)
+    spine_x0 = rows_right + 2000
+    spine_x = {net: spine_x0 + k * SPINE_PITCH for k, net in enumerate(nets)}
+    spines_right = spine_x0 + len(nets) * SPINE_PITCH
+
+    # resistors above the rows, then the column right of the met3 lines
+    right_x = spines_right + 2000
+    for area, places in columns.items():
+        if area == "above":
+            x, y = 0, rows_top + 1500
+        else:
+            x, y = right_x, 0
+        for place in places:
+            kind, _, slot = place.partition("/")
+            if kind == "res":
                 members = [d for d in devices.values() if d.kind == "res"]
-                right, cy_top = draw_resistors(canvas, members, x, cy)
+                _, y_top = draw_resistors(canvas, members, x, y)
             else:
-                kind, _, slot = place.partition("/")
-                members = [d for d in devices.values() if d.kind == kind and d.place == kind
-                           and d.amount == int(slot)]
+                members = [d for d in devices.values() if d.kind == kind and d.amount == int(slot)]
                 if len(members) != 1:
                     raise LayoutError(f"placement {place} holds {len(members)} devices")
                 if kind == "mim":
-                    right, cy_top = draw_mim(canvas, members[0], x, cy)
+                    _, y_top = draw_mim(canvas, members[0], x, y)
                 else:
-                    right, cy_top = draw_kit_cell(canvas, members[0], paths["cells"], x, cy)
-            cx_right = max(cx_right, right)
-            cy = cy_top + 2000
-        x = cx_right + 3000
-        objects_right = max(objects_right, cx_right)
+                    _, y_top = draw_kit_cell(canvas, members[0], paths["cells"], x, y)
+            y = y_top + OBJECT_GAP
     for dev in devices.values():
         if dev.kind == "mos":
             canvas.report[dev.name]["count"] = 1
@@ -863,21 +893,16 @@ def build(cell_name, layers, paths):
     if missing:
         raise LayoutError(f"not placed: {' '.join(sorted(missing))}")
 
-    # met3 lines, one per net
-    nets = []
-    for net, _, _ in canvas.wires2:
-        if net not in nets:
-            nets.append(net)
-    spine_x0 = max(rows_right, objects_right) + 2000
-    spine_x = {net: spine_x0 + k * SPINE_PITCH for k, net in enumerate(nets)}
+    # met3 lines and the met2 wires onto them
     span = {}
     for net, _, yc in canvas.wires2:
         lo, hi = span.get(net, (yc, yc))
         span[net] = (min(lo, yc), max(hi, yc))
     wires = []
-    for net, x_left, yc in canvas.wires2:
+    for net, x_via, yc in canvas.wires2:
         sx = spine_x[net]
-        wires.append((net, box(min(x_left, sx - 300), yc - TRACK // 2, sx + 300, yc + TRACK // 2)))
+        wires.append((net, box(min(x_via - 200, sx - 300), yc - TRACK // 2, max(x_via + 200, sx + 300),
+                               yc + TRACK // 2)))
     for net, (lo, hi) in span.items():
         sx = spine_x[net]
         canvas.rect("met3.drawing", sx - SPINE // 2, lo - 400, sx + SPINE // 2, hi + 400)

@@ -27,7 +27,11 @@ cloadn outn    0  2p
 * ----------------------------------------------------------------------------
 * A servo through 1 TH holds the output DM at zero at DC and is open at 1 Hz.
 * The input CM stays at the loop filter's 0.9 V.
-bhold  herr    0     v = v(outp) - v(outn)
+* Keep rhold in the loop. Without it the error source and the inductor form a
+* loop of voltage sources at DC, and the operating point of the extracted
+* op-amp, with its sense legs in segments, failed every gmin and source step.
+bhold  hdrv    0     v = v(outp) - v(outn)
+rhold  hdrv    herr  1
 lhold  herr    hs    1e12
 vhold  hs      0     0
 hinp   inp_h   cm    vhold -1

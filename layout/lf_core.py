@@ -78,17 +78,15 @@ CELLS = {
 GRID            = 5
 LICON           = 170
 LICON_SPACE     = 170
-LICON_GATE      = 55     # licon.11
 DIFF_LICON      = 120
 POLY_LICON      = 80     # licon.8a
 POLY_ENDCAP     = 130    # poly.8
 POLY_SPACE      = 210    # poly.2
-LI_MIN_AREA     = 56100  # li.6, nm2 over 1000
+MOS_W_MIN       = 420    # diff/tap.2
 MCON            = 170
 MCON_SPACE      = 190
 MET1_MCON       = 60     # met1 overlap of mcon, one direction
 VIA1            = 150
-VIA1_SPACE      = 170
 VIA1_END        = 165    # via.5a, met1 past via1 on the track side
 VIA2            = 200
 VIA3            = 200
@@ -100,6 +98,7 @@ LVTN_GATE       = 180
 RES_CONTACT     = 2000   # licon.1c, p+ poly resistor contact
 RES_END         = 2160   # extend xpc xhrpoly
 RES_LICON_W     = 190
+RES_LICON_PITCH = 360
 RES_RPM         = 200
 RES_NPC         = 95
 MIM_MET3        = 200
@@ -124,8 +123,24 @@ TAP_MARGIN      = 1200   # tap strip beyond the row's diffusion
 CHANNEL_GAP     = 600
 ROW_GAP         = 600
 RES_GAP         = 1000
+RES_MARGIN      = 600
+RES_GROUP_GAP   = 1500
 NWELL_MARGIN    = 400
 OBJECT_GAP      = 3000
+
+# Each drawn value against the rule it must meet, read from the tech file by
+# the rule's name in Magic's message.
+RULE_CHECKS = [
+    # rule                 drawn
+    ("poly.2",             POLY_SPACE),
+    ("poly.8",             POLY_ENDCAP),
+    ("licon.8a",           POLY_LICON),
+    ("licon.11",           (SD_MIN - LICON) // 2),
+    ("diff/tap.8",         NWELL_DIFF),
+    ("met3.2",             SPINE_PITCH - SPINE),
+    ("capm.11",            MIM_LAND),
+    ("licon.1c + li.5",    RES_END),
+]
 
 MOS_MODELS = {
     "sky130_fd_pr__nfet_01v8":     ("n", 150, None),
@@ -184,6 +199,19 @@ def kit_paths():
     return paths
 
 
+def check_rules(tech_path):
+    """Fail when the kit's Magic rules ask for more than a drawn value."""
+    with open(tech_path) as handle:
+        text = handle.read().replace("\\\n", " ")
+    for rule, drawn in RULE_CHECKS:
+        pattern = r"(\d+)[^\n\d\"]*\"[^\"\n]*\(" + re.escape(rule) + r"\)\""
+        match = re.search(pattern, text)
+        if not match:
+            raise LayoutError(f"rule {rule} not found in {tech_path}")
+        if int(match.group(1)) > drawn:
+            raise LayoutError(f"rule {rule} asks for {match.group(1)} nm, the script draws {drawn}")
+
+
 def read_layers(lyp_path):
     if not os.path.isfile(lyp_path):
         raise LayoutError(f"missing layer properties {lyp_path}")
@@ -210,7 +238,6 @@ class Canvas:
         self.cell = cell
         self.index = {name: layout.layer(*spec) for name, spec in layers.items()}
         self.wires2 = []
-        self.stubs = []
         self.report = {}
 
     def add(self, name, shape):
@@ -295,7 +322,7 @@ class Device:
             self.kind = "mos"
             if len(self.terminals) != 4:
                 raise LayoutError(f"{self.name}: a MOS device takes D G S B")
-            well, lmin, _ = MOS_MODELS[self.model]
+            _, lmin, _ = MOS_MODELS[self.model]
             self.l_nm = nm(l)
             if self.l_nm < lmin:
                 raise LayoutError(f"{self.name}: no rule for l={l} on {self.model} (minimum {lmin / 1000})")
@@ -303,8 +330,8 @@ class Device:
             if w_nm % self.amount or (w_nm // self.amount) % GRID:
                 raise LayoutError(f"{self.name}: w={w} does not split into {self.amount} fingers")
             self.finger_w = w_nm // self.amount
-            if self.finger_w < 420:
-                raise LayoutError(f"{self.name}: finger width {self.finger_w / 1000} under the 0.42 um rule")
+            if self.finger_w < MOS_W_MIN:
+                raise LayoutError(f"{self.name}: no rule for a {self.finger_w / 1000} um finger")
         elif self.model in RES_MODELS:
             self.kind = "res"
             width = RES_MODELS[self.model]
@@ -363,7 +390,6 @@ def plan_fingers(row_name, order, devices):
     tokens = order.split()
     fingers = []
     current = None
-    pending_dummies = 0
 
     def next_device(k):
         for token in tokens[k + 1:]:
@@ -418,7 +444,7 @@ def sd_width(lengths):
 
 
 def draw_row(canvas, row, devices, y0):
-    """Draw one row with its channels, bottom channel edge at y0; return the top edge and tracks."""
+    """One row with its taps and channels from y0 up; returns its extent."""
     name, well, down_nets, bottom_gates, ring, order = row
     down = set(down_nets.split())
     below = set(bottom_gates.split())
@@ -515,22 +541,23 @@ def draw_row(canvas, row, devices, y0):
                 canvas.track(net, xc, top_y[net])
 
         # gates
+        diff = box(xs, origin, xe, origin + width)
         for finger in island["fingers"]:
             half = finger.length // 2
             if finger.side == "top":
-                canvas.rect("poly.drawing", finger.x - half, origin - POLY_ENDCAP,
-                            finger.x - half + finger.length, origin + height + BAR_GAP)
+                poly = box(finger.x - half, origin - POLY_ENDCAP, finger.x - half + finger.length,
+                           origin + height + BAR_GAP)
             else:
-                canvas.rect("poly.drawing", finger.x - half, origin - BAR_GAP,
-                            finger.x - half + finger.length, origin + width + POLY_ENDCAP)
-            model = finger.model
+                poly = box(finger.x - half, origin - BAR_GAP, finger.x - half + finger.length,
+                           origin + width + POLY_ENDCAP)
+            canvas.add("poly.drawing", poly)
+            area = (poly & diff).area() / 1e6
             if finger.device is not None:
-                area = finger.length * finger.width / 1e6
-                canvas.count(finger.device.name, model, count=0, area_um2=area)
-                canvas.report[finger.device.name]["fingers"] = \
-                    canvas.report[finger.device.name].get("fingers", 0) + 1
+                canvas.count(finger.device.name, finger.model, count=0, area_um2=area)
+                entry = canvas.report[finger.device.name]
+                entry["fingers"] = entry.get("fingers", 0) + 1
             else:
-                canvas.count("dummy", model, area_um2=finger.length * finger.width / 1e6)
+                canvas.count("dummy", finger.model, area_um2=area)
         canvas.rect(implant, xs - IMPLANT_DIFF, origin - IMPLANT_DIFF, xe + IMPLANT_DIFF,
                     origin + width + IMPLANT_DIFF)
         implants = {MOS_MODELS[f.model][2] for f in island["fingers"]}
@@ -629,75 +656,73 @@ def draw_row(canvas, row, devices, y0):
 # ----------------------------------------------------------------------------
 
 def res_end(canvas, x1, x2, yc, width):
-    """Contact end of one segment between x1 and x2 (poly beyond the body)."""
-    half = width // 2
-    lo = yc - half
-    licon_rows = max(1, (width - 2 * POLY_LICON - RES_LICON_W) // 360 + 1)
-    span = RES_LICON_W + (licon_rows - 1) * 360
-    first = yc - span // 2
+    """Contact end of one segment, from the body edge x1 out to x2."""
+    rows = max(1, (width - 2 * POLY_LICON - RES_LICON_W) // RES_LICON_PITCH + 1)
+    first = yc - (RES_LICON_W + (rows - 1) * RES_LICON_PITCH) // 2
     first -= first % GRID
-    for k in range(licon_rows):
-        y = first + k * 360
-        if x2 > x1:
-            canvas.rect("licon1.drawing", x1, y, x1 + RES_CONTACT, y + RES_LICON_W)
-        else:
-            canvas.rect("licon1.drawing", x1 - RES_CONTACT, y, x1, y + RES_LICON_W)
-    canvas.rect("li1.drawing", x1, lo, x2, lo + width)
-    start = min(x1, x2) + 100
-    stop = max(x1, x2) - 100
-    contact_row(canvas, start, stop, yc, MCON, MCON_SPACE, "mcon.drawing")
-    pad = max(half, 145)
+    x_far = x1 + RES_CONTACT if x2 > x1 else x1 - RES_CONTACT
+    for k in range(rows):
+        y = first + k * RES_LICON_PITCH
+        canvas.rect("licon1.drawing", x1, y, x_far, y + RES_LICON_W)
+    canvas.rect("li1.drawing", x1, yc - width // 2, x2, yc - width // 2 + width)
+    contact_row(canvas, min(x1, x2) + 100, max(x1, x2) - 100, yc, MCON, MCON_SPACE, "mcon.drawing")
+    pad = max(width // 2, 145)
     canvas.rect("met1.drawing", x1, yc - pad, x2, yc + pad)
 
 
 def draw_resistors(canvas, devices, x0, y0):
-    """Each resistor a stack of horizontal segments, terminals on the right."""
-    y = y0 + 600
+    """Each resistor a stack of horizontal segments in series, first terminal
+    on the right of the bottom segment."""
+    y = y0 + RES_MARGIN
     x_right = x0
-    bottom = y
     for dev in devices:
         width = dev.w_nm
         pitch = width + RES_GAP
         body_x1 = x0 + RES_END
         body_x2 = body_x1 + dev.segment
+        far_x = body_x2 + RES_END
         ends = []
         for k in range(dev.amount):
             yc = y + width // 2 + k * pitch
-            canvas.rect("poly.drawing", x0, yc - width // 2, body_x2 + RES_END, yc - width // 2 + width)
-            canvas.rect("poly.res", body_x1, yc - width // 2, body_x2, yc - width // 2 + width)
+            low = yc - width // 2
+            body = box(body_x1, low, body_x2, low + width)
+            canvas.rect("poly.drawing", x0, low, far_x, low + width)
+            canvas.add("poly.res", body)
             res_end(canvas, body_x1, x0, yc, width)
-            res_end(canvas, body_x2, body_x2 + RES_END, yc, width)
+            res_end(canvas, body_x2, far_x, yc, width)
             ends.append(yc)
-            canvas.count(dev.name, dev.model, count=0, area_um2=width * dev.segment / 1e6)
-            segments = canvas.report[dev.name].setdefault("segments", 0)
-            canvas.report[dev.name]["segments"] = segments + 1
-        canvas.report[dev.name]["count"] = 1
+            canvas.count(dev.name, dev.model, count=0, area_um2=body.area() / 1e6)
+        canvas.report[dev.name].update(count=1, segments=dev.amount)
+
+        # series joins, alternating ends
         for k in range(dev.amount - 1):
-            on_left = k % 2 == 0
-            xa, xb = (x0, body_x1) if on_left else (body_x2, body_x2 + RES_END)
+            xa, xb = (x0, body_x1) if k % 2 == 0 else (body_x2, far_x)
             canvas.rect("met1.drawing", xa, ends[k], xb, ends[k + 1])
-        first, second = dev.terminals[0], dev.terminals[1]
-        right_via = body_x2 + RES_END - 300
-        canvas.via1(right_via, ends[0])
-        canvas.track(first, right_via, ends[0])
+
+        # terminals out on met2
+        first, second = dev.terminals[:2]
+        via_x = far_x - 300
+        canvas.via1(via_x, ends[0])
+        canvas.track(first, via_x, ends[0])
         top = ends[-1] + width // 2
         if dev.amount % 2 == 0:
-            canvas.via1(right_via, ends[-1])
-            canvas.track(second, right_via, ends[-1])
+            canvas.via1(via_x, ends[-1])
+            canvas.track(second, via_x, ends[-1])
         else:
             jog = ends[-1] + max(width // 2, 145) + 1000
             canvas.rect("met1.drawing", x0 + 170, ends[-1], x0 + 170 + WIRE1, jog + VIA1_END)
             canvas.via1(x0 + 300, jog)
             canvas.track(second, x0 + 300, jog)
             top = jog + TRACK // 2
-        y = top + 1500
-        x_right = max(x_right, body_x2 + RES_END)
-    top_edge = y - 1500 + 600
-    canvas.rect("rpm.drawing", x0 - RES_RPM, bottom - RES_RPM - 600, x_right + RES_RPM, top_edge)
-    canvas.rect("psdm.drawing", x0 - RES_RPM, bottom - RES_RPM - 600, x_right + RES_RPM, top_edge)
-    canvas.rect("npc.drawing", x0 - RES_NPC, bottom - RES_NPC - 600, x_right + RES_NPC, top_edge - 105)
-    for dev in devices:
-        canvas.report[dev.name]["model"] = dev.model
+        y = top + RES_GROUP_GAP
+        x_right = max(x_right, far_x)
+
+    top_edge = y - RES_GROUP_GAP + RES_MARGIN
+    bottom = y0 + RES_MARGIN - RES_RPM
+    canvas.rect("rpm.drawing", x0 - RES_RPM, bottom, x_right + RES_RPM, top_edge)
+    canvas.rect("psdm.drawing", x0 - RES_RPM, bottom, x_right + RES_RPM, top_edge)
+    canvas.rect("npc.drawing", x0 - RES_NPC, bottom + RES_RPM - RES_NPC, x_right + RES_NPC,
+                top_edge - RES_RPM + RES_NPC)
     return x_right + RES_RPM, top_edge
 
 
@@ -714,7 +739,8 @@ def draw_mim(canvas, dev, x0, y0):
     x2 = x1 + dev.w_nm
     y2 = y1 + dev.l_nm
     top, bottom = dev.terminals
-    canvas.rect("capm.drawing", x1, y1, x2, y2)
+    capm = box(x1, y1, x2, y2)
+    canvas.add("capm.drawing", capm)
     canvas.rect("met3.drawing", plate_x1, y0, x2 + MIM_MET3, y2 + MIM_MET3)
     canvas.rect("met4.drawing", x1 + MIM_MET4, y1 + MIM_MET4, x2 - MIM_MET4, y2 - MIM_MET4)
     pitch = VIA3 + VIA3_SPACE
@@ -745,7 +771,7 @@ def draw_mim(canvas, dev, x0, y0):
     canvas.rect("met3.drawing", tab_x1, tab_y - 400, plate_x1, tab_y + 400)
     canvas.square("via2.drawing", tab_x1 + 300, tab_y, VIA2)
     canvas.track(bottom, tab_x1 + 300, tab_y)
-    canvas.count(dev.name, dev.model, area_um2=dev.w_nm * dev.l_nm / 1e6)
+    canvas.count(dev.name, dev.model, area_um2=capm.area() / 1e6)
     return x2 + MIM_MET3, y2 + MIM_MET3
 
 
@@ -776,11 +802,12 @@ def draw_kit_cell(canvas, dev, cells_gds, x0, y0):
     if a_pin is None or y_pin is None:
         raise LayoutError(f"{dev.model} has no A or Y label")
     a_net, vgnd, vnb, vpb, vpwr, y_net = dev.terminals
-    rail_low, rail_high = 0, 2720
+    if vnb != "VSS" or vpb != vpwr:
+        raise LayoutError(f"{dev.name}: its taps tie the body to VSS and the well to {vpwr}")
+    rail_low, rail_high = KIT_CELL_WIRES[0], KIT_CELL_WIRES[3]
 
     # taps for the cell's well and substrate
-    nwell_x1 = origin_x - 1300
-    canvas.rect("nwell.drawing", nwell_x1, origin_y + 1305, origin_x + 100, origin_y + 2910)
+    canvas.rect("nwell.drawing", origin_x - 1300, origin_y + 1305, origin_x + 100, origin_y + 2910)
     for ty1, implant, rail in ((1850, "nsdm.drawing", rail_high), (350, "psdm.drawing", rail_low)):
         tx1 = origin_x - 950
         canvas.rect("tap.drawing", tx1, origin_y + ty1, tx1 + 450, origin_y + ty1 + 450)
@@ -951,6 +978,7 @@ def main(argv=None):
     start = time.time()
     try:
         paths = kit_paths()
+        check_rules(paths["tech"])
         layers = read_layers(args.lyp or paths["lyp"])
         layout, report = build(args.cell, layers, paths)
     except LayoutError as error:

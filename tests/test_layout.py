@@ -143,3 +143,11 @@ def test_model_not_drawn_fails(tmp_path):
     assert result.returncode != 0
     assert "XM6: model sky130_fd_pr__nfet_g5v0d10v5 is not drawn" in result.stderr
     assert not out.exists()
+
+
+def test_rule_the_kit_tightened_fails(tmp_path):
+    script = patched(tmp_path, "POLY_SPACE      = 210", "POLY_SPACE      = 200")
+    result, out, _ = draw(tmp_path, script=script)
+    assert result.returncode != 0
+    assert "rule poly.2 asks for 210 nm, the script draws 200" in result.stderr
+    assert not out.exists()

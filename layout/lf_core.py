@@ -110,6 +110,7 @@ FREE_Y          = 600    # met2 wire pitch when a wire picks its height
 
 # Drawing choices
 SD_MIN          = 440    # S/D strip width
+DIFF_BREAK      = 700
 GATE_PITCH_MIN  = 800    # finger pitch that leaves a gate exit between met1 strips
 WIRE1           = 260    # met1 strips, via1 inside by 55
 TRACK           = 300    # met2 tracks
@@ -443,24 +444,17 @@ def sd_width(lengths):
     return max([SD_MIN] + [GATE_PITCH_MIN - length for length in lengths])
 
 
-def draw_row(canvas, row, devices, y0):
-    """One row with its taps and channels from y0 up; returns its extent."""
-    name, well, down_nets, bottom_gates, ring, order = row
-    down = set(down_nets.split())
-    below = set(bottom_gates.split())
+def plan_row(row, devices, x0=0):
+    """Diffusion islands of a row from x0, with strips and finger centres."""
+    name, _, _, _, _, order = row
     fingers = plan_fingers(name, order, devices)
-    implant = "nsdm.drawing" if well == "p" else "psdm.drawing"
-    tap_implant = "psdm.drawing" if well == "p" else "nsdm.drawing"
-    tap_net = "VSS" if well == "p" else "VDD"
-
-    # strips and fingers along x
     islands = []
     island = None
-    x = 0
+    x = x0
     for k, finger in enumerate(fingers):
         if finger is None:
             island = None
-            x += 700
+            x += DIFF_BREAK
             continue
         if island is None:
             island = {"strips": [], "fingers": [], "width": finger.width}
@@ -478,7 +472,22 @@ def draw_row(canvas, row, devices, y0):
         right_sd = sd_width(lengths)
         island["strips"].append((x, x + right_sd, finger.right))
         x += right_sd
-    row_right = x
+    return islands, x
+
+
+def draw_row(canvas, row, devices, y0, centre):
+    """One row centred on x = centre, with its taps and channels from y0 up."""
+    name, well, down_nets, bottom_gates, ring, _ = row
+    down = set(down_nets.split())
+    below = set(bottom_gates.split())
+    implant = "nsdm.drawing" if well == "p" else "psdm.drawing"
+    tap_implant = "psdm.drawing" if well == "p" else "nsdm.drawing"
+    tap_net = "VSS" if well == "p" else "VDD"
+
+    # strips and fingers along x
+    _, width_all = plan_row(row, devices)
+    start = centre - width_all // 2
+    islands, row_right = plan_row(row, devices, start - start % GRID)
     height = max(island["width"] for island in islands)
 
     # which side each gate bar sits on
@@ -866,11 +875,12 @@ def build(cell_name, layers, paths):
     top = layout.create_cell(cell_name)
     canvas = Canvas(layout, top, layers)
 
-    # rows
+    # rows on one centre line
+    centre = max(plan_row(row, devices)[1] for row in rows) // 2 + TAP_MARGIN + IMPLANT_DIFF
     y = 0
     extents = []
     for row in rows:
-        extent = draw_row(canvas, row, devices, y)
+        extent = draw_row(canvas, row, devices, y, centre)
         extents.append((row[1], extent))
         y = extent["y2"] + ROW_GAP
     rows_top = y

@@ -14,37 +14,38 @@ import klayout.db as db
 # Op-amp device table (mirrors analog/ota.spice)
 # ----------------------------------------------------------------------------
 # MOS terminals are D G S B, resistors A B body, MIMs top plate then bottom.
-# Placement: row/fingers for MOS, res/segments, mim/column, cell/column.
+# Placement is row/fingers for MOS, res/segments, and mim/slot or cell/slot
+# for the slots named in OTA_COLUMNS.
 OTA_DEVICES = [
-    # instance  model                              terminals               w      l       placement
-    ("XPDI",    "sky130_fd_sc_hd__inv_1",          "PD VSS VSS VDD VDD PDB", None,  None,   "cell/0"),
-    ("XPD0",    "sky130_fd_pr__nfet_01v8",         "IB PD VSS VSS",        1,     0.15,   "bias/1"),
-    ("XPD1",    "sky130_fd_pr__pfet_01v8",         "VBP PDB VDD VDD",      1,     0.15,   "source/1"),
-    ("XPD2",    "sky130_fd_pr__pfet_01v8",         "VBC PDB VDD VDD",      1,     0.15,   "source/1"),
-    ("XB0",     "sky130_fd_pr__nfet_01v8",         "IB IB VSS VSS",        8,     1,      "bias/2"),
-    ("XB1",     "sky130_fd_pr__nfet_01v8",         "TAIL IB VSS VSS",      64,    1,      "bias/16"),
-    ("XB2",     "sky130_fd_pr__nfet_01v8",         "TLC IB VSS VSS",       32,    1,      "bias/8"),
-    ("XB3",     "sky130_fd_pr__nfet_01v8",         "VBP IB VSS VSS",       8,     1,      "bias/2"),
-    ("XB4",     "sky130_fd_pr__pfet_01v8",         "VBP VBP VDD VDD",      8,     0.5,    "source/2"),
-    ("XB5",     "sky130_fd_pr__pfet_01v8",         "OUTP VBP VDD VDD",     80,    0.5,    "source/20"),
-    ("XB6",     "sky130_fd_pr__pfet_01v8",         "OUTN VBP VDD VDD",     80,    0.5,    "source/20"),
-    ("XM1",     "sky130_fd_pr__nfet_01v8",         "S1P INP TAIL VSS",     64,    1,      "pair/8"),
-    ("XM2",     "sky130_fd_pr__nfet_01v8",         "S1N INN TAIL VSS",     64,    1,      "pair/8"),
-    ("XM3",     "sky130_fd_pr__pfet_01v8",         "S1P VBC VDD VDD",      64,    0.5,    "load/8"),
-    ("XM4",     "sky130_fd_pr__pfet_01v8",         "S1N VBC VDD VDD",      64,    0.5,    "load/8"),
-    ("XM5",     "sky130_fd_pr__nfet_01v8",         "OUTP S1P VSS VSS",     48,    0.5,    "second/12"),
-    ("XM6",     "sky130_fd_pr__nfet_01v8",         "OUTN S1N VSS VSS",     48,    0.5,    "second/12"),
-    ("XCC1",    "sky130_fd_pr__cap_mim_m3_1",      "S1P ZP",               23.5,  23.5,   "mim/0"),
-    ("XCC2",    "sky130_fd_pr__cap_mim_m3_1",      "S1N ZN",               23.5,  23.5,   "mim/1"),
-    ("XRZ1",    "sky130_fd_pr__res_high_po_1p41",  "ZP OUTP VSS",          1.41,  20.19,  "res/2"),
-    ("XRZ2",    "sky130_fd_pr__res_high_po_1p41",  "ZN OUTN VSS",          1.41,  20.19,  "res/2"),
-    ("XRS1",    "sky130_fd_pr__res_high_po_0p35",  "OUTP CMS VSS",         0.35,  400,    "res/8"),
-    ("XRS2",    "sky130_fd_pr__res_high_po_0p35",  "OUTN CMS VSS",         0.35,  400,    "res/8"),
-    ("XCS1",    "sky130_fd_pr__cap_mim_m3_1",      "OUTP CMS",             10,    10,     "mim/2"),
-    ("XCS2",    "sky130_fd_pr__cap_mim_m3_1",      "OUTN CMS",             10,    10,     "mim/3"),
-    ("XC1",     "sky130_fd_pr__nfet_01v8_lvt",     "VBC CMG TLC VSS",      32,    1,      "cmfb/4"),
-    ("XC2",     "sky130_fd_pr__nfet_01v8_lvt",     "VDD VHALF TLC VSS",    32,    1,      "cmfb/4"),
-    ("XC3",     "sky130_fd_pr__pfet_01v8",         "VBC VBC VDD VDD",      32,    0.5,    "load/4"),
+    # instance  model                               terminals                   w      l       placement
+    ("XPDI",    "sky130_fd_sc_hd__inv_1",           "PD VSS VSS VDD VDD PDB",   None,  None,   "cell/0"),
+    ("XPD0",    "sky130_fd_pr__nfet_01v8",          "IB PD VSS VSS",            1,     0.15,   "bias/1"),
+    ("XPD1",    "sky130_fd_pr__pfet_01v8",          "VBP PDB VDD VDD",          1,     0.15,   "source/1"),
+    ("XPD2",    "sky130_fd_pr__pfet_01v8",          "VBC PDB VDD VDD",          1,     0.15,   "source/1"),
+    ("XB0",     "sky130_fd_pr__nfet_01v8",          "IB IB VSS VSS",            8,     1,      "bias/2"),
+    ("XB1",     "sky130_fd_pr__nfet_01v8",          "TAIL IB VSS VSS",          64,    1,      "bias/16"),
+    ("XB2",     "sky130_fd_pr__nfet_01v8",          "TLC IB VSS VSS",           32,    1,      "bias/8"),
+    ("XB3",     "sky130_fd_pr__nfet_01v8",          "VBP IB VSS VSS",           8,     1,      "bias/2"),
+    ("XB4",     "sky130_fd_pr__pfet_01v8",          "VBP VBP VDD VDD",          8,     0.5,    "source/2"),
+    ("XB5",     "sky130_fd_pr__pfet_01v8",          "OUTP VBP VDD VDD",         80,    0.5,    "source/20"),
+    ("XB6",     "sky130_fd_pr__pfet_01v8",          "OUTN VBP VDD VDD",         80,    0.5,    "source/20"),
+    ("XM1",     "sky130_fd_pr__nfet_01v8",          "S1P INP TAIL VSS",         64,    1,      "pair/8"),
+    ("XM2",     "sky130_fd_pr__nfet_01v8",          "S1N INN TAIL VSS",         64,    1,      "pair/8"),
+    ("XM3",     "sky130_fd_pr__pfet_01v8",          "S1P VBC VDD VDD",          64,    0.5,    "load/8"),
+    ("XM4",     "sky130_fd_pr__pfet_01v8",          "S1N VBC VDD VDD",          64,    0.5,    "load/8"),
+    ("XM5",     "sky130_fd_pr__nfet_01v8",          "OUTP S1P VSS VSS",         48,    0.5,    "second/12"),
+    ("XM6",     "sky130_fd_pr__nfet_01v8",          "OUTN S1N VSS VSS",         48,    0.5,    "second/12"),
+    ("XCC1",    "sky130_fd_pr__cap_mim_m3_1",       "S1P ZP",                   23.5,  23.5,   "mim/0"),
+    ("XCC2",    "sky130_fd_pr__cap_mim_m3_1",       "S1N ZN",                   23.5,  23.5,   "mim/1"),
+    ("XRZ1",    "sky130_fd_pr__res_high_po_1p41",   "ZP OUTP VSS",              1.41,  20.19,  "res/2"),
+    ("XRZ2",    "sky130_fd_pr__res_high_po_1p41",   "ZN OUTN VSS",              1.41,  20.19,  "res/2"),
+    ("XRS1",    "sky130_fd_pr__res_high_po_0p35",   "OUTP CMS VSS",             0.35,  400,    "res/8"),
+    ("XRS2",    "sky130_fd_pr__res_high_po_0p35",   "OUTN CMS VSS",             0.35,  400,    "res/8"),
+    ("XCS1",    "sky130_fd_pr__cap_mim_m3_1",       "OUTP CMS",                 10,    10,     "mim/2"),
+    ("XCS2",    "sky130_fd_pr__cap_mim_m3_1",       "OUTN CMS",                 10,    10,     "mim/3"),
+    ("XC1",     "sky130_fd_pr__nfet_01v8_lvt",      "VBC CMG TLC VSS",          32,    1,      "cmfb/4"),
+    ("XC2",     "sky130_fd_pr__nfet_01v8_lvt",      "VDD VHALF TLC VSS",        32,    1,      "cmfb/4"),
+    ("XC3",     "sky130_fd_pr__pfet_01v8",          "VBC VBC VDD VDD",          32,    0.5,    "load/4"),
 ]
 
 # Rows from the bottom up. Order tokens: NAME or NAME:fingers, d for a

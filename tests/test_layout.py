@@ -92,7 +92,7 @@ def test_dummies_are_drawn_beside_the_rows(tmp_path):
 
 
 def test_planted_resistor_is_a_table_row(tmp_path):
-    script = patched(tmp_path, '''    ("XC3",''', '''    ("XRBC",    "sky130_fd_pr__res_high_po_1p41",  "CMS CMG VSS",          1.41,  1.85,   "res/1"),
+    script = patched(tmp_path, '''    ("XC3",''', '''    ("XRBC",    "sky130_fd_pr__res_high_po_1p41",   "CMS CMG VSS",              1.41,  1.85,   "res/1"),
     ("XC3",''')
     result, _, report_path = draw(tmp_path, script=script)
     assert result.returncode == 0, result.stderr
@@ -121,7 +121,7 @@ def test_unknown_layer_fails(tmp_path):
 
 
 def test_width_that_does_not_split_fails(tmp_path):
-    script = patched(tmp_path, '"TAIL IB VSS VSS",      64,', '"TAIL IB VSS VSS",      63,')
+    script = patched(tmp_path, '"TAIL IB VSS VSS",          64,', '"TAIL IB VSS VSS",          63,')
     result, out, _ = draw(tmp_path, script=script)
     assert result.returncode != 0
     assert "XB1: w=63 does not split into 16 fingers" in result.stderr
@@ -129,7 +129,7 @@ def test_width_that_does_not_split_fails(tmp_path):
 
 
 def test_length_without_a_rule_fails(tmp_path):
-    script = patched(tmp_path, '"OUTP S1P VSS VSS",     48,    0.5,', '"OUTP S1P VSS VSS",     48,    0.1,')
+    script = patched(tmp_path, '"OUTP S1P VSS VSS",         48,    0.5,', '"OUTP S1P VSS VSS",         48,    0.1,')
     result, out, _ = draw(tmp_path, script=script)
     assert result.returncode != 0
     assert "XM5: no rule for l=0.1" in result.stderr

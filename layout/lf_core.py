@@ -105,6 +105,7 @@ RES_NPC         = 95
 MIM_MET3        = 200
 MIM_VIA3        = 300
 MIM_MET4        = 195
+MIM_VIA3_COLUMNS = 2
 MIM_LAND        = 2000   # capm.11 and capm.2b, other met3 off the plate
 MIM_TAB_GAP     = 2500   # capm.2b, plate tab to the top plate's met3 landing
 FREE_Y          = 600    # met2 wire pitch when a wire picks its height
@@ -752,14 +753,17 @@ def draw_mim(canvas, dev, x0, y0):
     capm = box(x1, y1, x2, y2)
     canvas.add("capm.drawing", capm)
     canvas.rect("met3.drawing", plate_x1, y0, x2 + MIM_MET3, y2 + MIM_MET3)
-    canvas.rect("met4.drawing", x1 + MIM_MET4, y1 + MIM_MET4, x2 - MIM_MET4, y2 - MIM_MET4)
+    # Contact the top plate along its left edge only. Magic counts met4 over
+    # the plate as wiring capacitance to the bottom plate (84 aF/um2), though
+    # the top plate itself lies between the two.
     pitch = VIA3 + VIA3_SPACE
-    nx = (dev.w_nm - 2 * MIM_VIA3 - VIA3) // pitch + 1
+    nx = MIM_VIA3_COLUMNS
     ny = (dev.l_nm - 2 * MIM_VIA3 - VIA3) // pitch + 1
-    sx = x1 + (dev.w_nm - (nx - 1) * pitch - VIA3) // 2
+    sx = x1 + MIM_VIA3
     sy = y1 + (dev.l_nm - (ny - 1) * pitch - VIA3) // 2
-    sx -= sx % GRID
     sy -= sy % GRID
+    strip_x2 = sx + (nx - 1) * pitch + VIA3 + MIM_VIA3 - MIM_MET4
+    canvas.rect("met4.drawing", x1 + MIM_MET4, y1 + MIM_MET4, strip_x2, y2 - MIM_MET4)
     for i in range(nx):
         for j in range(ny):
             canvas.rect("via3.drawing", sx + i * pitch, sy + j * pitch, sx + i * pitch + VIA3,

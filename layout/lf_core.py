@@ -48,8 +48,8 @@ OTA_DEVICES = [
     ("XC3",     "sky130_fd_pr__pfet_01v8",          "VBC VBC VDD VDD",          32,    0.5,    "load/4"),
 ]
 
-# Rows from the bottom up. Order tokens: NAME or NAME:fingers, d for a
-# dummy tied to its neighbour strip, | for a diffusion break.
+# Rows from the bottom up. Order tokens are NAME or NAME:fingers, d for a
+# dummy tied to its neighbour strip and | for a diffusion break.
 OTA_ROWS = [
     # row       well  strips down  gates below  substrate ring  order
     ("bias",    "p",  "VSS",       "",          False,          "d XB0 XB1 XB2 XB3 d | XPD0"),
@@ -232,7 +232,7 @@ def read_layers(lyp_path):
 
 
 # ----------------------------------------------------------------------------
-# Canvas: shapes by layer name, plus the wiring record
+# Canvas of shapes by layer name, with the met2 wire record
 # ----------------------------------------------------------------------------
 
 class Canvas:

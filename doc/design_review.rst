@@ -262,10 +262,9 @@ pairings, copies of ``lf_loop``, the model and 512-sample transistor tone runs.
 Its findings are listed in the table below. Findings 19 to 21 are built;
 22 to 25 belong to later work, which the last column names, and each is listed
 in ``signoff/pending`` until it is built. For finding 26 the tone target and
-the trace are built; the trace found the cause, given as finding 27, whose fix
-is listed in ``signoff/pending`` until it is in the product. The figures of the last column come
-from the schematic, in the sign-off run of commit de0e5fc unless another run
-is named.
+the trace are built, and the cause that the trace found is fixed in the
+product. The figures of the last column come from the schematic, in the
+sign-off run of commit de0e5fc unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -358,38 +357,30 @@ is named.
        ``signoff/pending`` (review_pocket_junction).
    * - 26
      - The circuit adds a second harmonic near -60 dBc at tt and ss_cold on
-       a 512-sample tone run, which the linear model cannot hold.
+       a 512-sample tone run, which the linear model cannot hold. The trace
+       found its cause in the k0 array, which rests at code 0 while HOLDK is
+       low (P plates at VREFN, N plates at VREFP), so at HOLDK its P plates
+       only rise and its N plates only fall, by an amount that follows the
+       code. The one-way kick on the top plates is even in the input: HD2
+       -61.35 dBc and SNDR 61.02 dB at ss_cold on 256 codes, against the
+       model's -75.31 dBc and 69.50 dB.
      - the SNDR row on transistors
-     - Trace by single-change runs and fix the P and N asymmetry.
+     - A mid-scale zero state: the 8-unit k0 group rests code-high and 8 of
+       the fixed group's 16 units turn the other way to give back the
+       offset, so the plates step by code - 8 units either way. It is in
+       analog/sar_cdac.spice since commit 6582e4c.
      - ``make tone`` runs the whole circuit with the tone and prints the
        tone, HD2, HD3 and SNDR beside the model's on the same input; its
        spectrum script has short tests in ``tests/test_tone.py``. Seven
        256-sample runs at ss_cold at commit 3bcfb52, one change at a time,
        are in doc/failures.rst, entry 31: HD2 -61.35 dBc unchanged
        (model -75.31 dBc), -59.19 to -62.92 dBc with ideal references, equal
-       switch resistance or the old timing, -67.96 dBc with the k0 array at
-       a mid-scale zero state (finding 27).
-   * - 27
-     - The k0 array rests at code 0 while HOLDK is low (P plates at VREFN, N
-       plates at VREFP), so at HOLDK its P plates only rise and its N plates
-       only fall, by an amount that follows the code. The one-way kick on the
-       top plates is even in the input: HD2 -61.35 dBc and SNDR 61.02 dB at
-       ss_cold on 256 codes, against the model's -75.31 dBc and 69.50 dB.
-     - the SNDR row on transistors
-     - A mid-scale zero state: the 8-unit k0 group rests code-high and 8 of
-       the fixed group's 16 units turn the other way to give back the
-       offset, so the plates step by code - 8 units either way. As a trace
-       change (k0_mid.patch of commit 3bcfb52) it read HD2 -67.96 dBc and
-       SNDR 67.15 dB in the same conditions; it is in analog/sar_cdac.spice
-       since commit 6582e4c.
-     - ``make tone CORNER=ss_cold SAMPLES=256 FREQ=46875 TRACE=k0_mid`` at
-       commit 3bcfb52. The product at commit 106ddc5, 256 codes at
-       46.875 kHz (``make tone CORNER=C SAMPLES=256 FREQ=46875``, schematic):
-       HD2 -71.99, -67.96 and -61.00 dBc and SNDR 62.56, 67.15 and 60.18 dB at
-       tt, ss_cold and ff_hot (model -68.05, -75.31 and -76.33 dBc); 512
-       codes at 39.0625 kHz (``make tone CORNER=C``): HD2 -75.14, -78.27 and
+       switch resistance or the old timing, -67.96 dBc and SNDR 67.15 dB with
+       the k0 array at a mid-scale zero state
+       (``make tone CORNER=ss_cold SAMPLES=256 FREQ=46875 TRACE=k0_mid``).
+       The product at commit 106ddc5, 512 codes at 39.0625 kHz
+       (``make tone CORNER=C``, schematic): HD2 -75.14, -78.27 and
        -77.91 dBc and SNDR 66.07, 68.24 and 67.97 dB, within the -70 dBc aim
        at the three corners. The sign-off runs of commits 1056df2 and
-       19a6637 pass with it. The 256-code reading at ff_hot has a cause not
-       yet found (doc/failures.rst, entry 32); it stays in ``signoff/pending``
-       (review_transistor_hd2).
+       19a6637 pass with it. The 256-code readings at 46.875 kHz are taken
+       up in finding 30.

@@ -45,9 +45,9 @@ def patched(tmp_path, old, new):
     return str(path)
 
 
-def schematic_devices():
+def schematic_devices(schematic=SCHEMATIC):
     devices = {}
-    for line in open(SCHEMATIC):
+    for line in open(schematic):
         fields = line.split()
         if not fields or not fields[0].upper().startswith("X"):
             continue
@@ -91,13 +91,23 @@ def test_dummies_are_drawn_beside_the_rows(tmp_path):
     assert report["dummy"]["count"] == 12
 
 
-def test_planted_resistor_is_a_table_row(tmp_path):
-    script = patched(tmp_path, '''    ("XC3",''', '''    ("XRBC",    "sky130_fd_pr__res_high_po_1p41",   "CMS CMG VSS",              1.41,  1.85,   "res/1"),
-    ("XC3",''')
-    result, _, report_path = draw(tmp_path, script=script)
+def test_planted_cm_joint_is_drawn_as_in_its_schematic(tmp_path):
+    copy = tmp_path / "copy"
+    for name in ("analog/ota.spice", "layout/lf_core.py"):
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(os.path.join(ROOT, name), copy / name)
+    fault = os.path.join(HERE, "faults", "cm_joint_inside_ota.patch")
+    applied = subprocess.run(["patch", "-p1", "-i", fault], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    result, _, report_path = draw(tmp_path, script=str(copy / "layout" / "lf_core.py"))
     assert result.returncode == 0, result.stderr
     report = json.loads(report_path.read_text())
-    assert report["XRBC"]["area_um2"] == pytest.approx(1.41 * 1.85)
+    devices = schematic_devices(copy / "analog" / "ota.spice")
+    drawn = {name for name in report if not name.startswith("_") and name != "dummy"}
+    assert "XRB" in devices
+    assert drawn == set(devices)
+    assert report["XRB"]["area_um2"] == pytest.approx(1.41 * 1.85)
 
 
 # ----------------------------------------------------------------------------

@@ -131,10 +131,10 @@ def test_unknown_layer_fails(tmp_path):
 
 
 def test_width_that_does_not_split_fails(tmp_path):
-    script = patched(tmp_path, '"TAIL IB VSS VSS",          64,', '"TAIL IB VSS VSS",          63,')
+    script = patched(tmp_path, '"TAIL IB VSS VSS",          64,', '"TAIL IB VSS VSS",          63.99,')
     result, out, _ = draw(tmp_path, script=script)
     assert result.returncode != 0
-    assert "XB1: w=63 does not split into 16 fingers" in result.stderr
+    assert "XB1: w=63.99 does not split into 8 fingers" in result.stderr
     assert not out.exists()
 
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-KLAYOUT_PY ?= $(PYTHON_EXE)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,tt_cold_low,tt_hot_high

@@ -384,3 +384,78 @@ sign-off run of commit de0e5fc unless another run is named.
        at the three corners. The sign-off runs of commits 1056df2 and
        19a6637 pass with it. The 256-code readings at 46.875 kHz are taken
        up in finding 30.
+
+6. Fifth round
+==============
+
+The fifth round read the landed commit 71c106c before the op-amp was drawn: a
+clean clone with an empty HOME passed ``.ci/run`` (28 min 6 s on 8 cores beside
+two tone runs, SIGNOFF PASS with 37 of 37 items and 4 of 4 faults), and
+``make convert`` on a fresh clone took 11 min 33 s (6 min 48 s before the
+15-unit bank). The plan's drawn core, the kit notes, ota, lf_net, the benches
+and the planted faults were read against signoff's drawn checks, and
+``lf_loop`` ran at ff, -20 C and 1.98 V with probe capacitors on the op-amp's
+nodes. Its findings are listed in the table below. Findings 28 and 29 and the
+network's part of 27 come with the drawn network and are listed in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 27
+     - Once a cell has its layout key, every bench simulates its extracted
+       netlist, so a planted circuit fault that patches only the schematic
+       (cm_joint_inside_ota in analog/ota.spice, rx_same_side in
+       analog/lf_net.spice) no longer reaches the simulation, and the fault
+       check fails.
+     - fails CI at the first drawn cell
+     - A circuit fault is a slip carried into both the schematic and the
+       layout script, so LVS still matches and a row catches it. Its entry
+       rebuilds the GDS (``build = "make all"``). A layout fault patches the
+       layout script alone.
+     - In the sign-off run of commit 5c83b1a, cm_joint_inside_ota patches
+       analog/ota.spice and layout/lf_core.py, rebuilds the GDS, passes LVS
+       and fails lf_loop_gain_cm (-0.003 dB at ff_hot, 85 C, 1.62 V, against
+       at least 40 dB). ota_load_gate_on_drain patches the layout script
+       alone and fails the op-amp's LVS in ``signoff run signoff/ota.toml``.
+       rx_same_side still patches analog/lf_net.spice alone, since lf_net is
+       not drawn; it is listed in ``signoff/pending``
+       (review_fault_carry_network) until the network is drawn.
+   * - 28
+     - The ratio k2^2/k1 of lf_net moves with the trim code, because every
+       unselected trim unit leaves its plate on the T-node (+1.68% at code 0,
+       +0.11% at code 15 from the schematic's estimates). A short of xrtpb or
+       xrtpc nets about -1.4% at code 0 and can pass a +-2% row.
+     - the drawn network's row and its fault
+     - The ratio row runs at code 15, its limits the schematic's value at
+       code 15 +-2% written as numbers; the planted short is on xrtpa or
+       xrtpd (R_p -30% or -16%).
+     - Not built yet. It comes with the drawn network; listed in
+       ``signoff/pending`` (review_ratio_code15).
+   * - 29
+     - When res_unit leaves the cell list, lf_net instantiates a subcircuit
+       that no listed file defines, so the first extraction of lf_net fails;
+       five cell lists still name res_unit.
+     - stops the drawn network's LVS
+     - res_unit's subcircuit moves into lf_net.spice and leaves every cell
+       list.
+     - Not built yet. It comes with the drawn network; listed in
+       ``signoff/pending`` (review_res_unit_cell).
+   * - 30
+     - A 256-code record cannot separate HD2 from noise at 46.875 kHz. The
+       tone takes bins 2 to 4 and the band ends at bin 8, so the second
+       harmonic's bins 5 to 7 are three of the four in-band noise bins left,
+       and the README quoted those readings as distortion.
+     - a false or hidden harmonic
+     - Harmonics are read only from records of 512 codes or more, beside the
+       model on the same input. The README gives SNDR alone for the 256-code
+       records.
+     - ``make tone CORNER=ff_hot SAMPLES=512 FREQ=46875`` on the schematic
+       is the third recorded attempt of review_transistor_hd2. Until its
+       figure is in, the row stays in ``signoff/pending``.

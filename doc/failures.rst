@@ -654,3 +654,60 @@ BIAS_OK 0.91474 us after the start of the supply ramp).
 In the sign-off run of commit 19a6637 the tt bench of ``dc_quarter`` took
 11 min 19 s of wall time beside seven other runs, and the whole run passed
 in 25 min 38 s.
+
+34. Longer whole-circuit runs with the 15-unit trim bank
+========================================================
+
+After commit 3477317 replaced the loop filter's four binary trim units by 15
+geometric thermometer units, ``make convert`` on a fresh clone took about
+11.5 minutes against 6.8 before. The tt deck of ``dc_quarter`` at commit
+93879a5, run alone with ngspice's ``rusage all``, took 30,591 accepted and
+4,297 rejected time points in 117,868 Newton iterations. The same deck with
+the bank's switches taken out (the units of code 7 tied to their op-amp
+node, the others removed) took 30,583, 4,278 and 117,379 and gave the same
+22 codes. The deck of commit 24a1929 (the old bank) with ``.options klu``
+added took 30,657, 4,351 and 119,386. The new bank adds no time points and
+no iterations, so the extra time goes into each iteration. Its 240 switch
+transistors, against 64 in the old bank, and the 128 of its decoder bring the
+circuit from 977 to 1,289 MOSFETs and from 6,371 to 8,042 equations, and
+loading the device models takes three quarters of ngspice's analysis time.
+Run side by side, the deck with the switches took 1.27 and 1.36 times the
+CPU time of the deck without them, and the deck of commit 93879a5 took 1.38
+times that of commit 24a1929 (746 s against 540 s). The counts repeat
+exactly from run to run, but the CPU times of one deck varied by up to 34%
+with other simulations on the machine, so only ratios of runs made at the
+same time are quoted. Run side by side on that loaded machine, ``make
+convert`` took 15 min 34 s at commit 93879a5 and 14 min 14 s at commit
+24a1929, so the 11.5 and 6.8 minute figures were not reproduced.
+
+No fix is made. A deck that holds only the selected capacitors gave the same
+codes at tt in about three quarters of the CPU time, but it leaves out the
+switches' resistance, and the same change to the old bank altered its codes
+from the tenth sample on, so such a deck would need a check at every corner
+first.
+
+35. Extracted op-amp with one device a finger
+=============================================
+
+The first drawing of the op-amp split its transistors into fingers 4 um and
+8 um wide. Magic extracts every finger as a device of its own, so the
+extracted op-amp held 155 MOSFETs (12 of them shorted dummies) against the
+schematic's 26, and 179 device lines in all. In the sign-off run of commit
+5b5b566 (seven runs at once on 8 cores beside a tone run) ``power`` at tt
+took 957 s of analysis time and ``pd_current`` at ff_hot 359 s, against
+657 s and 208 s in the run of commit 19a6637 on the schematic. The run
+passed, but the load of that run was higher, so the share of the slowdown
+that the fingers caused was not measured. The pair and the loads now use
+16 um fingers, the second stage 12 um and the bias and current-source rows
+8 um. 16 um fingers in the CMFB row broke Magic's LU.2 (n-diffusion within
+15 um of a p-tap), so the CMFB pair keeps 8 um fingers. The extracted op-amp now holds
+86 MOSFETs and 110 device lines.
+
+In the sign-off run of commit 5c83b1a (seven runs at once beside a tone run)
+``dc_quarter`` took about 18 minutes of wall time at each corner, near its
+20-minute time-out. The same bench at tt, run at the same time as its
+schematic copy, took 871 s of CPU on the extracted op-amp against 808 s on
+the schematic, with the same 22 codes, so the drawn op-amp adds about 8%.
+The time-outs of the three whole-circuit benches (``dc_quarter``, ``wake``
+and ``supply_ramp``) are now 30 minutes, a hang guard above their normal
+time; no row changed.

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -19,9 +20,9 @@ RES_WIDTH = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41}
 
 
 def klayout_python():
-    exe = os.environ.get("PYTHON_EXE", "")
-    if not exe or not shutil.which(exe):
-        pytest.fail(f"PYTHON_EXE ({exe!r}) is not an executable; the layout tests need it")
+    exe = os.environ.get("PYTHON_EXE") or sys.executable
+    if not shutil.which(exe):
+        pytest.fail(f"{exe!r} is not an executable; the layout tests need a Python with klayout")
     probe = subprocess.run([exe, "-c", "import klayout.db"], capture_output=True, text=True)
     if probe.returncode != 0:
         pytest.fail(f"{exe} has no klayout module: {probe.stderr.strip()}")

@@ -42,7 +42,7 @@ The leaf blocks are listed in the table below, one SPICE subcircuit a file.
 | Block | File | Contents |
 |---|---|---|
 | bias_gen | analog/bias_gen.spice | beta-multiplier core on res_high_po, start-up, BIAS_OK, VCM and VDD/2 dividers cut in PD |
-| ota | analog/ota.spice | two-stage Miller, fully differential, CT CMFB to VDD/2, CM sense and CMFB gate on ports CMS and CMG |
+| ota | analog/ota.spice, layout/lf_core.py | two-stage Miller, fully differential, CT CMFB to VDD/2, CM sense and CMFB gate on ports CMS and CMG; drawn |
 | lf_net | analog/lf_net.spice | R_in, cross-coupled R_x, 2R_T, C1, C2 = 2 C1 with 15 geometric trim units decoded from TRIM[3:0], integrator reset |
 | res_unit | analog/res_unit.spice | 640 kohm DAC unit in 16 segments |
 | fb_dac | analog/fb_dac.spice | NRZ unit switches to VREFP and VREFN, open when EN is low |
@@ -51,6 +51,26 @@ The leaf blocks are listed in the table below, one SPICE subcircuit a file.
 | comparator | analog/comparator.spice | StrongARM with inverters and NOR latch |
 | adc_core | analog/adc_core.spice | the analog core above the leaves, with the CM joint resistor and wire loads |
 | adc_ctrl | rtl/adc_ctrl.sv | divider, SAR sequencer, retiming, reset synchroniser, PD clock gate |
+
+The op-amp is drawn by layout/lf_core.py, a klayout.db script that places MOS finger
+rows, res_high_po segments, MIM units, contacts, taps and straight wires from a
+device table that mirrors analog/ota.spice (`make all` writes build/gds/ota.gds).
+The input pair is an ABBA common centroid with end dummies inside a substrate ring,
+the loads, second stage and bias mirrors lie in rows on one centre line, each 400
+kohm CM sense leg is eight 50 um segments, and the Miller and sense-bypass
+capacitors are MIM units in a column beside the rows. The PD inverter is the kit's
+standard cell. The cell measures 78.05 x 143.79 um (11,223 um2) and passes KLayout's
+and Magic's DRC and LVS in `signoff run signoff/ota.toml`, whose row holds the
+op-amp's open-loop gain with 2 pF loads at 50 dB or more (72.0 dB extracted at
+ff_hot, the worst corner, against 71.8 dB on the schematic). Magic's extraction adds
+517 fF of wiring capacitance, of which VBC carries 36 fF, S1P and S1N 55 and 47 fF,
+and OUTP and OUTN 50 and 53 fF. Every locked row of signoff/adc.toml now simulates
+the extracted op-amp; the network lf_net is not drawn yet and runs as its schematic.
+The picture below is made from the GDS by scripts/render_gds.py with the kit's layer
+properties. `make all` takes 0.2 s for the script, and Magic's extraction of the
+cell about 1 s.
+
+![Drawn op-amp](doc/ota_layout.png)
 
 The macro's pins are listed below.
 
@@ -67,50 +87,68 @@ The macro's pins are listed below.
 
 ## 2. Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the
-sign-off run of commit 19a6637 made by `.ci/run` on a clean clone
-(`signoff run signoff/adc.toml`, corners tt, ss_cold and ff_hot, with the supply
-and temperature points and mismatch samples that each row names). The worst value
-over those runs is given. The verdict of that run is SIGNOFF PASS; the open items
-of `signoff/pending` are not rows of that configuration.
+Every figure below comes from the sign-off run of commit 5c83b1a
+(`signoff run signoff/adc.toml -j 7`, corners tt, ss_cold and ff_hot, with the
+supply and temperature points and mismatch samples that each row names). The
+op-amp is simulated from its extracted layout in every bench that holds it
+(source "extracted op-amp"), and the other blocks from their schematics. The
+worst value over those runs is given. The verdict of that run is SIGNOFF PASS;
+the open items of `signoff/pending` are not rows of that configuration.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.4375 | tt | schematic |
-| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.375 | ff_hot | schematic |
-| Transistor minus model mean code | at most 0.5 | 0.1875 | tt | schematic and model |
-| k1 after trim | 0.9 to 1.1 | 0.949 to 1.069 | all | schematic |
-| k2 after trim | 1.854 to 2.266 | 1.930 | ss_cold, 85 C, 1.62 V | schematic |
-| k1, k2 over 10 mismatch samples | as above | 1.005 to 1.020, 1.979 to 2.011 | tt | schematic |
-| Largest k1 step between adjacent trim codes | at most 7.5% | 7.42% | ss_cold | schematic |
-| Trim code chosen at 27 C | 1 to 14 | 1 to 14 | ss_cold, ff_hot | schematic |
-| Differential phase margin, loaded | at least 55 deg | 77.8 deg | ff_hot, -20 C, 1.62 V | schematic |
-| Common-mode phase margin, loaded | at least 55 deg | 62.2 deg | ff_hot, -20 C, 1.98 V | schematic |
-| Op-amp DM gain and CM loop gain at 1 Hz in the loop-gain bench | at least 40 dB | 71.2 dB, 76.1 dB | ff_hot, 85 C, 1.62 V | schematic |
-| Bias start-up from a supply ramp | at most 2 us | 1.42 us | ss_cold | schematic |
-| Start-up device current after BIAS_OK, share of the core current | at most 1% | 1.4e-4 % | ff_hot, 85 C, 1.98 V | schematic |
-| Wake-up from PD release | at most 2 us | 1.23 us | ss_cold | schematic |
-| Idle codes after 12 samples | at most 3 codes | 0.5 | all | schematic |
-| Idle codes over 5 mismatch samples | at most 3 codes | 1.5 | tt sample 2 | schematic |
-| Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | schematic |
-| Power-down current, clock running | at most 1 uA | 0.255 uA | ff_hot | schematic, unrouted logic |
-| Active power | at most 900 uW | 325.9 uW | tt | schematic, unrouted logic |
-| SNDR at -6 dBFS over 125 kHz | at least 60 dB | 65.8 dB | ff_hot | model from block simulations |
-| Alias rejection near 4 MHz | at least 40 dB | 59.55 dB | ss_cold | model from block simulations |
+| Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.4375 | tt | extracted op-amp |
+| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.375 | ff_hot | extracted op-amp |
+| Transistor minus model mean code | at most 0.5 | 0.1875 | tt | extracted op-amp and model |
+| k1 after trim | 0.9 to 1.1 | 0.949 to 1.067 | all | extracted op-amp |
+| k2 after trim | 1.854 to 2.266 | 1.926 | ss_cold, 85 C, 1.62 V | extracted op-amp |
+| k1, k2 over 10 mismatch samples | as above | 1.006 to 1.023, 1.979 to 2.013 | tt | extracted op-amp |
+| Largest k1 step between adjacent trim codes | at most 7.5% | 7.42% | ss_cold | extracted op-amp |
+| Trim code chosen at 27 C | 1 to 14 | 1 to 14 | ss_cold, ff_hot | extracted op-amp |
+| Differential phase margin, loaded | at least 55 deg | 78.5 deg | ff_hot, -20 C, 1.62 V | extracted op-amp |
+| Common-mode phase margin, loaded | at least 55 deg | 62.2 deg | ff_hot, -20 C, 1.98 V | extracted op-amp |
+| Op-amp DM gain and CM loop gain at 1 Hz in the loop-gain bench | at least 40 dB | 71.4 dB, 76.2 dB | ff_hot, 85 C, 1.62 V | extracted op-amp |
+| Bias start-up from a supply ramp | at most 2 us | 1.42 us | ss_cold | extracted op-amp |
+| Start-up device current after BIAS_OK, share of the core current | at most 1% | 1.4e-4 % | ff_hot, 85 C, 1.98 V | extracted op-amp |
+| Wake-up from PD release | at most 2 us | 1.23 us | ss_cold | extracted op-amp |
+| Idle codes after 12 samples | at most 3 codes | 0.5 | all | extracted op-amp |
+| Idle codes over 5 mismatch samples | at most 3 codes | 0.5 | tt | extracted op-amp |
+| Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | extracted op-amp |
+| Power-down current, clock running | at most 1 uA | 0.255 uA | ff_hot | extracted op-amp, unrouted logic |
+| Active power | at most 900 uW | 335.9 uW | tt | extracted op-amp, unrouted logic |
+| SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.7 dB | tt | model from block simulations with the extracted op-amp |
+| Alias rejection near 4 MHz | at least 40 dB | 59.55 dB | ss_cold | model from block simulations with the extracted op-amp |
 | Logic bench mismatches, unknown outputs after reset | 0 | 0, 0 | RTL | Icarus |
 | Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.51 ns, 0.126 ns | flow | OpenROAD |
 | Device stress of the boot and tracking switches, over the supply | at most 20 mV | 13.9 mV | ss_cold | schematic |
 | Gap between each plate's tracking switch and its reference drivers | at least 0.2 ns | 0.296 ns | ff_hot | schematic |
-| Power-down current, stretch | at most 0.2 uA | 0.255 uA (missed) | ff_hot | schematic, unrouted logic |
-| SNDR, stretch | at least 63 dB | 65.8 dB | ff_hot | model |
+| Power-down current, stretch | at most 0.2 uA | 0.255 uA (missed) | ff_hot | extracted op-amp, unrouted logic |
+| SNDR, stretch | at least 63 dB | 66.7 dB | tt | model |
+
+The table below sets the figures that the op-amp's layout can move beside
+those of the schematic, from the sign-off run of commit 19a6637 (schematic)
+and of commit 5c83b1a (extracted op-amp). Both are worst values over the three
+corners. The model's SNDR is one tone phase a corner, and it spreads by about
+0.4 dB over tone phases (review finding 22), so its change is not resolved.
+
+| Row | Schematic (19a6637) | Extracted op-amp (5c83b1a) |
+|---|---|---|
+| Differential phase margin | 77.8 deg, ff_hot, -20 C, 1.62 V | 78.5 deg, ff_hot, -20 C, 1.62 V |
+| Common-mode phase margin | 62.2 deg, ff_hot, -20 C, 1.98 V | 62.2 deg, ff_hot, -20 C, 1.98 V |
+| Wake-up from PD release | 1.2335 us, ss_cold | 1.2335 us, ss_cold |
+| Mean code at +FS/4, tt | 9.4375 | 9.4375 |
+| Mean code at +FS/4, every corner | 9.375, ff_hot | 9.375, ff_hot |
+| Model SNDR | 65.79 dB, ff_hot | 66.74 dB, tt |
+| Active power | 325.9 uW | 335.9 uW |
+| Op-amp open-loop gain, 2 pF loads (`signoff run signoff/ota.toml` at commit 5c83b1a) | 71.76 dB, ff_hot | 72.04 dB, ff_hot |
 
 The main run converts +FS/4 from power-down release at tt with trim code 7 and
 gives the codes 8 7 8 7 9 8 10 10 9 9 10 9 10 10 9 9 10 10 9 9 10 9. The first
 four are the code register's reset value and the three held samples, and the
 model on the same input gives a mean of 9.625 over samples 6 to 21.
 
-Active power splits into 229.5 uW of analog supply, 22.9 uW from the references
-and 73.5 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
+Active power splits into 239.6 uW of analog supply, 22.9 uW from the references
+and 73.3 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The model bench
 computes the alias rejection from the loop's transfer functions with the measured
 coefficients. The project's own rows (switch on-resistance, sampling error,
@@ -158,10 +196,12 @@ The CPU time of the longest runs is recorded in the table below.
 
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
-| dc_quarter at tt, 22 samples, RTL logic | 526 s | 600 s | ngspice's user time alone on a free core for the tt deck of the sign-off run of commit f0e9d51 with `.options klu` added as in commit 19a6637 (614 s with the default solver, same conditions) |
-| power at tt, transistor copy of the logic | 657 s, over its budget | 600 s | ngspice's analysis time in the sign-off run of commit 19a6637, with eight runs sharing 8 cores (869 s in the failed run of commit f0e9d51, 642 s in the run of commit 3005814) |
-| pd_current at ff_hot, transistor logic | 208 s | 300 s | ngspice's analysis time in the sign-off run of commit 19a6637, with eight runs sharing 8 cores |
-| pd_current at tt, transistor logic | 121 s | 300 s | `signoff sim signoff/adc.toml pd_current --corner tt --samples 0` at commit 405e11a |
+| dc_quarter at tt, 22 samples, RTL logic, extracted op-amp | 871 s | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit 5c83b1a, trim search included, run beside the schematic's copy and a tone run; the same 22 codes |
+| dc_quarter at tt, 22 samples, RTL logic, schematic | 808 s | 600 s | the same command with `--schematic`, run at the same time; 526 s for the ngspice deck alone on a free core (tt deck of commit f0e9d51 with `.options klu` as in commit 19a6637) |
+| power at tt, transistor copy of the logic | 894 s, over its budget | 600 s | ngspice's analysis time in the sign-off run of commit 5c83b1a, seven runs on 8 cores beside a tone run (657 s in the run of commit 19a6637 on the schematic) |
+| pd_current at ff_hot, transistor logic | 295 s | 300 s | ngspice's analysis time in the sign-off run of commit 5c83b1a (208 s in the run of commit 19a6637) |
+| Sign-off run of signoff/adc.toml | 50 min 50 s wall on 7 jobs | outside CI | commit 5c83b1a beside a tone run |
+| Layout script and Magic's extraction of the op-amp | 0.2 s and about 1 s | none | `make all` and `signoff run signoff/ota.toml` at commit 5c83b1a |
 | Whole `.ci/run` on a clean clone | 25 min 38 s wall on 8 cores | 30 min | the sign-off run of commit 19a6637; the run of commit f0e9d51 failed when dc_quarter at tt and ff_hot passed their 20 minutes on the default solver (doc/failures.rst, entry 33); 28 min 15 s for commit 3005814 |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
 | `make tone` at ss_cold, 256 codes | 12495 s (10741 to 12679 s over the seven trace runs) | outside CI | `make tone CORNER=ss_cold SAMPLES=256 FREQ=46875` at commit 3bcfb52, user and system time of the run with nine runs on 8 cores |

@@ -12,7 +12,6 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
-CASES = os.path.join(HERE, "cases", "layout")
 SCRIPT = os.path.join(ROOT, "layout", "lf_core.py")
 SCHEMATIC = os.path.join(ROOT, "analog", "ota.spice")
 
@@ -125,7 +124,12 @@ def test_missing_kit_fails(tmp_path):
 
 
 def test_unknown_layer_fails(tmp_path):
-    result, out, _ = draw(tmp_path, extra=["--lyp", os.path.join(CASES, "no_capm.lyp")])
+    kit_lyp = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    text = open(kit_lyp).read()
+    assert "<name>capm.drawing - 89/44</name>" in text
+    no_capm = tmp_path / "no_capm.lyp"
+    no_capm.write_text(text.replace("<name>capm.drawing - 89/44</name>", "<name>capm.removed - 89/44</name>"))
+    result, out, _ = draw(tmp_path, extra=["--lyp", str(no_capm)])
     assert result.returncode != 0
     assert "unknown layer capm.drawing" in result.stderr
     assert not out.exists()

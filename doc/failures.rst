@@ -710,4 +710,10 @@ schematic copy, took 871 s of CPU on the extracted op-amp against 808 s on
 the schematic, with the same 22 codes, so the drawn op-amp adds about 8%.
 The time-outs of the three whole-circuit benches (``dc_quarter``, ``wake``
 and ``supply_ramp``) are now 30 minutes, a hang guard above their normal
-time; no row changed.
+time; no row changed. In ``.ci/run`` on a clean clone of commit 38977a7,
+beside a tone run, ``dc_quarter`` took 18 to 19 minutes of wall time at each
+corner and ``power`` at tt 1083 s of analysis time against its 20-minute
+time-out, so ``power`` has the same 30-minute hang guard. That run passed in
+46 min 43 s, over the 30-minute aim; the 19a6637 run took 25 min 38 s with
+the same benches on the schematic. The drawn op-amp accounts for about 8% of
+the CPU time of ``dc_quarter``. The rest of the difference was not traced.

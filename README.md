@@ -202,7 +202,7 @@ The CPU time of the longest runs is recorded in the table below.
 | pd_current at ff_hot, transistor logic | 295 s | 300 s | ngspice's analysis time in the sign-off run of commit 5c83b1a (208 s in the run of commit 19a6637) |
 | Sign-off run of signoff/adc.toml | 50 min 50 s wall on 7 jobs | outside CI | commit 5c83b1a beside a tone run |
 | Layout script and Magic's extraction of the op-amp | 0.2 s and about 1 s | none | `make all` and `signoff run signoff/ota.toml` at commit 5c83b1a |
-| Whole `.ci/run` on a clean clone | 25 min 38 s wall on 8 cores | 30 min | the sign-off run of commit 19a6637; the run of commit f0e9d51 failed when dc_quarter at tt and ff_hot passed their 20 minutes on the default solver (doc/failures.rst, entry 33); 28 min 15 s for commit 3005814 |
+| Whole `.ci/run` on a clean clone | 46 min 43 s wall on 8 cores, over the aim | 30 min | commit 38977a7 with the extracted op-amp, beside a tone run; `power` at tt took 1083 s of analysis time and `dc_quarter` 18 to 19 min of wall time at each corner there (doc/failures.rst, entry 35); 25 min 38 s for commit 19a6637 on the schematic |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
 | `make tone` at ss_cold, 256 codes | 12495 s (10741 to 12679 s over the seven trace runs) | outside CI | `make tone CORNER=ss_cold SAMPLES=256 FREQ=46875` at commit 3bcfb52, user and system time of the run with nine runs on 8 cores |
 | `make tone`, 512 codes, KLU | 14030, 15153 and 14669 s at ss_cold, tt and ff_hot | outside CI | `make tone CORNER=C` at commit 106ddc5, user and system time of each run with six to eight runs on 8 cores (256 codes: 7317 to 7539 s) |

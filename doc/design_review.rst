@@ -457,5 +457,6 @@ network's part of 27 come with the drawn network and are listed in
        model on the same input. The README gives SNDR alone for the 256-code
        records.
      - ``make tone CORNER=ff_hot SAMPLES=512 FREQ=46875`` on the schematic
-       is the third recorded attempt of review_transistor_hd2. Until its
-       figure is in, the row stays in ``signoff/pending``.
+       at commit 71c106c is the third recorded attempt of
+       review_transistor_hd2. It had not finished after 4.3 CPU hours and
+       gave no figure yet, so the row stays in ``signoff/pending``.

@@ -445,8 +445,10 @@ network's part of 27 come with the drawn network and are listed in
      - stops the drawn network's LVS
      - res_unit's subcircuit moves into lf_net.spice and leaves every cell
        list.
-     - Not built yet. It comes with the drawn network; listed in
-       ``signoff/pending`` (review_res_unit_cell).
+     - Built: res_unit's subcircuit is in analog/lf_net.spice, and no cell
+       list of signoff/adc.toml or benches/tone.toml names res_unit. A tt
+       run of lf_coeff and lf_loop on the schematic after the move met
+       their rows (k1 0.9509 to 1.0573, phase margins 85.96 and 68.89 deg).
    * - 30
      - A 256-code record cannot separate HD2 from noise at 46.875 kHz. The
        tone takes bins 2 to 4 and the band ends at bin 8, so the second

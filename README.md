@@ -43,8 +43,7 @@ The leaf blocks are listed in the table below, one SPICE subcircuit a file.
 |---|---|---|
 | bias_gen | analog/bias_gen.spice | beta-multiplier core on res_high_po, start-up, BIAS_OK, VCM and VDD/2 dividers cut in PD |
 | ota | analog/ota.spice, layout/lf_core.py | two-stage Miller, fully differential, CT CMFB to VDD/2, CM sense and CMFB gate on ports CMS and CMG; drawn |
-| lf_net | analog/lf_net.spice | R_in, cross-coupled R_x, 2R_T, C1, C2 = 2 C1 with 15 geometric trim units decoded from TRIM[3:0], integrator reset |
-| res_unit | analog/res_unit.spice | 640 kohm DAC unit in 16 segments |
+| lf_net | analog/lf_net.spice | R_in, cross-coupled R_x, 2R_T, C1, C2 = 2 C1 with 15 geometric trim units decoded from TRIM[3:0], integrator reset, and the 30 DAC unit resistors (res_unit, 640 kohm in 16 segments) |
 | fb_dac | analog/fb_dac.spice | NRZ unit switches to VREFP and VREFN, open when EN is low |
 | sar_cdac | analog/sar_cdac.spice | main and k0 arrays, top-plate switches, reference decoupling |
 | boot_switch | analog/boot_switch.spice | bootstrapped gate drive of the tracking switches |

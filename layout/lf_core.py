@@ -69,6 +69,42 @@ OTA_COLUMNS = {
 
 OTA_PORTS = "VDD VSS PD IB VHALF INP INN OUTP OUTN CMS CMG"
 
+# ----------------------------------------------------------------------------
+# Network resistor array plan
+# ----------------------------------------------------------------------------
+# Segment rows from the bottom up, each a list of (instance, segment) or None
+# for a dummy. Pair slot s holds P unit s beside N unit 14 - s, and the slots
+# fill a 3 x 5 grid in row order, so slot s and slot 14 - s mirror each other
+# through the array centre and g_Pi + g_Ni stays constant under a linear
+# gradient in either direction.
+DAC_UNITS       = 15
+UNIT_SEGMENTS   = 16
+ARRAY_SLOTS     = (3, 5)
+NETWORK_ENDS    = {
+    0: (["xrinp", "xrinn", "xrxpa", "xrxna"], ["xrxpb", "xrxnb", "xrxpc", "xrxnc"]),
+    2: (["xrtpa", "xrtna", "xrtpb", "xrtnb"], ["xrtpc", "xrtnc", "xrtpd", "xrtnd"]),
+}
+
+
+def resistor_array_plan(units=DAC_UNITS):
+    rows, columns = ARRAY_SLOTS
+    if rows * columns != units:
+        raise LayoutError(f"{units} DAC units do not fill a {rows} x {columns} grid")
+    end = len(NETWORK_ENDS[0][0])
+    plan = []
+    for row in range(rows):
+        left, right = NETWORK_ENDS.get(row, ([None] * end, [None] * end))
+        line = [None] + [(name, 0) if name else None for name in left]
+        for column in range(columns):
+            slot = row * columns + column
+            line += [(f"xrup{slot}", k) for k in range(UNIT_SEGMENTS)]
+            line += [(f"xrun{units - 1 - slot}", k) for k in range(UNIT_SEGMENTS)]
+        line += [(name, 0) if name else None for name in right] + [None]
+        plan.append(line)
+    width = len(plan[0])
+    return [[None] * width] + plan + [[None] * width]
+
+
 CELLS = {
     "ota": (OTA_DEVICES, OTA_ROWS, OTA_COLUMNS, OTA_PORTS),
 }

@@ -14,11 +14,12 @@ RTL       := rtl/adc_ctrl.sv
 VVP       := $(BUILD)/rtl/adc_ctrl.vvp
 LOGIC_NET := $(BUILD)/logic/adc_ctrl_cells.spice
 OTA_GDS   := $(BUILD)/gds/ota.gds
+NET_GDS   := $(BUILD)/gds/lf_net.gds
 SETUP     := $(BUILD)/.setup
 
 .PHONY: all setup tools test convert signoff check crossings tone clean
 
-all: $(VVP) $(LOGIC_NET) $(OTA_GDS)
+all: $(VVP) $(LOGIC_NET) $(OTA_GDS) $(NET_GDS)
 
 # ----------------------------------------------------------------------------
 # set-up
@@ -53,6 +54,10 @@ $(LOGIC_NET): $(RTL) scripts/gen_logic_spice.py $(SETUP)
 $(BUILD)/gds/ota.gds: layout/lf_core.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_PY) layout/lf_core.py ota --out $@ --report $(BUILD)/gds/ota.json
+
+$(BUILD)/gds/lf_net.gds: layout/lf_core.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PY) layout/lf_core.py lf_net --out $@ --report $(BUILD)/gds/lf_net.json
 
 # ----------------------------------------------------------------------------
 # runs

@@ -76,13 +76,14 @@ OTA_PORTS = "VDD VSS PD IB VHALF INP INN OUTP OUTN CMS CMG"
 # for a dummy. Pair slot s holds P unit s beside N unit 14 - s, and the slots
 # fill a 3 x 5 grid in row order, so slot s and slot 14 - s mirror each other
 # through the array centre and g_Pi + g_Ni stays constant under a linear
-# gradient in either direction.
+# gradient in either direction. The network segments sit at the end next to
+# the met3 lines, which keeps the T-node wires short.
 DAC_UNITS       = 15
 UNIT_SEGMENTS   = 16
 ARRAY_SLOTS     = (3, 5)
 NETWORK_ENDS    = {
-    0: (["xrinp", "xrinn", "xrxpa", "xrxna"], ["xrxpb", "xrxnb", "xrxpc", "xrxnc"]),
-    2: (["xrtpa", "xrtna", "xrtpb", "xrtnb"], ["xrtpc", "xrtnc", "xrtpd", "xrtnd"]),
+    0: ["xrinp", "xrinn", "xrxpa", "xrxna", "xrxpb", "xrxnb", "xrxpc", "xrxnc"],
+    2: ["xrtpa", "xrtna", "xrtpb", "xrtnb", "xrtpc", "xrtnc", "xrtpd", "xrtnd"],
 }
 
 
@@ -90,11 +91,11 @@ def resistor_array_plan(units=DAC_UNITS):
     rows, columns = ARRAY_SLOTS
     if rows * columns != units:
         raise LayoutError(f"{units} DAC units do not fill a {rows} x {columns} grid")
-    end = len(NETWORK_ENDS[0][0])
+    end = len(NETWORK_ENDS[0])
     plan = []
     for row in range(rows):
-        left, right = NETWORK_ENDS.get(row, ([None] * end, [None] * end))
-        line = [None] + [(name, 0) if name else None for name in left]
+        right = NETWORK_ENDS.get(row, [None] * end)
+        line = [None]
         for column in range(columns):
             slot = row * columns + column
             line += [(f"xrup{slot}", k) for k in range(UNIT_SEGMENTS)]
@@ -132,6 +133,7 @@ TAP_HEIGHT      = 410
 IMPLANT_DIFF    = 125    # nsd/psd.5
 NWELL_DIFF      = 180    # diff/tap.8, diff/tap.10
 LVTN_GATE       = 180
+LVTN_SPACE      = 380    # lvtn.2
 RES_CONTACT     = 2000   # licon.1c, p+ poly resistor contact
 RES_END         = 2160   # extend xpc xhrpoly
 RES_LICON_W     = 190
@@ -165,6 +167,9 @@ RES_GAP         = 1000
 RES_MARGIN      = 600
 RES_GROUP_GAP   = 1500
 NWELL_MARGIN    = 400
+POCKET_CLEAR    = 600    # p-well contents to the ring's inner edge
+DNW_RING_IN     = 1030   # n-well ring inside the deep n-well edge
+DNW_RING_OUT    = 400    # n-well ring outside the deep n-well edge
 OBJECT_GAP      = 3000
 
 # Each drawn value against the rule it must meet, read from the tech file by
@@ -185,13 +190,21 @@ MOS_MODELS = {
     "sky130_fd_pr__nfet_01v8":     ("n", 150, None),
     "sky130_fd_pr__nfet_01v8_lvt": ("n", 150, "lvtn.drawing"),
     "sky130_fd_pr__pfet_01v8":     ("p", 150, None),
+    "sky130_fd_pr__pfet_01v8_lvt": ("p", 350, "lvtn.drawing"),
 }
 RES_MODELS = {
     "sky130_fd_pr__res_high_po_0p35": 350,
     "sky130_fd_pr__res_high_po_1p41": 1410,
 }
 MIM_MODELS = {"sky130_fd_pr__cap_mim_m3_1"}
-KIT_CELLS = {"sky130_fd_sc_hd__inv_1"}
+KIT_CELL_PINS = {
+    "sky130_fd_sc_hd__inv_1":  "A VGND VNB VPB VPWR Y",
+    "sky130_fd_sc_hd__inv_2":  "A VGND VNB VPB VPWR Y",
+    "sky130_fd_sc_hd__or2_1":  "A B VGND VNB VPB VPWR X",
+    "sky130_fd_sc_hd__and2_1": "A B VGND VNB VPB VPWR X",
+    "sky130_fd_sc_hd__a21o_1": "A1 A2 B1 VGND VNB VPB VPWR X",
+}
+KIT_CELLS = set(KIT_CELL_PINS)
 KIT_CELL_WIRES = (0, 1190, 1900, 2720)    # VGND, A, Y, VPWR heights in the cell
 
 LAYER_NAMES = [
@@ -199,11 +212,15 @@ LAYER_NAMES = [
     "licon1.drawing", "li1.drawing", "mcon.drawing", "met1.drawing", "via.drawing",
     "met2.drawing", "via2.drawing", "met3.drawing", "met3.label", "met3.pin",
     "via3.drawing", "met4.drawing", "capm.drawing", "nsdm.drawing", "psdm.drawing",
-    "npc.drawing", "rpm.drawing", "lvtn.drawing",
+    "npc.drawing", "rpm.drawing", "lvtn.drawing", "dnwell.drawing",
 ]
 
 
 class LayoutError(Exception):
+    pass
+
+
+class SpineOrderError(LayoutError):
     pass
 
 
@@ -278,6 +295,7 @@ class Canvas:
         self.index = {name: layout.layer(*spec) for name, spec in layers.items()}
         self.wires2 = []
         self.report = {}
+        self.split = None
 
     def add(self, name, shape):
         if name not in self.index:
@@ -297,7 +315,8 @@ class Canvas:
     def free_y(self, first, last):
         """First height from first towards last that no met2 wire is near."""
         step = 100 if last >= first else -100
-        taken = [y for _, _, y in self.wires2]
+        # with met3 lines between two columns, only wires on the right count
+        taken = [y for _, x, y in self.wires2 if self.split is None or x > self.split]
         y = first - first % GRID
         while (y - last) * step <= 0:
             if all(abs(y - other) >= FREE_Y for other in taken):
@@ -453,6 +472,8 @@ def plan_fingers(row_name, order, devices):
                 fingers.append(Finger(None, current, current, current, last.width, last.length, last.model))
             continue
         name, _, amount = token.partition(":")
+        flip = name.endswith("<")
+        name = name.rstrip("<")
         if name not in devices:
             raise LayoutError(f"row {row_name}: unknown device {name}")
         dev = devices[name]
@@ -460,16 +481,17 @@ def plan_fingers(row_name, order, devices):
             raise LayoutError(f"row {row_name}: {name} is not placed in this row")
         count = int(amount) if amount else dev.amount - used[name]
         used[name] += count
+        fresh = (dev.drain, dev.source) if flip else (dev.source, dev.drain)
         for _ in range(count):
             if current is None:
-                left, right = dev.source, dev.drain
+                left, right = fresh
             elif current == dev.source:
                 left, right = dev.source, dev.drain
             elif current == dev.drain:
                 left, right = dev.drain, dev.source
             else:
                 fingers.append(None)
-                left, right = dev.source, dev.drain
+                left, right = fresh
             fingers.append(Finger(dev, dev.gate, left, right, dev.finger_w, dev.l_nm, dev.model))
             current = right
     for name, count in used.items():
@@ -484,7 +506,7 @@ def sd_width(lengths):
 
 def plan_row(row, devices, x0=0):
     """Diffusion islands of a row from x0, with strips and finger centres."""
-    name, _, _, _, _, order = row
+    name, order = row[0], row[5]
     fingers = plan_fingers(name, order, devices)
     islands = []
     island = None
@@ -515,12 +537,15 @@ def plan_row(row, devices, x0=0):
 
 def draw_row(canvas, row, devices, y0, centre):
     """One row centred on x = centre, with its taps and channels from y0 up."""
-    name, well, down_nets, bottom_gates, ring, _ = row
+    name, well, down_nets, bottom_gates, ring = row[:5]
     down = set(down_nets.split())
     below = set(bottom_gates.split())
     implant = "nsdm.drawing" if well == "p" else "psdm.drawing"
     tap_implant = "psdm.drawing" if well == "p" else "nsdm.drawing"
     tap_net = "VSS" if well == "p" else "VDD"
+    if len(row) > 6:
+        tap_net = row[6]
+    pocket = well == "p" and tap_net != "VSS"
 
     # strips and fingers along x
     _, width_all = plan_row(row, devices)
@@ -534,7 +559,7 @@ def draw_row(canvas, row, devices, y0, centre):
             if finger.device is None:
                 finger.side = "bottom" if finger.gate in down else "top"
             else:
-                finger.side = "bottom" if finger.device.name in below else "top"
+                finger.side = "bottom" if "*" in below or finger.device.name in below else "top"
 
     # channel contents
     top_nets, bottom_nets = [], []
@@ -549,6 +574,8 @@ def draw_row(canvas, row, devices, y0, centre):
                 target.append(finger.gate)
     if tap_net not in bottom_nets:
         bottom_nets.append(tap_net)
+    if pocket and "VDD" not in bottom_nets:
+        bottom_nets.append("VDD")
 
     # vertical plan
     tap_bottom = BAR_GAP + BAR_HEIGHT + TAP_GAP + TAP_HEIGHT
@@ -564,6 +591,7 @@ def draw_row(canvas, row, devices, y0, centre):
 
     # diffusion, contacts and strips
     left_edge = islands[0]["strips"][0][0]
+    lvt_boxes = []
     for island in islands:
         xs = island["strips"][0][0]
         xe = island["strips"][-1][1]
@@ -612,7 +640,13 @@ def draw_row(canvas, row, devices, y0, centre):
             raise LayoutError(f"row {name}: one diffusion mixes threshold implants")
         lvt = implants.pop()
         if lvt:
-            canvas.rect(lvt, xs - LVTN_GATE, origin - LVTN_GATE, xe + LVTN_GATE, origin + width + LVTN_GATE)
+            lvt_boxes.append(box(xs - LVTN_GATE, origin - LVTN_GATE, xe + LVTN_GATE, origin + width + LVTN_GATE))
+
+    # one threshold implant across islands closer than its spacing rule
+    if lvt_boxes:
+        region = db.Region(lvt_boxes).sized(LVTN_SPACE // 2).merged().sized(-(LVTN_SPACE // 2))
+        for polygon in region.each():
+            canvas.add("lvtn.drawing", polygon)
 
     # gate bars, one per net and side
     all_fingers = [f for island in islands for f in island["fingers"]]
@@ -695,7 +729,53 @@ def draw_row(canvas, row, devices, y0, centre):
 
     extent = {"x1": tx1 - IMPLANT_DIFF, "x2": tx2 + IMPLANT_DIFF, "y1": y0, "y2": row_top,
               "well_y1": tap_low - NWELL_DIFF - 200, "well_y2": top_edge + 200}
+    if pocket:
+        inner = box(tx1 - IMPLANT_DIFF - POCKET_CLEAR, tap_low - IMPLANT_DIFF - POCKET_CLEAR,
+                    tx2 + IMPLANT_DIFF + POCKET_CLEAR, top_edge + IMPLANT_DIFF + POCKET_CLEAR)
+        ring_x, ring_y = draw_pocket(canvas, inner)
+        canvas.square("mcon.drawing", ring_x, ring_y, MCON)
+        canvas.rect("met1.drawing", ring_x - WIRE1 // 2, bottom_y["VDD"] - VIA1_END,
+                    ring_x + WIRE1 // 2, ring_y + 145)
+        canvas.via1(ring_x, bottom_y["VDD"])
+        canvas.track("VDD", ring_x, bottom_y["VDD"])
+        outer = inner.enlarged(DNW_RING_IN + DNW_RING_OUT, DNW_RING_IN + DNW_RING_OUT)
+        extent["x2"] = max(extent["x2"], outer.right)
+        extent["x1"] = min(extent["x1"], outer.left)
+        extent["pocket"] = outer
     return extent
+
+
+def draw_pocket(canvas, inner):
+    """Deep n-well under inner with its n-well ring tapped all round;
+    returns the ring's lower right corner for the supply exit."""
+    dnw = inner.enlarged(DNW_RING_IN, DNW_RING_IN)
+    outer = dnw.enlarged(DNW_RING_OUT, DNW_RING_OUT)
+    canvas.add("dnwell.drawing", dnw)
+    band = DNW_RING_IN + DNW_RING_OUT
+    sides = [box(outer.left, outer.bottom, outer.right, inner.bottom),
+             box(outer.left, inner.top, outer.right, outer.top),
+             box(outer.left, inner.bottom, inner.left, inner.top),
+             box(inner.right, inner.bottom, outer.right, inner.top)]
+    for side in sides:
+        canvas.add("nwell.drawing", side)
+    mid = band // 2
+    half = TAP_HEIGHT // 2
+    cx1, cy1 = inner.left - mid, inner.bottom - mid
+    cx2, cy2 = inner.right + mid, inner.top + mid
+    taps = [box(cx1 - half, cy1 - half, cx2 + half, cy1 + half),
+            box(cx1 - half, cy2 - half, cx2 + half, cy2 + half),
+            box(cx1 - half, cy1 - half, cx1 + half, cy2 + half),
+            box(cx2 - half, cy1 - half, cx2 + half, cy2 + half)]
+    for tap in taps:
+        canvas.add("tap.drawing", tap)
+        canvas.add("nsdm.drawing", tap.enlarged(IMPLANT_DIFF, IMPLANT_DIFF))
+        canvas.add("li1.drawing", tap.enlarged(-100, -100) if tap.width() > tap.height()
+                   else box(tap.left + 100, tap.bottom, tap.right - 100, tap.top))
+    contact_row(canvas, cx1 + half, cx2 - half, cy1, LICON, LICON_SPACE, "licon1.drawing")
+    contact_row(canvas, cx1 + half, cx2 - half, cy2, LICON, LICON_SPACE, "licon1.drawing")
+    contact_column(canvas, cx1, cy1 + half + 200, cy2 - half - 200, LICON, LICON_SPACE, "licon1.drawing")
+    contact_column(canvas, cx2, cy1 + half + 200, cy2 - half - 200, LICON, LICON_SPACE, "licon1.drawing")
+    return cx2 - cx2 % GRID, cy1 - cy1 % GRID
 
 
 # ----------------------------------------------------------------------------
@@ -777,8 +857,10 @@ def draw_resistors(canvas, devices, x0, y0):
 # MIM unit
 # ----------------------------------------------------------------------------
 
-def draw_mim(canvas, dev, x0, y0):
-    """Plates right of x0 from y0 up, both plates out to the left on met2."""
+def draw_mim(canvas, dev, x0, y0, land_y=None):
+    """Plates right of x0 from y0 up, both plates out to the left on met2.
+    With land_y the top plate has no wire of its own and joins a met4 bar
+    at that height, which the row's first unit takes out."""
     tab_x1 = x0
     plate_x1 = x0 + MIM_LAND + 1600
     x1 = plate_x1 + MIM_MET3
@@ -804,6 +886,18 @@ def draw_mim(canvas, dev, x0, y0):
         for j in range(ny):
             canvas.rect("via3.drawing", sx + i * pitch, sy + j * pitch, sx + i * pitch + VIA3,
                         sy + j * pitch + VIA3)
+
+    if land_y is not None:
+        if not y1 + MIM_MET4 + 500 <= land_y <= y2 - MIM_MET4 - 500:
+            raise LayoutError(f"{dev.name}: the row's top plate bar misses its plate")
+        tab_y = canvas.free_y(y0 + 400, y2 - 400)
+        if tab_y is None:
+            raise LayoutError(f"{dev.name}: no free height for its bottom plate wire")
+        canvas.rect("met3.drawing", tab_x1, tab_y - 400, plate_x1, tab_y + 400)
+        canvas.square("via2.drawing", tab_x1 + 300, tab_y, VIA2)
+        canvas.track(bottom, tab_x1 + 300, tab_y)
+        canvas.count(dev.name, dev.model, area_um2=capm.area() / 1e6)
+        return x2 + MIM_MET3, y2 + MIM_MET3
 
     # top plate landing, then the bottom plate tab well below it
     land_y = canvas.free_y(y2 - MIM_MET4 - 500, y1 + MIM_MET4 + 500)
@@ -1019,6 +1113,576 @@ def build(cell_name, layers, paths):
     return layout, canvas.report
 
 
+# ----------------------------------------------------------------------------
+# Network device table (mirrors analog/lf_net.spice)
+# ----------------------------------------------------------------------------
+C1_UNITS = [11.17, 11.37, 11.58, 11.79, 12.00, 12.22, 12.44, 12.66, 12.89, 13.13,
+            13.36, 13.60, 13.85, 14.10, 14.35]
+C2_UNITS = [15.86, 16.15, 16.44, 16.73, 17.04, 17.34, 17.65, 17.97, 18.30, 18.62,
+            18.96, 19.30, 19.65, 20.00, 20.36]
+C_FIXED  = 57.81
+SEGMENT  = 39.23
+RES_SEG  = "sky130_fd_pr__res_high_po_0p35"
+MIM      = "sky130_fd_pr__cap_mim_m3_1"
+NLVT     = "sky130_fd_pr__nfet_01v8_lvt"
+PLVT     = "sky130_fd_pr__pfet_01v8_lvt"
+
+NETWORK_GATES = [
+    # instance  cell      terminals, supplies left out
+    ("xtinv0a", "inv_1",  "TRIM0 trimb0"),
+    ("xtinv0b", "inv_1",  "trimb0 b0"),
+    ("xtinv1a", "inv_1",  "TRIM1 trimb1"),
+    ("xtinv1b", "inv_1",  "trimb1 b1"),
+    ("xtinv2a", "inv_1",  "TRIM2 trimb2"),
+    ("xtinv2b", "inv_1",  "trimb2 b2"),
+    ("xtinv3a", "inv_1",  "TRIM3 tb8"),
+    ("xtinv3b", "inv_1",  "tb8 t8"),
+    ("xrinva",  "inv_2",  "RST rstb"),
+    ("xrinvb",  "inv_2",  "rstb rsti"),
+    ("xdt4",    "or2_1",  "b2 t8 t4"),
+    ("xdt12",   "and2_1", "b2 t8 t12"),
+    ("xdt2",    "or2_1",  "b1 t4 t2"),
+    ("xdt6",    "a21o_1", "t4 b1 t8 t6"),
+    ("xdt10",   "a21o_1", "t8 b1 t12 t10"),
+    ("xdt14",   "and2_1", "b1 t12 t14"),
+    ("xdt1",    "or2_1",  "b0 t2 t1"),
+    ("xdt3",    "a21o_1", "t2 b0 t4 t3"),
+    ("xdt5",    "a21o_1", "t4 b0 t6 t5"),
+    ("xdt7",    "a21o_1", "t6 b0 t8 t7"),
+    ("xdt9",    "a21o_1", "t8 b0 t10 t9"),
+    ("xdt11",   "a21o_1", "t10 b0 t12 t11"),
+    ("xdt13",   "a21o_1", "t12 b0 t14 t13"),
+    ("xdt15",   "and2_1", "b0 t14 t15"),
+] + [(f"xdi{i}", "inv_1", f"t{i} tb{i}") for i in range(1, 16) if i != 8]
+
+NETWORK_PORTS = ("VDD VSS INP INN VGP VGN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 RST "
+                 + " ".join(f"DP{i}" for i in range(DAC_UNITS)) + " "
+                 + " ".join(f"DN{i}" for i in range(DAC_UNITS)))
+
+
+def side_nets(side):
+    if side == "p":
+        return {"X": "XP", "VG": "VGP", "OUT": "OUTN", "IN": "INP", "CROSS": "INN", "D": "DP"}
+    return {"X": "XN", "VG": "VGN", "OUT": "OUTP", "IN": "INN", "CROSS": "INP", "D": "DN"}
+
+
+def network_devices():
+    table = []
+    for name, cell, pins in NETWORK_GATES:
+        nets = pins.split()
+        terminals = " ".join(nets[:-1] + ["VSS VSS VDD VDD", nets[-1]])
+        table.append((name, f"sky130_fd_sc_hd__{cell}", terminals, None, None, "cell/0"))
+    for s in "pn":
+        n = side_nets(s)
+        x, vg, out = n["X"], n["VG"], n["OUT"]
+
+        # resistors
+        table += [
+            (f"xrin{s}",  RES_SEG, f"{n['IN']} {vg} VSS",       0.35, SEGMENT, "array"),
+            (f"xrx{s}a",  RES_SEG, f"{n['CROSS']} rx{s}1 VSS",  0.35, SEGMENT, "array"),
+            (f"xrx{s}b",  RES_SEG, f"rx{s}1 {x} VSS",           0.35, SEGMENT, "array"),
+            (f"xrx{s}c",  RES_SEG, f"{n['CROSS']} {x} VSS",     0.35, SEGMENT, "array"),
+            (f"xrt{s}a",  RES_SEG, f"{x} rt{s}1 VSS",           0.35, SEGMENT, "array"),
+            (f"xrt{s}b",  RES_SEG, f"rt{s}1 rt{s}2 VSS",        0.35, SEGMENT, "array"),
+            (f"xrt{s}c",  RES_SEG, f"rt{s}2 XM VSS",            0.35, SEGMENT, "array"),
+            (f"xrt{s}d",  RES_SEG, f"rt{s}1 XM VSS",            0.35, SEGMENT, "array"),
+        ]
+        for i in range(DAC_UNITS):
+            table.append((f"xru{s}{i}", RES_SEG, f"{n['D']}{i} {vg} VSS", 0.35,
+                          round(SEGMENT * UNIT_SEGMENTS, 2), f"array/{UNIT_SEGMENTS}"))
+
+        # capacitors
+        table += [
+            (f"xc2{s}f", MIM, f"{x} {vg}",  C_FIXED, C_FIXED, "mim"),
+            (f"xc2{s}g", MIM, f"{x} {vg}",  C_FIXED, C_FIXED, "mim"),
+            (f"xc1{s}f", MIM, f"{x} {out}", C_FIXED, C_FIXED, "mim"),
+        ]
+        for i in range(1, DAC_UNITS + 1):
+            table.append((f"xc1{s}{i}", MIM, f"{x} m1{s}{i}", C1_UNITS[i - 1], C1_UNITS[i - 1], "mim"))
+            table.append((f"xc2{s}{i}", MIM, f"{x} m2{s}{i}", C2_UNITS[i - 1], C2_UNITS[i - 1], "mim"))
+
+        # switches
+        for i in range(1, DAC_UNITS + 1):
+            table += [
+                (f"xs1{s}{i}n", NLVT, f"m1{s}{i} t{i} {out} {out}",  2, 0.15, f"{s}_out_n/1"),
+                (f"xs1{s}{i}p", PLVT, f"m1{s}{i} tb{i} {out} {out}", 4, 0.35, f"{s}_out_p/1"),
+                (f"xh1{s}{i}n", NLVT, f"m1{s}{i} tb{i} {x} {x}",     1, 0.15, f"{s}_x_n/1"),
+                (f"xh1{s}{i}p", PLVT, f"m1{s}{i} t{i} {x} {x}",      1, 0.35, f"{s}_x_p/1"),
+                (f"xs2{s}{i}n", NLVT, f"m2{s}{i} t{i} {vg} {vg}",    4, 0.15, f"{s}_vg_n/1"),
+                (f"xs2{s}{i}p", PLVT, f"m2{s}{i} tb{i} {vg} {vg}",   8, 0.35, f"{s}_vg_p/1"),
+                (f"xh2{s}{i}n", NLVT, f"m2{s}{i} tb{i} {x} {x}",     1, 0.15, f"{s}_x_n/1"),
+                (f"xh2{s}{i}p", PLVT, f"m2{s}{i} t{i} {x} {x}",      1, 0.35, f"{s}_x_p/1"),
+            ]
+        table += [
+            (f"xr2{s}n", NLVT, f"{x} rsti {vg} {vg}",   10, 0.15, f"{s}_vg_n/5"),
+            (f"xr2{s}p", PLVT, f"{x} rstb {vg} {vg}",   20, 0.35, f"{s}_vg_p/5"),
+            (f"xr1{s}n", NLVT, f"{x} rsti {out} {out}", 10, 0.15, f"{s}_out_n/5"),
+            (f"xr1{s}p", PLVT, f"{x} rstb {out} {out}", 20, 0.35, f"{s}_out_p/5"),
+        ]
+    return table
+
+
+def paired(names):
+    """Order tokens that share each pair's source strip."""
+    tokens = []
+    for k in range(0, len(names), 2):
+        if k:
+            tokens.append("|")
+        tokens.append(names[k] + "<")
+        if k + 1 < len(names):
+            tokens.append(names[k + 1])
+    return tokens
+
+
+def network_rows(side):
+    """Switch rows of one side, from the op-amp output pocket up."""
+    n = side_nets(side)
+    units = range(1, DAC_UNITS + 1)
+    rows = []
+    for kind, body, series, reset in (("out", n["OUT"], "xs1", "xr1"), ("vg", n["VG"], "xs2", "xr2")):
+        for well, suffix in (("p", "n"), ("n", "p")):
+            order = paired([f"{series}{side}{i}{suffix}" for i in units]) + ["|", f"{reset}{side}{suffix}"]
+            rows.append((f"{side}_{kind}_{suffix}", well, body, "*", False, " ".join(order), body))
+    for well, suffix in (("p", "n"), ("n", "p")):
+        order = []
+        for i in units:
+            order += ["|"] if order else []
+            order += [f"xh1{side}{i}{suffix}<", f"xh2{side}{i}{suffix}"]
+        rows.append((f"{side}_x_{suffix}", well, n["X"], "*", False, " ".join(order), n["X"]))
+    return rows
+
+
+# MIM rows per side from the fixed row outwards, same order on both sides
+MIM_ROWS = [
+    ["xc2{s}f", "xc1{s}f", "xc2{s}g"],
+    ["xc1{s}%d" % i for i in range(1, 8)],
+    ["xc1{s}%d" % i for i in range(8, 16)],
+    ["xc2{s}%d" % i for i in range(1, 9)],
+    ["xc2{s}%d" % i for i in range(9, 16)],
+]
+MIM_GAP          = 3000
+QUIET_NETS       = {"XP", "XN", "VGP", "VGN", "OUTP", "OUTN"}
+QUIET_GAP        = 3000   # met3 space each side of the op-amp's nodes
+LEFT_STEP        = 1300
+LEFT_TRIES       = 40
+CELL_PITCH       = 4000
+CELL_PIN_HEIGHTS = (600, 1050, 1500, 1950)
+STACK_GAP        = 6000
+
+# ----------------------------------------------------------------------------
+# Resistor array of vertical segments
+# ----------------------------------------------------------------------------
+
+def res_end_vertical(canvas, xc, y_body, y_far, width):
+    """Contact end of one vertical segment, from the body edge out to y_far."""
+    y_contact = y_body + RES_CONTACT if y_far > y_body else y_body - RES_CONTACT
+    canvas.rect("licon1.drawing", xc - RES_LICON_W // 2, y_body, xc - RES_LICON_W // 2 + RES_LICON_W, y_contact)
+    low, high = min(y_body, y_far), max(y_body, y_far)
+    canvas.rect("li1.drawing", xc - width // 2, low, xc - width // 2 + width, high)
+    contact_column(canvas, xc, low + 100, high - 100, MCON, MCON_SPACE, "mcon.drawing")
+    pad = max(width // 2, 145)
+    canvas.rect("met1.drawing", xc - pad, low, xc + pad, high)
+    return low, high
+
+
+def channel_tracks(nets, edge, downward):
+    """Track heights away from edge, a free track each side of a quiet net."""
+    sign = -1 if downward else 1
+    tracks = {}
+    k = 0
+    for net in nets:
+        k += net in QUIET_NETS
+        tracks[net] = edge + sign * (CHANNEL_GAP + TRACK_PITCH // 2 + k * TRACK_PITCH)
+        k += 1 + (net in QUIET_NETS)
+    return tracks
+
+
+def channel_height(nets):
+    return CHANNEL_GAP + (len(nets) + 2 * sum(net in QUIET_NETS for net in nets)) * TRACK_PITCH
+
+
+def draw_res_array(canvas, devices, x0, y0):
+    """Segment rows of resistor_array_plan() from y0 up, each with a channel
+    below and above for its terminals."""
+    plan = resistor_array_plan()
+    width = RES_MODELS[RES_SEG]
+    pitch = width + RES_GAP
+    height = nm(SEGMENT) + 2 * RES_END
+    placed = {}
+    for line in plan:
+        for item in line:
+            if item:
+                placed.setdefault(item[0], set()).add(item[1])
+    for dev in devices.values():
+        if dev.kind == "res" and dev.place == "array":
+            if placed.get(dev.name) != set(range(dev.amount)):
+                raise LayoutError(f"{dev.name}: the array holds {len(placed.get(dev.name, ()))} of its "
+                                  f"{dev.amount} segments")
+            if dev.segment != nm(SEGMENT):
+                raise LayoutError(f"{dev.name}: the array draws {SEGMENT} um segments")
+    unknown = set(placed) - set(devices)
+    if unknown:
+        raise LayoutError(f"array names unknown devices {' '.join(sorted(unknown))}")
+
+    y = y0
+    x_right = x0 + len(plan[0]) * pitch
+    for line in plan:
+        # terminal of each segment end
+        ends = {"bottom": {}, "top": {}}
+        runs = {}
+        for c, item in enumerate(line):
+            if item is None:
+                ends["bottom"][c] = ends["top"][c] = "VSS"
+                continue
+            name, k = item
+            dev = devices[name]
+            last = dev.amount - 1
+            bottom_first = k % 2 == 0
+            if k == 0:
+                ends["bottom" if bottom_first else "top"][c] = dev.terminals[0]
+            if k == last:
+                ends["top" if bottom_first else "bottom"][c] = dev.terminals[1]
+            if k < last:
+                runs[(name, k)] = c
+        bottom_nets = list(dict.fromkeys(ends["bottom"][c] for c in sorted(ends["bottom"])))
+        top_nets = list(dict.fromkeys(ends["top"][c] for c in sorted(ends["top"])))
+        dummy_row = all(item is None for item in line)
+        if dummy_row:
+            top_nets = []
+        row_y = y + channel_height(bottom_nets)
+        bottom_y = channel_tracks(bottom_nets, row_y, True)
+        top_edge = row_y + height
+        top_y = channel_tracks(top_nets, top_edge, False)
+
+        pads = {}
+        for c, item in enumerate(line):
+            xc = x0 + c * pitch + width // 2
+            xc -= xc % GRID
+            body = box(xc - width // 2, row_y + RES_END, xc - width // 2 + width, top_edge - RES_END)
+            canvas.rect("poly.drawing", body.left, row_y, body.right, top_edge)
+            canvas.add("poly.res", body)
+            pads[(c, "bottom")] = res_end_vertical(canvas, xc, body.bottom, row_y, width)
+            pads[(c, "top")] = res_end_vertical(canvas, xc, body.top, top_edge, width)
+            if item is None:
+                canvas.count("dummy_segment", RES_SEG, area_um2=body.area() / 1e6)
+            else:
+                canvas.count(item[0], RES_SEG, count=0, area_um2=body.area() / 1e6)
+
+        # series joins
+        for (name, k), c in runs.items():
+            nxt = c + 1
+            if line[nxt] != (name, k + 1):
+                raise LayoutError(f"{name}: segment {k + 1} does not follow segment {k}")
+            side = "top" if k % 2 == 0 else "bottom"
+            low, high = pads[(c, side)]
+            xa = x0 + c * pitch
+            canvas.rect("met1.drawing", xa, low, xa + pitch + width, high)
+
+        # terminals down and up to their tracks
+        if dummy_row:
+            low, high = pads[(0, "bottom")]
+            canvas.rect("met1.drawing", x0, low, x_right - RES_GAP, high)
+            tlow, thigh = pads[(0, "top")]
+            canvas.rect("met1.drawing", x0, tlow, x_right - RES_GAP, thigh)
+            canvas.rect("met1.drawing", x0 - 1200, low, x0 - 400, thigh)
+            canvas.rect("met1.drawing", x0 - 1200, low, x0 + 200, high)
+            canvas.rect("met1.drawing", x0 - 1200, tlow, x0 + 200, thigh)
+            ends = {"bottom": {0: "VSS"}, "top": {}}
+        for side, table in ends.items():
+            for c, net in table.items():
+                xc = x0 + c * pitch + width // 2
+                xc -= xc % GRID
+                low, high = pads[(c, side)]
+                if side == "bottom":
+                    ty = bottom_y[net]
+                    canvas.rect("met1.drawing", xc - WIRE1 // 2, ty - VIA1_END, xc + WIRE1 // 2, low + 200)
+                else:
+                    ty = top_y[net]
+                    canvas.rect("met1.drawing", xc - WIRE1 // 2, high - 200, xc + WIRE1 // 2, ty + VIA1_END)
+                canvas.via1(xc, ty)
+                canvas.track(net, xc, ty)
+
+        # implants over the row
+        canvas.rect("rpm.drawing", x0 - RES_RPM, row_y - RES_RPM, x_right - RES_GAP + RES_RPM, top_edge + RES_RPM)
+        canvas.rect("psdm.drawing", x0 - RES_RPM, row_y - RES_RPM, x_right - RES_GAP + RES_RPM,
+                    top_edge + RES_RPM)
+        canvas.rect("npc.drawing", x0 - RES_NPC, row_y - RES_NPC, x_right - RES_GAP + RES_NPC, top_edge + RES_NPC)
+        y = top_edge + channel_height(top_nets) + RES_GROUP_GAP
+
+    for name, segments in placed.items():
+        canvas.report[name].update(count=1, segments=len(segments))
+    return x_right, y
+
+
+# ----------------------------------------------------------------------------
+# Kit cells stacked in a column, pins out to the right
+# ----------------------------------------------------------------------------
+
+def draw_kit_stack(canvas, cells, cells_gds, x0, y0):
+    source = db.Layout()
+    source.read(cells_gds)
+    made = {}
+    y = y0
+    right = x0
+    for dev in cells:
+        if not source.has_cell(dev.model):
+            raise LayoutError(f"{dev.model} is not in {cells_gds}")
+        if dev.model not in made:
+            target = canvas.layout.create_cell(dev.model)
+            target.copy_tree(source.cell(dev.model))
+            labels = {}
+            for layer_index in source.layer_indexes():
+                info = source.get_info(layer_index)
+                if (info.layer, info.datatype) != (67, 5):
+                    continue
+                for shape in source.cell(dev.model).shapes(layer_index).each():
+                    if shape.is_text():
+                        labels.setdefault(shape.text_string, []).append((shape.text_pos.x, shape.text_pos.y))
+            made[dev.model] = (target, labels, source.cell(dev.model).bbox())
+        target, labels, bbox = made[dev.model]
+        pins = KIT_CELL_PINS[dev.model].split()
+        if len(pins) != len(dev.terminals):
+            raise LayoutError(f"{dev.name}: {dev.model} takes {len(pins)} terminals")
+        nets = dict(zip(pins, dev.terminals))
+        if nets["VNB"] != "VSS" or nets["VPB"] != nets["VPWR"] or nets["VGND"] != "VSS":
+            raise LayoutError(f"{dev.name}: its taps tie the body to VSS and the well to VPWR")
+        origin_x, origin_y = x0 + 1500, y
+        canvas.cell.insert(db.CellInstArray(target.cell_index(), db.Trans(origin_x, origin_y)))
+
+        # taps and rails as in draw_kit_cell
+        canvas.rect("nwell.drawing", origin_x - 1300, origin_y + 1305, origin_x + 100, origin_y + 2910)
+        for ty1, implant, rail in ((1850, "nsdm.drawing", 2720), (350, "psdm.drawing", 0)):
+            tx1 = origin_x - 950
+            canvas.rect("tap.drawing", tx1, origin_y + ty1, tx1 + 450, origin_y + ty1 + 450)
+            canvas.rect(implant, tx1 - IMPLANT_DIFF, origin_y + ty1 - IMPLANT_DIFF, tx1 + 450 + IMPLANT_DIFF,
+                        origin_y + ty1 + 450 + IMPLANT_DIFF)
+            xc = tx1 + 225
+            canvas.square("licon1.drawing", xc, origin_y + ty1 + 225, LICON)
+            canvas.rect("li1.drawing", xc - 85, origin_y + min(ty1, rail) - 85, xc + 85,
+                        origin_y + max(ty1 + 450, rail) + 85)
+            canvas.square("mcon.drawing", xc, origin_y + rail, MCON)
+            canvas.rect("met1.drawing", origin_x - 1300, origin_y + rail - 240, origin_x + 200,
+                        origin_y + rail + 240)
+        for net, rail in ((nets["VGND"], 0), (nets["VPWR"], 2720)):
+            canvas.via1(origin_x + 230, origin_y + rail)
+            canvas.track(net, origin_x + 230, origin_y + rail)
+
+        # signal pins, left to right at rising heights
+        signals = [p for p in pins if p not in ("VGND", "VNB", "VPB", "VPWR")]
+        if len(signals) > len(CELL_PIN_HEIGHTS):
+            raise LayoutError(f"{dev.model}: more pins than wire heights")
+        spots = []
+        for pin in signals:
+            if pin not in labels:
+                raise LayoutError(f"{dev.model} has no label {pin}")
+            spots.append((min(labels[pin], key=lambda p: abs(p[1] - 1190)), pin))
+        spots.sort()
+        for k in range(1, len(spots)):
+            if spots[k][0][0] - spots[k - 1][0][0] < 400:
+                raise LayoutError(f"{dev.model}: pins {spots[k - 1][1]} and {spots[k][1]} too close for wires")
+        for ((px, py), pin), height in zip(spots, CELL_PIN_HEIGHTS):
+            x = origin_x + px
+            canvas.square("mcon.drawing", x, origin_y + py, MCON)
+            canvas.rect("met1.drawing", x - WIRE1 // 2, origin_y + min(py, height) - 160,
+                        x + WIRE1 // 2, origin_y + max(py, height) + 160)
+            canvas.via1(x, origin_y + height)
+            canvas.track(nets[pin], x, origin_y + height)
+        canvas.count(dev.name, dev.model)
+        right = max(right, origin_x + bbox.right)
+        y += CELL_PITCH
+    return right, y
+
+
+# ----------------------------------------------------------------------------
+# Wiring onto met3 lines
+# ----------------------------------------------------------------------------
+
+def wire_spines(canvas, spine_x, ports):
+    span = {}
+    for net, _, yc in canvas.wires2:
+        if net not in spine_x:
+            raise LayoutError(f"net {net} has no met3 line")
+        lo, hi = span.get(net, (yc, yc))
+        span[net] = (min(lo, yc), max(hi, yc))
+    wires = []
+    for net, x_via, yc in canvas.wires2:
+        sx = spine_x[net]
+        wires.append((net, box(min(x_via - 200, sx - 300), yc - TRACK // 2, max(x_via + 200, sx + 300),
+                               yc + TRACK // 2)))
+    for net, (lo, hi) in span.items():
+        sx = spine_x[net]
+        canvas.rect("met3.drawing", sx - SPINE // 2, lo - 400, sx + SPINE // 2, hi + 400)
+
+    ordered = sorted(wires, key=lambda item: item[1].bottom)
+    merged = set()
+    for i, (net, shape) in enumerate(ordered):
+        grown = shape.enlarged(140, 140)
+        for j in range(i + 1, len(ordered)):
+            other, other_shape = ordered[j]
+            if other_shape.bottom > grown.top:
+                break
+            if not grown.overlaps(other_shape):
+                continue
+            if other != net:
+                raise LayoutError(f"met2 of {net} and {other} clash near {shape.center()}")
+            fill = box(max(shape.left, other_shape.left), shape.bottom,
+                       min(shape.right, other_shape.right), other_shape.top)
+            canvas.add("met2.drawing", fill)
+            merged.add(j)
+    for j, (net, shape) in enumerate(ordered):
+        canvas.add("met2.drawing", shape)
+        if j not in merged:
+            canvas.square("via2.drawing", spine_x[net], shape.center().y, VIA2)
+
+    for port in ports.split():
+        if port not in span:
+            raise LayoutError(f"port {port} has no wire")
+        lo, hi = span[port]
+        canvas.label(port, spine_x[port], (lo + hi) // 2 - ((lo + hi) // 2) % GRID)
+
+
+def spine_order(wires, nets, split):
+    """Order of the met3 lines between two columns. A wire from the left
+    ends at its own line, so where a left wire of A and a right wire of B
+    share a height, A's line must lie left of B's."""
+    left, right = {}, {}
+    for net, x, y in wires:
+        (left if x < split else right).setdefault(net, []).append(y)
+    # lines of nets wired mostly from the right lie further right
+    rank = {}
+    for k, net in enumerate(nets):
+        share = len(right.get(net, ())) / max(1, len(right.get(net, ())) + len(left.get(net, ())))
+        group = 0 if net not in right else 2 if net not in left else 1
+        rank[net] = (3 if net in QUIET_NETS else group, round(share, 3), k)
+    after = {net: set() for net in nets}
+    needs = {net: 0 for net in nets}
+    lefts = sorted((y, net) for net, ys in left.items() for y in ys)
+    rights = sorted((y, net) for net, ys in right.items() for y in ys)
+    start = 0
+    near = TRACK + 140
+    for y, a in lefts:
+        while start < len(rights) and rights[start][0] <= y - near:
+            start += 1
+        k = start
+        while k < len(rights) and rights[k][0] < y + near:
+            b = rights[k][1]
+            if b != a and b not in after[a]:
+                after[a].add(b)
+                needs[b] += 1
+            k += 1
+    ready = sorted((rank[net], net) for net in nets if needs[net] == 0)
+    order = []
+    while ready:
+        _, net = ready.pop(0)
+        order.append(net)
+        for other in after[net]:
+            needs[other] -= 1
+            if needs[other] == 0:
+                ready.append((rank[other], other))
+        ready.sort()
+    if len(order) != len(nets):
+        stuck = sorted(net for net in nets if net not in order)
+        raise SpineOrderError(f"met3 lines cannot be ordered for wires of {' '.join(stuck[:8])}")
+    return order
+
+
+# ----------------------------------------------------------------------------
+# Network assembly
+# ----------------------------------------------------------------------------
+
+def build_network(layers, paths):
+    """The left column is raised in steps until a wire order exists."""
+    for step in range(LEFT_TRIES):
+        try:
+            return draw_network(layers, paths, step * LEFT_STEP)
+        except SpineOrderError as error:
+            last = error
+    raise LayoutError(f"{last} at every one of {LEFT_TRIES} heights of the left column")
+
+
+def draw_network(layers, paths, left_y):
+    devices = {}
+    for row in network_devices():
+        dev = Device(row)
+        if dev.name in devices:
+            raise LayoutError(f"{dev.name} appears twice")
+        devices[dev.name] = dev
+    rows = {side: network_rows(side) for side in "pn"}
+    row_names = {row[0] for side in rows.values() for row in side}
+    for dev in devices.values():
+        if dev.kind == "mos" and dev.place not in row_names:
+            raise LayoutError(f"{dev.name}: no row {dev.place}")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lf_net")
+    canvas = Canvas(layout, top, layers)
+
+    # left column: resistor array, then the decoder
+    array_right, y = draw_res_array(canvas, devices, 0, left_y)
+    cells = [devices[name] for name, _, _ in NETWORK_GATES]
+    cells_right, left_top = draw_kit_stack(canvas, cells, paths["cells"], 0, y + STACK_GAP)
+
+    # met3 lines, one per net
+    nets = []
+    for dev in devices.values():
+        for net in dev.terminals:
+            if net not in nets:
+                nets.append(net)
+    spine_x0 = max(array_right, cells_right) + 3000
+    quiet = sum(net in QUIET_NETS for net in nets)
+    x_right = spine_x0 + len(nets) * SPINE_PITCH + 2 * quiet * QUIET_GAP + 3000
+    canvas.split = spine_x0
+
+    # right column: N switch rows, MIM rows, P switch rows
+    y = 0
+    widths = [plan_row(row, devices)[1] for side in rows.values() for row in side]
+    centre = x_right + max(widths) // 2 + TAP_MARGIN + IMPLANT_DIFF + 3000
+    for row in reversed(rows["n"]):
+        extent = draw_row(canvas, row, devices, y, centre)
+        if row[1] == "n":
+            canvas.rect("nwell.drawing", extent["x1"] - NWELL_MARGIN, extent["well_y1"],
+                        extent["x2"] + NWELL_MARGIN, extent["well_y2"])
+        y = extent["y2"] + STACK_GAP
+    for side, order in (("n", list(reversed(MIM_ROWS))), ("p", MIM_ROWS)):
+        for names in order:
+            row = [devices[name.format(s=side)] for name in names]
+            x, row_top = draw_mim(canvas, row[0], x_right, y)
+            land_y = max(wy for net, wx, wy in canvas.wires2
+                         if net == row[0].terminals[0] and x_right <= wx < x)
+            for dev in row[1:]:
+                x, unit_top = draw_mim(canvas, dev, x + MIM_GAP, y, land_y)
+                row_top = max(row_top, unit_top)
+            canvas.rect("met4.drawing", x_right, land_y - 500, x - MIM_MET3 - MIM_VIA3, land_y + 500)
+            y = row_top + OBJECT_GAP
+    y += STACK_GAP - OBJECT_GAP
+    for row in rows["p"]:
+        extent = draw_row(canvas, row, devices, y, centre)
+        if row[1] == "n":
+            canvas.rect("nwell.drawing", extent["x1"] - NWELL_MARGIN, extent["well_y1"],
+                        extent["x2"] + NWELL_MARGIN, extent["well_y2"])
+        y = extent["y2"] + STACK_GAP
+
+    for dev in devices.values():
+        if dev.kind == "mos":
+            canvas.report[dev.name]["count"] = 1
+    missing = set(devices) - set(canvas.report)
+    if missing:
+        raise LayoutError(f"not placed: {' '.join(sorted(missing))}")
+
+    order = spine_order(canvas.wires2, nets, spine_x0)
+    spine_x = {}
+    x = spine_x0
+    for net in order:
+        x += QUIET_GAP if net in QUIET_NETS else 0
+        spine_x[net] = x
+        x += SPINE_PITCH + (QUIET_GAP if net in QUIET_NETS else 0)
+    wire_spines(canvas, spine_x, NETWORK_PORTS)
+    canvas.report["_cell"] = {"bbox_um": [v / 1000 for v in (top.bbox().left, top.bbox().bottom,
+                                                             top.bbox().right, top.bbox().top)]}
+    return layout, canvas.report
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw a loop filter cell")
     parser.add_argument("cell")
@@ -1031,7 +1695,10 @@ def main(argv=None):
         paths = kit_paths()
         check_rules(paths["tech"])
         layers = read_layers(args.lyp or paths["lyp"])
-        layout, report = build(args.cell, layers, paths)
+        if args.cell == "lf_net":
+            layout, report = build_network(layers, paths)
+        else:
+            layout, report = build(args.cell, layers, paths)
     except LayoutError as error:
         print(f"lf_core: {error}", file=sys.stderr)
         return 1

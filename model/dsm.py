@@ -14,6 +14,16 @@ and the quantizer sees q[n] = v(n Ts) - k0 y[n-1] with thresholds at
 (j - 8)/8 for j = 1..15. Code c stands for y = (2c - 15)/16. The DAC applies
 y[n] from n Ts + delay Ts (NRZ), and the delay includes the DAC's own lag.
 
+The DAC's level of code c carries the static conductance errors e_Pi and
+e_Ni of the unit resistors xrup_i and xrun_i,
+
+    y_dac(c) = sum_i s_i(c) (2 + e_Pi + e_Ni) / 32,   s_i = +1 for i < c, else -1
+
+since T_i = (c > i) puts DPi on VREFN and DNi on VREFP, taking current from
+VGP and giving it to VGN, which count alike in the differential feedback.
+Only e_Pi + e_Ni enters, and e_Pi - e_Ni is common mode. The k0 term comes
+from the quantizer's CDAC and keeps the ideal level.
+
 simulate() integrates these equations by Euler steps. run() takes the loop
 as measured on the circuit, with x = 1/(s Ts),
 
@@ -47,6 +57,7 @@ import numpy as np
 from scipy.linalg import expm
 
 LEVELS = 16
+UNITS = LEVELS - 1
 MID_CODE = 8
 
 
@@ -62,10 +73,26 @@ class LoopParams:
     stf_gain: float = 1.0          # g
     stf_zero: float = 1.0          # r
     swing: float = math.inf        # limit of |v|
+    unit_error_p: tuple = ()       # relative conductance errors of xrup0..14
+    unit_error_n: tuple = ()       # relative conductance errors of xrun0..14
 
 
 def code_to_level(code):
     return (2.0 * np.asarray(code, dtype=float) - (LEVELS - 1)) / LEVELS
+
+
+def dac_levels(params):
+    """DAC level of each code with the units' conductance errors."""
+    errors = np.zeros(UNITS)
+    for side in (params.unit_error_p, params.unit_error_n):
+        side = np.asarray(side, dtype=float)
+        if side.size == 0:
+            continue
+        if side.shape != (UNITS,) or not np.all(np.isfinite(side)) or np.any(side <= -1):
+            raise ValueError(f"unit errors must be {UNITS} finite values above -1")
+        errors += side
+    selected = np.arange(LEVELS)[:, None] > np.arange(UNITS)[None, :]
+    return np.where(selected, 1.0, -1.0) @ (2.0 + errors) / (2 * LEVELS)
 
 
 def quantize(q):
@@ -92,8 +119,9 @@ def simulate(u, params=LoopParams(), hold=0, start_code=MID_CODE):
 
     h = 1.0 / params.steps
     switch_step = int(round(params.delay * params.steps))
+    levels = dac_levels(params)
     w1 = w2 = 0.0
-    y_now = code_to_level(start_code)
+    y_now = levels[start_code]
     code_prev = start_code
     codes = []
 
@@ -112,7 +140,7 @@ def simulate(u, params=LoopParams(), hold=0, start_code=MID_CODE):
         # integrate over the sample, DAC moves at the loop delay
         for step in range(params.steps):
             if step == switch_step:
-                y_now = code_to_level(code)
+                y_now = levels[code]
             if n < hold - 1 or (n == hold - 1 and step < switch_step):
                 continue
             w2 += h * w1
@@ -182,15 +210,18 @@ def run(u, params=LoopParams(), oversample=1, start_code=MID_CODE):
               gamma[0, 0], gamma[1, 0], gamma[0, 1], gamma[1, 1], sub, late)
              for phi, gamma, sub, late in segments(params, oversample)]
     limit = params.swing
+    levels = dac_levels(params).tolist()
+    ideal = code_to_level(np.arange(LEVELS)).tolist()
     z1 = z2 = 0.0
     peak = 0.0
-    y_old = float(code_to_level(start_code))
+    y_old = levels[start_code]
+    k0_old = ideal[start_code]
     codes = np.empty(len(u) // oversample, dtype=int)
     samples = u.reshape(-1, oversample).tolist()
 
     for n, values in enumerate(samples):
-        code = quantize(z1 - params.k0 * y_old)
-        y_new = (2.0 * code - (LEVELS - 1)) / LEVELS
+        code = quantize(z1 - params.k0 * k0_old)
+        y_new = levels[code]
         codes[n] = code
         for p11, p12, p21, p22, g1u, g2u, g1y, g2y, sub, late in steps:
             un = values[sub]
@@ -203,6 +234,7 @@ def run(u, params=LoopParams(), oversample=1, start_code=MID_CODE):
             elif z1 < -limit:
                 z1 = -limit
         y_old = y_new
+        k0_old = ideal[code]
     return codes, peak
 
 

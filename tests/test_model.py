@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_model.py  known answers for the model and its bench
 # ----------------------------------------------------------------------------
+import hashlib
 import os
 import subprocess
 import sys
@@ -27,6 +28,12 @@ ALIAS_CIFB  = 59.7
 ALIAS_PLAIN = 38.3
 # the lag deck's sweep, ten points a decade from 100 kHz to 4 MHz
 LAG_FREQ = np.logspace(5, 6.6, 17)
+# Codes (sha256 of int64, first 16 digits) and peak of run() and simulate()
+# as they were before the DAC unit errors, on the cases of
+# test_zero_unit_errors_leave_the_loop_unchanged.
+FINGERPRINT_IDEAL    = ("221978c079619f9c", "0x1.3f6739da3e96ep+0")
+FINGERPRINT_MEASURED = ("591d01f16e64dbdc", "0x1.3f35ae7e7cfc2p+0")
+FINGERPRINT_EULER    = "44b4cec849fafe84"
 
 
 # ----------------------------------------------------------------------------
@@ -97,6 +104,45 @@ def test_run_rejects_bad_input():
         dsm.run(np.zeros(10), oversample=3)
     with pytest.raises(ValueError):
         dsm.run(np.zeros(10), dsm.LoopParams(delay=1.2))
+
+
+def fingerprint(codes):
+    return hashlib.sha256(np.asarray(codes, dtype=np.int64).tobytes()).hexdigest()[:16]
+
+
+def test_zero_unit_errors_leave_the_loop_unchanged():
+    zeros = {"unit_error_p": (0.0,) * dsm.UNITS, "unit_error_n": (0.0,) * dsm.UNITS}
+    measured = {"k1": 0.95, "k2": 2.1, "delay": 0.6, "leak_c1": 1e-3, "leak_c2": 2e-4,
+                "stf_gain": 0.98, "stf_zero": 0.1, "swing": 1.2}
+    for extra in ({}, zeros):
+        codes, peak = dsm.run(model_bench.tone(), dsm.LoopParams(stf_zero=0.0, **extra),
+                              oversample=model_bench.OVERSAMPLE)
+        assert (fingerprint(codes), peak.hex()) == FINGERPRINT_IDEAL
+        codes, peak = dsm.run(model_bench.tone() + model_bench.white(0.01),
+                              dsm.LoopParams(**measured, **extra),
+                              oversample=model_bench.OVERSAMPLE, start_code=5)
+        assert (fingerprint(codes), peak.hex()) == FINGERPRINT_MEASURED
+        codes = dsm.simulate(np.full(500, 0.3), dsm.LoopParams(**extra), hold=3)
+        assert fingerprint(codes) == FINGERPRINT_EULER
+
+
+def test_dac_levels_without_errors_are_the_code_levels():
+    codes = np.arange(dsm.LEVELS)
+    assert np.array_equal(dsm.dac_levels(dsm.LoopParams()), dsm.code_to_level(codes))
+
+
+def test_one_high_unit_moves_the_codes_that_select_it():
+    # xrup3 1% high: codes above 3 put it on VREFN and read 0.01/32 high
+    params = dsm.LoopParams(unit_error_p=tuple(0.01 if i == 3 else 0.0 for i in range(15)))
+    error = dsm.dac_levels(params) - dsm.code_to_level(np.arange(dsm.LEVELS))
+    assert error == pytest.approx(np.where(np.arange(dsm.LEVELS) > 3, 1, -1) * 0.01 / 32,
+                                  rel=1e-9, abs=1e-15)
+
+
+def test_bad_unit_errors_fail():
+    for errors in ((0.01,) * 14, (0.01,) * 14 + (np.nan,), (0.0,) * 14 + (-1.0,)):
+        with pytest.raises(ValueError, match="unit errors"):
+            dsm.run(np.zeros(16), dsm.LoopParams(unit_error_n=errors))
 
 
 # ----------------------------------------------------------------------------

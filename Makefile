@@ -16,7 +16,7 @@ LOGIC_NET := $(BUILD)/logic/adc_ctrl_cells.spice
 OTA_GDS   := $(BUILD)/gds/ota.gds
 SETUP     := $(BUILD)/.setup
 
-.PHONY: all setup tools test convert signoff check crossings tone clean
+.PHONY: all setup tools test convert signoff check crossings tone gradient clean
 
 all: $(VVP) $(LOGIC_NET) $(OTA_GDS)
 
@@ -89,6 +89,12 @@ TRACE   ?=
 tone: all $(SETUP)
 	$(PYTHON) scripts/tone_run.py --corner $(CORNER) --samples $(SAMPLES) --freq $(FREQ) \
 	    $(if $(TRACE),--trace $(TRACE))
+
+# Model run of a 0.5% linear gradient over the DAC array in both placements,
+# about 20 CPU seconds. BLAS is held to one thread, since its idle threads
+# otherwise double the CPU time of these small matrix steps.
+gradient: $(SETUP)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) scripts/dac_gradient.py
 
 clean:
 	rm -rf $(BUILD)

@@ -259,9 +259,9 @@ The fourth round read the landed commit e86d272 (every locked row met on the
 schematic) before the loop filter is drawn, with the kit's resistor,
 capacitor and Magic rules, and ran the kit's nine transistor and passive
 pairings, copies of ``lf_loop``, the model and 512-sample transistor tone runs.
-Its findings are listed in the table below. Findings 19 to 21 are built;
-22 to 25 belong to later work, which the last column names, and each is listed
-in ``signoff/pending`` until it is built. For finding 26 the tone target and
+Its findings are listed in the table below. Findings 19 to 21 and 24 are
+built; 22, 23 and 25 belong to later work, which the last column names, and
+each is listed in ``signoff/pending`` until it is built. For finding 26 the tone target and
 the trace are built, and the cause that the trace found is fixed in the
 product. The figures of the last column come from the schematic, in the
 sign-off run of commit de0e5fc unless another run is named.
@@ -342,10 +342,14 @@ sign-off run of commit de0e5fc unless another run is named.
      - With P unit i beside N unit i, a linear gradient along the DAC array
        leaves an even-order bow (HD2 about 0.94 a at -6 dBFS).
      - hidden even-order distortion
-     - N unit 14 - i placed beside P unit i in the drawn array.
-     - Not built yet. It comes with the drawn loop filter and a model run
-       with a planted 0.5% gradient in both placements; listed in
-       ``signoff/pending`` (review_dac_gradient).
+     - N unit 14 - s beside P unit s in slot s of a 3 x 5 grid
+       (``resistor_array_plan()`` in layout/lf_core.py), so that slots s
+       and 14 - s mirror each other through the array centre. The drawing
+       of lf_net is the layout row of ``signoff/pending``.
+     - ``make gradient`` at commit 41040ac, a model run with a planted 0.5%
+       gradient along x and along y in both placements (table below): the
+       drawn plan cancels it, with HD2 at the model's floor of -91.03 dBc.
+       Short tests in ``tests/test_dac_gradient.py``.
    * - 25
      - At 0.9 FS the plate-to-plate voltage of the trim and reset switch
        pockets reaches about 0.50 V at 1.98 V and 85 C, which forward-biases
@@ -384,6 +388,74 @@ sign-off run of commit de0e5fc unless another run is named.
        at the three corners. The sign-off runs of commits 1056df2 and
        19a6637 pass with it. The 256-code readings at 46.875 kHz are taken
        up in finding 30.
+
+The table below holds the figures of ``make gradient`` at commit 41040ac.
+They come from the model (model/dsm.py, the model bench's ideal loop with the
+units' conductance errors and no circuit noise) on the model bench's -6 dBFS
+tone in bin 171 of 16384 codes, as the mean over 8 fixed tone phases. The
+gradient runs 0.5% from the first to the last DAC segment along x (segment
+pitch 1.35 um) or from the lowest to the highest DAC row along y (row pitch
+taken as 50 um), and each unit takes it at the mean position of its 16
+segments. The unit row is the case of finding 24, g_i = g (1 + a (i - 7)) on
+both sides with a = 0.5%/14. The DAC errors are the largest over the 16 codes
+in LSB, one code step of Vr/8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement
+     - Gradient
+     - DAC error (LSB)
+     - Even-order part (LSB)
+     - HD2 (dBc)
+     - SNDR (dB)
+   * - none
+     - none
+     - 0
+     - 0
+     - -91.03
+     - 67.22 +- 0.15
+   * - unit row of finding 24
+     - along the units
+     - 0.0100
+     - 0.0100
+     - -68.58
+     - 64.84 +- 0.14
+   * - drawn plan
+     - x
+     - 0
+     - 0
+     - -91.03
+     - 67.22 +- 0.15
+   * - drawn plan
+     - y
+     - 0
+     - 0
+     - -91.03
+     - 67.22 +- 0.15
+   * - old pairing, same grid
+     - x
+     - 0.0030
+     - 0.0030
+     - -89.27
+     - 67.22 +- 0.25
+   * - old pairing, same grid
+     - y
+     - 0.0125
+     - 0.0125
+     - -65.64
+     - 63.27 +- 0.11
+
+In the drawn plan g_Pi + g_Ni is the same for every unit to within 1e-18 under
+either gradient, so the codes equal those of the loop without a gradient.
+With the old pairing in the same grid, the y gradient steps once every five
+units and bows the DAC by 0.0125 LSB, 3.4 dB above the -69 dBc of the
+finding. Along x the columns repeat every five units, which leaves
+0.0030 LSB. The model reads the unit row's HD2 as about 1.04 a at its 0.5 Vr
+tone, a little above the review's 0.94 a, so 0.5% end to end in a plain row
+would sit 0.4 dB above -69 dBc. The model holds only g_Pi + g_Ni. The
+difference g_Pi - g_Ni, which a gradient leaves in the drawn plan, drives a
+common-mode current that follows the code.
 
 6. Fifth round
 ==============

@@ -216,7 +216,8 @@ Two commands do all set-up and runs on a fresh machine with the tools named belo
 Longer runs outside CI: `make crossings` (block benches at five crossings of the
 ranges) and `make tone CORNER=tt SAMPLES=512` (the whole circuit with a -6 dBFS
 tone, one ngspice thread; TRACE=NAME applies benches/trace/NAME.patch to a copy
-of the tree).
+of the tree). `make gradient` runs the model with a planted 0.5% gradient over
+the DAC array in both placements in about 20 s.
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow
 scripts, Python 3 with the packages of requirements.txt, and `signoff`. sky130A must

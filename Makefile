@@ -17,7 +17,7 @@ OTA_GDS   := $(BUILD)/gds/ota.gds
 NET_GDS   := $(BUILD)/gds/lf_net.gds
 SETUP     := $(BUILD)/.setup
 
-.PHONY: all setup tools test convert signoff check crossings tone clean
+.PHONY: all setup tools test convert signoff check crossings tone gradient clean
 
 all: $(VVP) $(LOGIC_NET) $(OTA_GDS) $(NET_GDS)
 
@@ -94,6 +94,12 @@ TRACE   ?=
 tone: all $(SETUP)
 	$(PYTHON) scripts/tone_run.py --corner $(CORNER) --samples $(SAMPLES) --freq $(FREQ) \
 	    $(if $(TRACE),--trace $(TRACE))
+
+# Model run of a 0.5% linear gradient over the DAC array in both placements,
+# about 20 CPU seconds. BLAS is held to one thread, since its idle threads
+# otherwise double the CPU time of these small matrix steps.
+gradient: $(SETUP)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) scripts/dac_gradient.py
 
 clean:
 	rm -rf $(BUILD)

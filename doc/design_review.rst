@@ -436,7 +436,14 @@ network's part of 27 come with the drawn network and are listed in
      - The ratio row runs at code 15, its limits the schematic's value at
        code 15 +-2% written as numbers; the planted short is on xrtpa or
        xrtpd (R_p -30% or -16%).
-     - Not built yet. It comes with the drawn network; listed in
+     - The row ratio_code15 of signoff/lf_net.toml (benches/lf_ratio.sp)
+       holds 2.0937 to 2.1792. In ``signoff run signoff/lf_net.toml -j 3``
+       at commit 4a7ad53 the schematic reads 2.1364 at tt, 2.1327 at
+       ss_cold and 2.1425 at ff_hot. At code 0 it reads 2.1472 at tt, only
+       0.51% above code 15, because the plate and well estimates have left
+       the schematic and come back with the extraction
+       (``signoff sim signoff/lf_net.toml lf_ratio --corner tt --schematic
+       --at code=0``). The row waits for the drawn network in
        ``signoff/pending`` (review_ratio_code15).
    * - 29
      - When res_unit leaves the cell list, lf_net instantiates a subcircuit

@@ -65,6 +65,10 @@ ff_hot, the worst corner, against 71.8 dB on the schematic). Magic's extraction 
 517 fF of wiring capacitance, of which VBC carries 36 fF, S1P and S1N 55 and 47 fF,
 and OUTP and OUTN 50 and 53 fF. Every locked row of signoff/adc.toml now simulates
 the extracted op-amp; the network lf_net is not drawn yet and runs as its schematic.
+Its own configuration, signoff/lf_net.toml, holds the ratio (k2/2)^2/(k1/2) of the
+network with an ideal op-amp at trim code 15 to the schematic's 2.1364 at tt +-2%. In
+`signoff run signoff/lf_net.toml -j 3` at commit 4a7ad53 the schematic reads 2.1327
+to 2.1425 over the three corners, and the row is open until the network is drawn.
 The picture below is made from the GDS by scripts/render_gds.py with the kit's layer
 properties. `make all` takes 0.2 s for the script, and Magic's extraction of the
 cell about 1 s.

@@ -68,6 +68,11 @@ fholdn 0       vgn   vhold 1
 .csparam out_target = {vdd/2}
 .csparam in_target  = {(vrefp + vrefn)/2}
 
+* The extracted network needs more than ngspice's 100 Newton steps to find
+* its operating point under the kit's hsa mode, and without them the DC run
+* falls back to a transient that settles off the servo's target.
+.option itl1=500
+
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={(vrefp + vrefn)/2} v(vgn)={(vrefp + vrefn)/2}
 
 .control

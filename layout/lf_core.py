@@ -576,6 +576,9 @@ def draw_row(canvas, row, devices, y0, centre):
         bottom_nets.append(tap_net)
     if pocket and "VDD" not in bottom_nets:
         bottom_nets.append("VDD")
+    if len(row) > 6:
+        # tracks of C1 plates apart from those of C2 plates
+        top_nets.sort(key=lambda net: net[:2] != "m1")
 
     # vertical plan
     tap_bottom = BAR_GAP + BAR_HEIGHT + TAP_GAP + TAP_HEIGHT
@@ -1262,6 +1265,12 @@ MIM_ROWS = [
 ]
 MIM_GAP          = 3000
 QUIET_NETS       = {"XP", "XN", "VGP", "VGN", "OUTP", "OUTN"}
+
+# Lines of C1 and C2 plates lie apart, with the static gate lines between
+# them. At code 15 a C1 plate sits on the output and a C2 plate on the
+# virtual ground, so side by side their lines would add an output to virtual
+# ground capacitance that detunes the resonator.
+SPINE_FAMILIES   = [r"m1n\d+", r"tb\d+", r"m2n\d+", r"m1p\d+", r"t\d+", r"m2p\d+"]
 QUIET_GAP        = 3000   # met3 space each side of the op-amp's nodes
 LEFT_STEP        = 1300
 LEFT_TRIES       = 40
@@ -1553,7 +1562,13 @@ def spine_order(wires, nets, split):
     for k, net in enumerate(nets):
         share = len(right.get(net, ())) / max(1, len(right.get(net, ())) + len(left.get(net, ())))
         group = 0 if net not in right else 2 if net not in left else 1
-        rank[net] = (3 if net in QUIET_NETS else group, round(share, 3), k)
+        family = next((n for n, pattern in enumerate(SPINE_FAMILIES) if re.fullmatch(pattern, net)), None)
+        if net in QUIET_NETS:
+            rank[net] = (9, 0, k)
+        elif family is not None:
+            rank[net] = (3 + family, 0, k)
+        else:
+            rank[net] = (group, round(share, 3), k)
     after = {net: set() for net in nets}
     needs = {net: 0 for net in nets}
     lefts = sorted((y, net) for net, ys in left.items() for y in ys)

@@ -312,14 +312,14 @@ class Canvas:
     def track(self, net, x, y):
         self.wires2.append((net, x, y))
 
-    def free_y(self, first, last):
+    def free_y(self, first, last, spacing=FREE_Y):
         """First height from first towards last that no met2 wire is near."""
         step = 100 if last >= first else -100
         # with met3 lines between two columns, only wires on the right count
         taken = [y for _, x, y in self.wires2 if self.split is None or x > self.split]
         y = first - first % GRID
         while (y - last) * step <= 0:
-            if all(abs(y - other) >= FREE_Y for other in taken):
+            if all(abs(y - other) >= spacing for other in taken):
                 return y
             y += step
         return None
@@ -535,6 +535,18 @@ def plan_row(row, devices, x0=0):
     return islands, x
 
 
+def track_slots(nets):
+    """Channel slot of each net, a free slot between two plate nets."""
+    slots = {}
+    k = 0
+    for index, net in enumerate(nets):
+        if index and re.fullmatch(PLATE_NET, net) and re.fullmatch(PLATE_NET, nets[index - 1]):
+            k += 1
+        slots[net] = k
+        k += 1
+    return slots
+
+
 def draw_row(canvas, row, devices, y0, centre):
     """One row centred on x = centre, with its taps and channels from y0 up."""
     name, well, down_nets, bottom_gates, ring = row[:5]
@@ -582,15 +594,17 @@ def draw_row(canvas, row, devices, y0, centre):
 
     # vertical plan
     tap_bottom = BAR_GAP + BAR_HEIGHT + TAP_GAP + TAP_HEIGHT
-    bottom_first = y0 + TRACK_PITCH // 2 + (len(bottom_nets) - 1) * TRACK_PITCH
+    bottom_slot = track_slots(bottom_nets)
+    top_slot = track_slots(top_nets)
+    bottom_first = y0 + TRACK_PITCH // 2 + max(bottom_slot.values()) * TRACK_PITCH
     origin = bottom_first + CHANNEL_GAP + tap_bottom
-    bottom_y = {net: bottom_first - k * TRACK_PITCH for k, net in enumerate(bottom_nets)}
+    bottom_y = {net: bottom_first - bottom_slot[net] * TRACK_PITCH for net in bottom_nets}
     top_edge = origin + height + BAR_GAP + BAR_HEIGHT
     if ring:
         top_edge += TAP_GAP + TAP_HEIGHT
     top_first = top_edge + CHANNEL_GAP
-    top_y = {net: top_first + k * TRACK_PITCH for k, net in enumerate(top_nets)}
-    row_top = top_first + (len(top_nets) - 1) * TRACK_PITCH + TRACK_PITCH // 2
+    top_y = {net: top_first + top_slot[net] * TRACK_PITCH for net in top_nets}
+    row_top = top_first + max(top_slot.values()) * TRACK_PITCH + TRACK_PITCH // 2
 
     # diffusion, contacts and strips
     left_edge = islands[0]["strips"][0][0]
@@ -893,7 +907,7 @@ def draw_mim(canvas, dev, x0, y0, land_y=None):
     if land_y is not None:
         if not y1 + MIM_MET4 + 500 <= land_y <= y2 - MIM_MET4 - 500:
             raise LayoutError(f"{dev.name}: the row's top plate bar misses its plate")
-        tab_y = canvas.free_y(y0 + 400, y2 - 400)
+        tab_y = canvas.free_y(y0 + 400, y2 - 400, 2 * FREE_Y)
         if tab_y is None:
             raise LayoutError(f"{dev.name}: no free height for its bottom plate wire")
         canvas.rect("met3.drawing", tab_x1, tab_y - 400, plate_x1, tab_y + 400)
@@ -1267,9 +1281,15 @@ MIM_GAP          = 3000
 QUIET_NETS       = {"XP", "XN", "VGP", "VGN", "OUTP", "OUTN"}
 
 # Lines of C1 and C2 plates lie apart, with the static gate lines between
-# them. At code 15 a C1 plate sits on the output and a C2 plate on the
-# virtual ground, so side by side their lines would add an output to virtual
-# ground capacitance that detunes the resonator.
+# them, and a VSS line parts every two plate lines. A selected plate sits on
+# the op-amp's node and an unselected one on the T-node, so side by side
+# their lines would add a capacitance that changes with the trim code and
+# would stretch the bank's end steps.
+PLATE_NET        = r"m[12][pn]\d+"
+FAMILY_RANK      = 3
+PLATE_SHIELDS    = True
+TRACK_SHIELDS    = True
+PLATE_SPACE      = SPINE_PITCH
 SPINE_FAMILIES   = [r"m1n\d+", r"tb\d+", r"m2n\d+", r"m1p\d+", r"t\d+", r"m2p\d+"]
 QUIET_GAP        = 3000   # met3 space each side of the op-amp's nodes
 LEFT_STEP        = 1300
@@ -1506,7 +1526,7 @@ def draw_kit_stack(canvas, cells, cells_gds, x0, y0):
 # Wiring onto met3 lines
 # ----------------------------------------------------------------------------
 
-def wire_spines(canvas, spine_x, ports):
+def wire_spines(canvas, spine_x, ports, shields=()):
     span = {}
     for net, _, yc in canvas.wires2:
         if net not in spine_x:
@@ -1543,6 +1563,19 @@ def wire_spines(canvas, spine_x, ports):
         if j not in merged:
             canvas.square("via2.drawing", spine_x[net], shape.center().y, VIA2)
 
+    # VSS lines between plate lines, joined below every wire
+    if shields:
+        bus_y = min(y for _, _, y in canvas.wires2) - 2000
+        ground = spine_x["VSS"]
+        xs = [x for x, _, _ in shields] + [ground]
+        canvas.rect("met2.drawing", min(xs) - 300, bus_y - TRACK // 2, max(xs) + 300, bus_y + TRACK // 2)
+        canvas.rect("met3.drawing", ground - SPINE // 2, bus_y - 400, ground + SPINE // 2, span["VSS"][0])
+        canvas.square("via2.drawing", ground, bus_y, VIA2)
+        for x, left, right in shields:
+            top = max(span[left][1], span[right][1]) + 400
+            canvas.rect("met3.drawing", x - SPINE // 2, bus_y - 400, x + SPINE // 2, top)
+            canvas.square("via2.drawing", x, bus_y, VIA2)
+
     for port in ports.split():
         if port not in span:
             raise LayoutError(f"port {port} has no wire")
@@ -1566,7 +1599,7 @@ def spine_order(wires, nets, split):
         if net in QUIET_NETS:
             rank[net] = (9, 0, k)
         elif family is not None:
-            rank[net] = (3 + family, 0, k)
+            rank[net] = (FAMILY_RANK + family, 0, k)
         else:
             rank[net] = (group, round(share, 3), k)
     after = {net: set() for net in nets}
@@ -1646,7 +1679,8 @@ def draw_network(layers, paths, left_y):
                 nets.append(net)
     spine_x0 = max(array_right, cells_right) + 3000
     quiet = sum(net in QUIET_NETS for net in nets)
-    x_right = spine_x0 + len(nets) * SPINE_PITCH + 2 * quiet * QUIET_GAP + 3000
+    plates = sum(bool(re.fullmatch(PLATE_NET, net)) for net in nets)
+    x_right = spine_x0 + len(nets) * SPINE_PITCH + plates * PLATE_SPACE + 2 * quiet * QUIET_GAP + 3000
     canvas.split = spine_x0
 
     # right column: N switch rows, MIM rows, P switch rows
@@ -1685,14 +1719,29 @@ def draw_network(layers, paths, left_y):
     if missing:
         raise LayoutError(f"not placed: {' '.join(sorted(missing))}")
 
+    # a VSS wire beside each plate wire where the height is free
+    right = [(net, x, y) for net, x, y in canvas.wires2 if x > spine_x0]
+    for net, x, y in right:
+        if not TRACK_SHIELDS or not re.fullmatch(PLATE_NET, net):
+            continue
+        for side in (FREE_Y, -FREE_Y):
+            if all(abs(y + side - other) >= TRACK + 140 for _, _, other in canvas.wires2):
+                canvas.track("VSS", x, y + side)
+                break
+
     order = spine_order(canvas.wires2, nets, spine_x0)
     spine_x = {}
+    shields = []
     x = spine_x0
-    for net in order:
+    for k, net in enumerate(order):
+        if k and re.fullmatch(PLATE_NET, net) and re.fullmatch(PLATE_NET, order[k - 1]):
+            if PLATE_SHIELDS:
+                shields.append((x, order[k - 1], net))
+            x += PLATE_SPACE
         x += QUIET_GAP if net in QUIET_NETS else 0
         spine_x[net] = x
         x += SPINE_PITCH + (QUIET_GAP if net in QUIET_NETS else 0)
-    wire_spines(canvas, spine_x, NETWORK_PORTS)
+    wire_spines(canvas, spine_x, NETWORK_PORTS, shields)
     canvas.report["_cell"] = {"bbox_um": [v / 1000 for v in (top.bbox().left, top.bbox().bottom,
                                                              top.bbox().right, top.bbox().top)]}
     return layout, canvas.report

@@ -46,11 +46,13 @@ xnet   vdd 0 inp inn vgp vgn outp outn trim0 trim1 trim2 trim3 rst
 * ----------------------------------------------------------------------------
 * Ideal op-amp
 * ----------------------------------------------------------------------------
-* This differential amplifier of 1e6, with its output CM held at VDD/2, is a
-* measurement fixture of the bench and no part of lf_net.
+* This differential amplifier of 1e4, with its output CM held at VDD/2, is a
+* measurement fixture of the bench and no part of lf_net. A gain of 1e6 moved
+* the schematic's ratio by under 0.02% but left the extracted network's DC
+* run without a solution at some trim codes and corners.
 vocm   ocm     0    {vdd/2}
-eop    outp    ocm  vgp  vgn  0.5e6
-eon    outn    ocm  vgn  vgp  0.5e6
+eop    outp    ocm  vgp  vgn  0.5e4
+eon    outn    ocm  vgn  vgp  0.5e4
 
 * ----------------------------------------------------------------------------
 * DC hold
@@ -68,10 +70,11 @@ fholdn 0       vgn   vhold 1
 .csparam out_target = {vdd/2}
 .csparam in_target  = {(vrefp + vrefn)/2}
 
-* The extracted network needs more than ngspice's 100 Newton steps to find
-* its operating point under the kit's hsa mode, and without them the DC run
-* falls back to a transient that settles off the servo's target.
-.option itl1=500
+* The extracted network's operating point under the kit's hsa mode needs
+* KLU and more than ngspice's 100 Newton steps. With the default solver the
+* DC run falls back to a transient that settles off the servo's target at
+* some trim codes.
+.option klu itl1=500
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={(vrefp + vrefn)/2} v(vgn)={(vrefp + vrefn)/2}
 

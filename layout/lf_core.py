@@ -167,7 +167,7 @@ RES_GAP         = 1000
 RES_MARGIN      = 600
 RES_GROUP_GAP   = 1500
 NWELL_MARGIN    = 400
-POCKET_CLEAR    = 600    # p-well contents to the ring's inner edge
+POCKET_CLEAR    = 400    # p-well contents to the ring's inner edge
 DNW_RING_IN     = 1030   # n-well ring inside the deep n-well edge
 DNW_RING_OUT    = 400    # n-well ring outside the deep n-well edge
 OBJECT_GAP      = 3000
@@ -296,6 +296,7 @@ class Canvas:
         self.wires2 = []
         self.report = {}
         self.split = None
+        self.bars = []
 
     def add(self, name, shape):
         if name not in self.index:
@@ -443,7 +444,8 @@ class Finger:
 
 
 def plan_fingers(row_name, order, devices):
-    """Fingers left to right; None in the list stands for a diffusion break."""
+    """Fingers left to right; None in the list stands for a diffusion break
+    and a number for a gap of that many nm."""
     used = {name: 0 for name, dev in devices.items() if dev.kind == "mos" and dev.place == row_name}
     tokens = order.split()
     fingers = []
@@ -451,7 +453,7 @@ def plan_fingers(row_name, order, devices):
 
     def next_device(k):
         for token in tokens[k + 1:]:
-            if token in ("d", "|"):
+            if token in ("d", "|") or token.startswith("_"):
                 continue
             return devices[token.partition(":")[0]]
         raise LayoutError(f"row {row_name}: a dummy has no device beside it")
@@ -459,6 +461,10 @@ def plan_fingers(row_name, order, devices):
     for k, token in enumerate(tokens):
         if token == "|":
             fingers.append(None)
+            current = None
+            continue
+        if token.startswith("_"):
+            fingers.append(int(token[1:]))
             current = None
             continue
         if token == "d":
@@ -512,9 +518,9 @@ def plan_row(row, devices, x0=0):
     island = None
     x = x0
     for k, finger in enumerate(fingers):
-        if finger is None:
+        if finger is None or isinstance(finger, int):
             island = None
-            x += DIFF_BREAK
+            x += DIFF_BREAK if finger is None else finger
             continue
         if island is None:
             island = {"strips": [], "fingers": [], "width": finger.width}
@@ -528,22 +534,29 @@ def plan_row(row, devices, x0=0):
         island["fingers"].append(finger)
         x += finger.length
         following = fingers[k + 1] if k + 1 < len(fingers) else None
-        lengths = [finger.length] + ([following.length] if following else [])
+        lengths = [finger.length] + ([following.length] if isinstance(following, Finger) else [])
         right_sd = sd_width(lengths)
         island["strips"].append((x, x + right_sd, finger.right))
         x += right_sd
     return islands, x
 
 
-def track_slots(nets):
-    """Channel slot of each net, a free slot between two plate nets."""
+def track_slots(nets, shared=False):
+    """Channel slot of each net; with shared, the plate nets, whose wires
+    end at their own line beside the strip, take one slot together."""
     slots = {}
+    plate = None
     k = 0
-    for index, net in enumerate(nets):
-        if index and re.fullmatch(PLATE_NET, net) and re.fullmatch(PLATE_NET, nets[index - 1]):
-            k += 1
+    for net in nets:
+        if shared and re.fullmatch(PLATE_NET, net):
+            if plate is None:
+                plate = k
+                k += 1
+            slots[net] = plate
+            continue
+        k += shared and net in QUIET_NETS
         slots[net] = k
-        k += 1
+        k += 1 + (shared and net in QUIET_NETS)
     return slots
 
 
@@ -588,14 +601,11 @@ def draw_row(canvas, row, devices, y0, centre):
         bottom_nets.append(tap_net)
     if pocket and "VDD" not in bottom_nets:
         bottom_nets.append("VDD")
-    if len(row) > 6:
-        # tracks of C1 plates apart from those of C2 plates
-        top_nets.sort(key=lambda net: net[:2] != "m1")
 
     # vertical plan
     tap_bottom = BAR_GAP + BAR_HEIGHT + TAP_GAP + TAP_HEIGHT
-    bottom_slot = track_slots(bottom_nets)
-    top_slot = track_slots(top_nets)
+    bottom_slot = track_slots(bottom_nets, len(row) > 6)
+    top_slot = track_slots(top_nets, len(row) > 6)
     bottom_first = y0 + TRACK_PITCH // 2 + max(bottom_slot.values()) * TRACK_PITCH
     origin = bottom_first + CHANNEL_GAP + tap_bottom
     bottom_y = {net: bottom_first - bottom_slot[net] * TRACK_PITCH for net in bottom_nets}
@@ -688,7 +698,7 @@ def draw_row(canvas, row, devices, y0, centre):
         b2 = b1 + BAR_HEIGHT
         yc = (b1 + b2) // 2
         canvas.rect("poly.drawing", x1, b1, x2, b2)
-        npc = npc_spans.setdefault(side, [x1, x2, b1, b2])
+        npc = npc_spans.setdefault((side, x1) if len(row) > 6 else side, [x1, x2, b1, b2])
         npc[0], npc[1] = min(npc[0], x1), max(npc[1], x2)
         for finger in members:
             canvas.square("licon1.drawing", finger.x, yc, LICON)
@@ -712,53 +722,64 @@ def draw_row(canvas, row, devices, y0, centre):
     for x1, x2, b1, b2 in npc_spans.values():
         canvas.rect("npc.drawing", x1 - 100, b1 - 10, x2 + 100, b2 + 10)
 
-    # substrate or well taps
-    tx1 = left_edge - TAP_MARGIN
-    tx2 = row_right + TAP_MARGIN
+    # substrate or well taps, one run for the row or, in the network's
+    # switch rows, one for each island with its own well or pocket
     tap_low = origin - tap_bottom
-    strips = [tap_low]
-    if ring:
-        strips.append(top_edge - TAP_HEIGHT)
-    for ty in strips:
-        canvas.rect("tap.drawing", tx1, ty, tx2, ty + TAP_HEIGHT)
-        contact_row(canvas, tx1 + DIFF_LICON, tx2 - DIFF_LICON, ty + TAP_HEIGHT // 2, LICON,
-                    LICON_SPACE, "licon1.drawing")
-        canvas.rect("li1.drawing", tx1, ty + TAP_HEIGHT // 2 - 105, tx2, ty + TAP_HEIGHT // 2 + 105)
-        canvas.rect(tap_implant, tx1 - IMPLANT_DIFF, ty - IMPLANT_DIFF, tx2 + IMPLANT_DIFF,
-                    ty + TAP_HEIGHT + IMPLANT_DIFF)
-    if ring:
-        for cx in (tx1, tx2 - TAP_HEIGHT):
-            canvas.rect("tap.drawing", cx, tap_low, cx + TAP_HEIGHT, top_edge)
-            contact_column(canvas, cx + TAP_HEIGHT // 2, tap_low + TAP_HEIGHT + DIFF_LICON,
-                           top_edge - TAP_HEIGHT - DIFF_LICON, LICON, LICON_SPACE, "licon1.drawing")
-            canvas.rect("li1.drawing", cx + TAP_HEIGHT // 2 - 105, tap_low, cx + TAP_HEIGHT // 2 + 105,
-                        top_edge)
-            canvas.rect(tap_implant, cx - IMPLANT_DIFF, tap_low - IMPLANT_DIFF, cx + TAP_HEIGHT + IMPLANT_DIFF,
-                        top_edge + IMPLANT_DIFF)
-    exit_x = row_right + 800
-    exit_x -= exit_x % GRID
-    tap_y = tap_low + TAP_HEIGHT // 2
-    canvas.square("mcon.drawing", exit_x, tap_y, MCON)
-    canvas.rect("met1.drawing", exit_x - WIRE1 // 2, bottom_y[tap_net] - VIA1_END,
-                exit_x + WIRE1 // 2, tap_y + 145)
-    canvas.via1(exit_x, bottom_y[tap_net])
-    canvas.track(tap_net, exit_x, bottom_y[tap_net])
+    margin, exit_gap = TAP_MARGIN, 800
+    if len(row) > 6:
+        runs = [(island["strips"][0][0], island["strips"][-1][1]) for island in islands]
+        margin, exit_gap = ISLAND_MARGIN, ISLAND_EXIT
+    else:
+        runs = [(left_edge, row_right)]
+    extent = {"x1": runs[0][0] - TAP_MARGIN - IMPLANT_DIFF, "x2": runs[-1][1] + TAP_MARGIN + IMPLANT_DIFF,
+              "y1": y0, "y2": row_top, "well_y1": tap_low - NWELL_DIFF - 200, "well_y2": top_edge + 200}
+    for run_left, run_right in runs:
+        tx1 = run_left - margin
+        tx2 = run_right + margin
+        strips = [tap_low]
+        if ring:
+            strips.append(top_edge - TAP_HEIGHT)
+        for ty in strips:
+            canvas.rect("tap.drawing", tx1, ty, tx2, ty + TAP_HEIGHT)
+            contact_row(canvas, tx1 + DIFF_LICON, tx2 - DIFF_LICON, ty + TAP_HEIGHT // 2, LICON,
+                        LICON_SPACE, "licon1.drawing")
+            canvas.rect("li1.drawing", tx1, ty + TAP_HEIGHT // 2 - 105, tx2, ty + TAP_HEIGHT // 2 + 105)
+            canvas.rect(tap_implant, tx1 - IMPLANT_DIFF, ty - IMPLANT_DIFF, tx2 + IMPLANT_DIFF,
+                        ty + TAP_HEIGHT + IMPLANT_DIFF)
+        if ring:
+            for cx in (tx1, tx2 - TAP_HEIGHT):
+                canvas.rect("tap.drawing", cx, tap_low, cx + TAP_HEIGHT, top_edge)
+                contact_column(canvas, cx + TAP_HEIGHT // 2, tap_low + TAP_HEIGHT + DIFF_LICON,
+                               top_edge - TAP_HEIGHT - DIFF_LICON, LICON, LICON_SPACE, "licon1.drawing")
+                canvas.rect("li1.drawing", cx + TAP_HEIGHT // 2 - 105, tap_low, cx + TAP_HEIGHT // 2 + 105,
+                            top_edge)
+                canvas.rect(tap_implant, cx - IMPLANT_DIFF, tap_low - IMPLANT_DIFF,
+                            cx + TAP_HEIGHT + IMPLANT_DIFF, top_edge + IMPLANT_DIFF)
+        exit_x = run_right + exit_gap
+        exit_x -= exit_x % GRID
+        tap_y = tap_low + TAP_HEIGHT // 2
+        canvas.square("mcon.drawing", exit_x, tap_y, MCON)
+        canvas.rect("met1.drawing", exit_x - WIRE1 // 2, bottom_y[tap_net] - VIA1_END,
+                    exit_x + WIRE1 // 2, tap_y + 145)
+        canvas.via1(exit_x, bottom_y[tap_net])
+        canvas.track(tap_net, exit_x, bottom_y[tap_net])
 
-    extent = {"x1": tx1 - IMPLANT_DIFF, "x2": tx2 + IMPLANT_DIFF, "y1": y0, "y2": row_top,
-              "well_y1": tap_low - NWELL_DIFF - 200, "well_y2": top_edge + 200}
-    if pocket:
-        inner = box(tx1 - IMPLANT_DIFF - POCKET_CLEAR, tap_low - IMPLANT_DIFF - POCKET_CLEAR,
-                    tx2 + IMPLANT_DIFF + POCKET_CLEAR, top_edge + IMPLANT_DIFF + POCKET_CLEAR)
-        ring_x, ring_y = draw_pocket(canvas, inner)
-        canvas.square("mcon.drawing", ring_x, ring_y, MCON)
-        canvas.rect("met1.drawing", ring_x - WIRE1 // 2, bottom_y["VDD"] - VIA1_END,
-                    ring_x + WIRE1 // 2, ring_y + 145)
-        canvas.via1(ring_x, bottom_y["VDD"])
-        canvas.track("VDD", ring_x, bottom_y["VDD"])
-        outer = inner.enlarged(DNW_RING_IN + DNW_RING_OUT, DNW_RING_IN + DNW_RING_OUT)
-        extent["x2"] = max(extent["x2"], outer.right)
-        extent["x1"] = min(extent["x1"], outer.left)
-        extent["pocket"] = outer
+        if pocket:
+            inner = box(tx1 - IMPLANT_DIFF - POCKET_CLEAR, tap_low - IMPLANT_DIFF - POCKET_CLEAR,
+                        tx2 + IMPLANT_DIFF + POCKET_CLEAR, top_edge + IMPLANT_DIFF + POCKET_CLEAR)
+            ring_x, ring_y = draw_pocket(canvas, inner)
+            canvas.square("mcon.drawing", ring_x, ring_y, MCON)
+            canvas.rect("met1.drawing", ring_x - WIRE1 // 2, bottom_y["VDD"] - VIA1_END,
+                        ring_x + WIRE1 // 2, ring_y + 145)
+            canvas.via1(ring_x, bottom_y["VDD"])
+            canvas.track("VDD", ring_x, bottom_y["VDD"])
+            outer = inner.enlarged(DNW_RING_IN + DNW_RING_OUT, DNW_RING_IN + DNW_RING_OUT)
+            extent["x2"] = max(extent["x2"], outer.right)
+            extent["x1"] = min(extent["x1"], outer.left)
+            extent["pocket"] = outer
+        elif well == "n" and len(row) > 6:
+            canvas.rect("nwell.drawing", tx1 - IMPLANT_DIFF - NWELL_MARGIN, extent["well_y1"],
+                        tx2 + IMPLANT_DIFF + NWELL_MARGIN, extent["well_y2"])
     return extent
 
 
@@ -874,7 +895,7 @@ def draw_resistors(canvas, devices, x0, y0):
 # MIM unit
 # ----------------------------------------------------------------------------
 
-def draw_mim(canvas, dev, x0, y0, land_y=None):
+def draw_mim(canvas, dev, x0, y0, land_y=None, local=False, low_land=False):
     """Plates right of x0 from y0 up, both plates out to the left on met2.
     With land_y the top plate has no wire of its own and joins a met4 bar
     at that height, which the row's first unit takes out."""
@@ -907,7 +928,8 @@ def draw_mim(canvas, dev, x0, y0, land_y=None):
     if land_y is not None:
         if not y1 + MIM_MET4 + 500 <= land_y <= y2 - MIM_MET4 - 500:
             raise LayoutError(f"{dev.name}: the row's top plate bar misses its plate")
-        tab_y = canvas.free_y(y0 + 400, y2 - 400, 2 * FREE_Y)
+        # a wire that ends at its own line beside the tab may share a height
+        tab_y = y0 + 1000 if local else canvas.free_y(y0 + 400, y2 - 400, 2 * FREE_Y)
         if tab_y is None:
             raise LayoutError(f"{dev.name}: no free height for its bottom plate wire")
         canvas.rect("met3.drawing", tab_x1, tab_y - 400, plate_x1, tab_y + 400)
@@ -917,7 +939,10 @@ def draw_mim(canvas, dev, x0, y0, land_y=None):
         return x2 + MIM_MET3, y2 + MIM_MET3
 
     # top plate landing, then the bottom plate tab well below it
-    land_y = canvas.free_y(y2 - MIM_MET4 - 500, y1 + MIM_MET4 + 500)
+    if low_land:
+        land_y = canvas.free_y(y0 + 400 + MIM_TAB_GAP + FREE_Y, y2 - MIM_MET4 - 500)
+    else:
+        land_y = canvas.free_y(y2 - MIM_MET4 - 500, y1 + MIM_MET4 + 500)
     tab_y = None
     if land_y is not None:
         tab_y = canvas.free_y(y0 + 400, min(land_y - MIM_TAB_GAP, y2 - 400))
@@ -1221,77 +1246,88 @@ def network_devices():
         # switches
         for i in range(1, DAC_UNITS + 1):
             table += [
-                (f"xs1{s}{i}n", NLVT, f"m1{s}{i} t{i} {out} {out}",  2, 0.15, f"{s}_out_n/1"),
-                (f"xs1{s}{i}p", PLVT, f"m1{s}{i} tb{i} {out} {out}", 4, 0.35, f"{s}_out_p/1"),
-                (f"xh1{s}{i}n", NLVT, f"m1{s}{i} tb{i} {x} {x}",     1, 0.15, f"{s}_x_n/1"),
-                (f"xh1{s}{i}p", PLVT, f"m1{s}{i} t{i} {x} {x}",      1, 0.35, f"{s}_x_p/1"),
-                (f"xs2{s}{i}n", NLVT, f"m2{s}{i} t{i} {vg} {vg}",    4, 0.15, f"{s}_vg_n/1"),
-                (f"xs2{s}{i}p", PLVT, f"m2{s}{i} tb{i} {vg} {vg}",   8, 0.35, f"{s}_vg_p/1"),
-                (f"xh2{s}{i}n", NLVT, f"m2{s}{i} tb{i} {x} {x}",     1, 0.15, f"{s}_x_n/1"),
-                (f"xh2{s}{i}p", PLVT, f"m2{s}{i} t{i} {x} {x}",      1, 0.35, f"{s}_x_p/1"),
+                (f"xs1{s}{i}n", NLVT, f"m1{s}{i} t{i} {out} {out}",  2, 0.15, f"{s}1_sn/1"),
+                (f"xs1{s}{i}p", PLVT, f"m1{s}{i} tb{i} {out} {out}", 4, 0.35, f"{s}1_sp/1"),
+                (f"xh1{s}{i}n", NLVT, f"m1{s}{i} tb{i} {x} {x}",     1, 0.15, f"{s}1_hn/1"),
+                (f"xh1{s}{i}p", PLVT, f"m1{s}{i} t{i} {x} {x}",      1, 0.35, f"{s}1_hp/1"),
+                (f"xs2{s}{i}n", NLVT, f"m2{s}{i} t{i} {vg} {vg}",    4, 0.15, f"{s}2_sn/1"),
+                (f"xs2{s}{i}p", PLVT, f"m2{s}{i} tb{i} {vg} {vg}",   8, 0.35, f"{s}2_sp/1"),
+                (f"xh2{s}{i}n", NLVT, f"m2{s}{i} tb{i} {x} {x}",     1, 0.15, f"{s}2_hn/1"),
+                (f"xh2{s}{i}p", PLVT, f"m2{s}{i} t{i} {x} {x}",      1, 0.35, f"{s}2_hp/1"),
             ]
         table += [
-            (f"xr2{s}n", NLVT, f"{x} rsti {vg} {vg}",   10, 0.15, f"{s}_vg_n/5"),
-            (f"xr2{s}p", PLVT, f"{x} rstb {vg} {vg}",   20, 0.35, f"{s}_vg_p/5"),
-            (f"xr1{s}n", NLVT, f"{x} rsti {out} {out}", 10, 0.15, f"{s}_out_n/5"),
-            (f"xr1{s}p", PLVT, f"{x} rstb {out} {out}", 20, 0.35, f"{s}_out_p/5"),
+            (f"xr2{s}n", NLVT, f"{x} rsti {vg} {vg}",   10, 0.15, f"{s}2_sn/5"),
+            (f"xr2{s}p", PLVT, f"{x} rstb {vg} {vg}",   20, 0.35, f"{s}2_sp/5"),
+            (f"xr1{s}n", NLVT, f"{x} rsti {out} {out}", 10, 0.15, f"{s}1_sn/5"),
+            (f"xr1{s}p", PLVT, f"{x} rstb {out} {out}", 20, 0.35, f"{s}1_sp/5"),
         ]
     return table
 
 
-def paired(names):
-    """Order tokens that share each pair's source strip."""
+def mim_row_lines(devs, x0):
+    """x of each unit's bottom plate line, at its tab's via, in a row of
+    draw_mim units from x0."""
+    lines = []
+    x = x0
+    for dev in devs:
+        lines.append(x + 300)
+        x += MIM_LAND + 1600 + 2 * MIM_MET3 + dev.w_nm + MIM_GAP
+    return lines
+
+
+def aligned(names, lines, devices, head=None):
+    """Order tokens that put each device's drain strip on its plate line,
+    with head before a gap. Returns the tokens and the row's left edge."""
     tokens = []
-    for k in range(0, len(names), 2):
-        if k:
-            tokens.append("|")
-        tokens.append(names[k] + "<")
-        if k + 1 < len(names):
-            tokens.append(names[k + 1])
-    return tokens
+    cursor = left = None
+    for name, line in zip(names, lines):
+        dev = devices[name]
+        sd = sd_width([dev.l_nm])
+        start = line - (sd + dev.l_nm + sd // 2)
+        start -= start % GRID
+        if cursor is None:
+            left = start
+        elif start - cursor < DIFF_BREAK:
+            raise LayoutError(f"{name}: no room beside its plate line")
+        else:
+            tokens.append(f"_{start - cursor}")
+        tokens.append(name)
+        cursor = start + 2 * sd + dev.l_nm
+    if head is None:
+        return tokens, left
+    dev = devices[head]
+    sd = sd_width([dev.l_nm])
+    width = (dev.amount + 1) * sd + dev.amount * dev.l_nm
+    return [head, f"_{HEAD_GAP}"] + tokens, left - HEAD_GAP - width
 
 
-def network_rows(side):
-    """Switch rows of one side, from the op-amp output pocket up."""
+def bank_rows(side, bank, lines, devices):
+    """Series and shunt switch rows under one trim bank, bottom up. The
+    reset switch leads its series row, which keeps its T-node wire short."""
     n = side_nets(side)
     units = range(1, DAC_UNITS + 1)
+    body = n["OUT"] if bank == 1 else n["VG"]
     rows = []
-    for kind, body, series, reset in (("out", n["OUT"], "xs1", "xr1"), ("vg", n["VG"], "xs2", "xr2")):
+    for kind, row_body, head in (("s", body, f"xr{bank}{side}"), ("h", n["X"], None)):
         for well, suffix in (("p", "n"), ("n", "p")):
-            order = paired([f"{series}{side}{i}{suffix}" for i in units]) + ["|", f"{reset}{side}{suffix}"]
-            rows.append((f"{side}_{kind}_{suffix}", well, body, "*", False, " ".join(order), body))
-    for well, suffix in (("p", "n"), ("n", "p")):
-        order = []
-        for i in units:
-            order += ["|"] if order else []
-            order += [f"xh1{side}{i}{suffix}<", f"xh2{side}{i}{suffix}"]
-        rows.append((f"{side}_x_{suffix}", well, n["X"], "*", False, " ".join(order), n["X"]))
+            names = [f"x{kind}{bank}{side}{i}{suffix}" for i in units]
+            tokens, left = aligned(names, lines, devices, head + suffix if head else None)
+            rows.append(((f"{side}{bank}_{kind}{suffix}", well, row_body, "*", False, " ".join(tokens), row_body),
+                         left))
     return rows
 
 
-# MIM rows per side from the fixed row outwards, same order on both sides
-MIM_ROWS = [
-    ["xc2{s}f", "xc1{s}f", "xc2{s}g"],
-    ["xc1{s}%d" % i for i in range(1, 8)],
-    ["xc1{s}%d" % i for i in range(8, 16)],
-    ["xc2{s}%d" % i for i in range(1, 9)],
-    ["xc2{s}%d" % i for i in range(9, 16)],
-]
+FIXED_ROW        = ["xc2{s}f", "xc1{s}f", "xc2{s}g"]
 MIM_GAP          = 3000
 QUIET_NETS       = {"XP", "XN", "VGP", "VGN", "OUTP", "OUTN"}
-
-# Lines of C1 and C2 plates lie apart, with the static gate lines between
-# them, and a VSS line parts every two plate lines. A selected plate sits on
-# the op-amp's node and an unselected one on the T-node, so side by side
-# their lines would add a capacitance that changes with the trim code and
-# would stretch the bank's end steps.
 PLATE_NET        = r"m[12][pn]\d+"
-FAMILY_RANK      = 3
-PLATE_SHIELDS    = True
-TRACK_SHIELDS    = True
-PLATE_SPACE      = SPINE_PITCH
-SPINE_FAMILIES   = [r"m1n\d+", r"tb\d+", r"m2n\d+", r"m1p\d+", r"t\d+", r"m2p\d+"]
 QUIET_GAP        = 3000   # met3 space each side of the op-amp's nodes
+BANK_MARGIN      = 32000  # reset switch and pocket rings left of the first plate line
+HEAD_GAP         = 16000  # deep n-well spacing between the reset's pocket and the first unit's
+ISLAND_MARGIN    = 600    # tap run beyond an island, which keeps the T-node's wells small
+ISLAND_EXIT      = 350
+T_LINE           = 340    # met3 width of a T-node line, via2 and via3 enclosed
+T_LINE_OFFSET    = 800    # T-node line on the shunt's source strip, left of the plate line
 LEFT_STEP        = 1300
 LEFT_TRIES       = 40
 CELL_PITCH       = 4000
@@ -1526,7 +1562,7 @@ def draw_kit_stack(canvas, cells, cells_gds, x0, y0):
 # Wiring onto met3 lines
 # ----------------------------------------------------------------------------
 
-def wire_spines(canvas, spine_x, ports, shields=()):
+def wire_spines(canvas, spine_x, ports):
     span = {}
     for net, _, yc in canvas.wires2:
         if net not in spine_x:
@@ -1563,19 +1599,6 @@ def wire_spines(canvas, spine_x, ports, shields=()):
         if j not in merged:
             canvas.square("via2.drawing", spine_x[net], shape.center().y, VIA2)
 
-    # VSS lines between plate lines, joined below every wire
-    if shields:
-        bus_y = min(y for _, _, y in canvas.wires2) - 2000
-        ground = spine_x["VSS"]
-        xs = [x for x, _, _ in shields] + [ground]
-        canvas.rect("met2.drawing", min(xs) - 300, bus_y - TRACK // 2, max(xs) + 300, bus_y + TRACK // 2)
-        canvas.rect("met3.drawing", ground - SPINE // 2, bus_y - 400, ground + SPINE // 2, span["VSS"][0])
-        canvas.square("via2.drawing", ground, bus_y, VIA2)
-        for x, left, right in shields:
-            top = max(span[left][1], span[right][1]) + 400
-            canvas.rect("met3.drawing", x - SPINE // 2, bus_y - 400, x + SPINE // 2, top)
-            canvas.square("via2.drawing", x, bus_y, VIA2)
-
     for port in ports.split():
         if port not in span:
             raise LayoutError(f"port {port} has no wire")
@@ -1595,13 +1618,7 @@ def spine_order(wires, nets, split):
     for k, net in enumerate(nets):
         share = len(right.get(net, ())) / max(1, len(right.get(net, ())) + len(left.get(net, ())))
         group = 0 if net not in right else 2 if net not in left else 1
-        family = next((n for n, pattern in enumerate(SPINE_FAMILIES) if re.fullmatch(pattern, net)), None)
-        if net in QUIET_NETS:
-            rank[net] = (9, 0, k)
-        elif family is not None:
-            rank[net] = (FAMILY_RANK + family, 0, k)
-        else:
-            rank[net] = (group, round(share, 3), k)
+        rank[net] = (3 if net in QUIET_NETS else group, round(share, 3), k)
     after = {net: set() for net in nets}
     needs = {net: 0 for net in nets}
     lefts = sorted((y, net) for net, ys in left.items() for y in ys)
@@ -1648,6 +1665,64 @@ def build_network(layers, paths):
     raise LayoutError(f"{last} at every one of {LEFT_TRIES} heights of the left column")
 
 
+def draw_mim_row(canvas, devs, x0, y, local=False):
+    """Units side by side from x0, their top plates joined by a met4 bar
+    that the first unit takes out."""
+    x, row_top = draw_mim(canvas, devs[0], x0, y, low_land=local)
+    land_y = max(wy for net, wx, wy in canvas.wires2 if net == devs[0].terminals[0] and x0 <= wx < x)
+    for dev in devs[1:]:
+        x, unit_top = draw_mim(canvas, dev, x + MIM_GAP, y, land_y, local)
+        row_top = max(row_top, unit_top)
+    canvas.rect("met4.drawing", x0 - T_LINE_OFFSET - 500, land_y - 500, x - MIM_MET3 - MIM_VIA3, land_y + 500)
+    canvas.bars.append(land_y)
+    return row_top
+
+
+def draw_fixed_row(canvas, devices, side, x0, y):
+    devs = [devices[name.format(s=side)] for name in FIXED_ROW]
+    return draw_mim_row(canvas, devs, x0, y) + STACK_GAP
+
+
+def draw_bank(canvas, devices, side, bank, x0, y):
+    """Switch rows with each unit's devices under its plate line, then the
+    bank's MIM row. Returns the top and the plate lines."""
+    units = [devices[f"xc{bank}{side}{i}"] for i in range(1, DAC_UNITS + 1)]
+    lines = mim_row_lines(units, x0)
+    node = side_nets(side)["X"]
+    t_lines = [line - T_LINE_OFFSET for line in lines]
+    t_spans = {}
+    for row, left in bank_rows(side, bank, lines, devices):
+        first = len(canvas.wires2)
+        width = plan_row(row, devices)[1]
+        extent = draw_row(canvas, row, devices, y, left + width // 2)
+        y = extent["y2"] + STACK_GAP
+        if row[6] != node:
+            continue
+
+        # shunt sources and bodies onto the T-node line of their unit
+        kept = canvas.wires2[:first]
+        for net, x, wy in canvas.wires2[first:]:
+            if net != node:
+                kept.append((net, x, wy))
+                continue
+            j = min(range(len(t_lines)), key=lambda k: abs(t_lines[k] - x))
+            canvas.rect("met2.drawing", min(x, t_lines[j]) - 200, wy - TRACK // 2,
+                        max(x, t_lines[j]) + 200, wy + TRACK // 2)
+            canvas.square("via2.drawing", t_lines[j], wy, VIA2)
+            low, high = t_spans.get(j, (wy, wy))
+            t_spans[j] = (min(low, wy), max(high, wy))
+        canvas.wires2 = kept
+    top = draw_mim_row(canvas, units, x0, y, local=True)
+
+    # T-node lines up to the row's top plate bar
+    bar_y = canvas.bars[-1]
+    for j, (low, high) in t_spans.items():
+        x = t_lines[j]
+        canvas.rect("met3.drawing", x - T_LINE // 2, low - 400, x + T_LINE // 2, bar_y + 400)
+        canvas.square("via3.drawing", x, bar_y, VIA3)
+    return top + STACK_GAP, {dev.terminals[1]: line for dev, line in zip(units, lines)}
+
+
 def draw_network(layers, paths, left_y):
     devices = {}
     for row in network_devices():
@@ -1655,62 +1730,42 @@ def draw_network(layers, paths, left_y):
         if dev.name in devices:
             raise LayoutError(f"{dev.name} appears twice")
         devices[dev.name] = dev
-    rows = {side: network_rows(side) for side in "pn"}
-    row_names = {row[0] for side in rows.values() for row in side}
-    for dev in devices.values():
-        if dev.kind == "mos" and dev.place not in row_names:
-            raise LayoutError(f"{dev.name}: no row {dev.place}")
-
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lf_net")
     canvas = Canvas(layout, top, layers)
 
-    # left column: resistor array, then the decoder
-    array_right, y = draw_res_array(canvas, devices, 0, left_y)
+    # left column: the decoder, then the resistor array level with the
+    # middle of the right column, which keeps the T-node lines short
     cells = [devices[name] for name, _, _ in NETWORK_GATES]
-    cells_right, left_top = draw_kit_stack(canvas, cells, paths["cells"], 0, y + STACK_GAP)
+    cells_right, y = draw_kit_stack(canvas, cells, paths["cells"], 0, left_y)
+    array_right, left_top = draw_res_array(canvas, devices, 0, y + STACK_GAP)
 
-    # met3 lines, one per net
+    # met3 lines, one per net, except the plate nets whose lines stand
+    # beside their own MIM unit
     nets = []
     for dev in devices.values():
         for net in dev.terminals:
-            if net not in nets:
+            if net not in nets and not re.fullmatch(PLATE_NET, net):
                 nets.append(net)
     spine_x0 = max(array_right, cells_right) + 3000
     quiet = sum(net in QUIET_NETS for net in nets)
-    plates = sum(bool(re.fullmatch(PLATE_NET, net)) for net in nets)
-    x_right = spine_x0 + len(nets) * SPINE_PITCH + plates * PLATE_SPACE + 2 * quiet * QUIET_GAP + 3000
+    x_right = spine_x0 + len(nets) * SPINE_PITCH + 2 * quiet * QUIET_GAP + 3000
     canvas.split = spine_x0
 
-    # right column: N switch rows, MIM rows, P switch rows
+    # right column: banks and fixed capacitors of N, then of P
+    x_mim = x_right + BANK_MARGIN
+    spine_x = {}
     y = 0
-    widths = [plan_row(row, devices)[1] for side in rows.values() for row in side]
-    centre = x_right + max(widths) // 2 + TAP_MARGIN + IMPLANT_DIFF + 3000
-    for row in reversed(rows["n"]):
-        extent = draw_row(canvas, row, devices, y, centre)
-        if row[1] == "n":
-            canvas.rect("nwell.drawing", extent["x1"] - NWELL_MARGIN, extent["well_y1"],
-                        extent["x2"] + NWELL_MARGIN, extent["well_y2"])
-        y = extent["y2"] + STACK_GAP
-    for side, order in (("n", list(reversed(MIM_ROWS))), ("p", MIM_ROWS)):
-        for names in order:
-            row = [devices[name.format(s=side)] for name in names]
-            x, row_top = draw_mim(canvas, row[0], x_right, y)
-            land_y = max(wy for net, wx, wy in canvas.wires2
-                         if net == row[0].terminals[0] and x_right <= wx < x)
-            for dev in row[1:]:
-                x, unit_top = draw_mim(canvas, dev, x + MIM_GAP, y, land_y)
-                row_top = max(row_top, unit_top)
-            canvas.rect("met4.drawing", x_right, land_y - 500, x - MIM_MET3 - MIM_VIA3, land_y + 500)
-            y = row_top + OBJECT_GAP
-    y += STACK_GAP - OBJECT_GAP
-    for row in rows["p"]:
-        extent = draw_row(canvas, row, devices, y, centre)
-        if row[1] == "n":
-            canvas.rect("nwell.drawing", extent["x1"] - NWELL_MARGIN, extent["well_y1"],
-                        extent["x2"] + NWELL_MARGIN, extent["well_y2"])
-        y = extent["y2"] + STACK_GAP
+    for side in "np":
+        banks = (2, 1) if side == "n" else (1, 2)
+        if side == "p":
+            y = draw_fixed_row(canvas, devices, side, x_mim, y)
+        for bank in banks:
+            y, lines = draw_bank(canvas, devices, side, bank, x_mim, y)
+            spine_x.update(lines)
+        if side == "n":
+            y = draw_fixed_row(canvas, devices, side, x_mim, y)
 
     for dev in devices.values():
         if dev.kind == "mos":
@@ -1719,29 +1774,14 @@ def draw_network(layers, paths, left_y):
     if missing:
         raise LayoutError(f"not placed: {' '.join(sorted(missing))}")
 
-    # a VSS wire beside each plate wire where the height is free
-    right = [(net, x, y) for net, x, y in canvas.wires2 if x > spine_x0]
-    for net, x, y in right:
-        if not TRACK_SHIELDS or not re.fullmatch(PLATE_NET, net):
-            continue
-        for side in (FREE_Y, -FREE_Y):
-            if all(abs(y + side - other) >= TRACK + 140 for _, _, other in canvas.wires2):
-                canvas.track("VSS", x, y + side)
-                break
-
-    order = spine_order(canvas.wires2, nets, spine_x0)
-    spine_x = {}
-    shields = []
+    main_wires = [wire for wire in canvas.wires2 if wire[0] in nets]
+    order = spine_order(main_wires, nets, spine_x0)
     x = spine_x0
-    for k, net in enumerate(order):
-        if k and re.fullmatch(PLATE_NET, net) and re.fullmatch(PLATE_NET, order[k - 1]):
-            if PLATE_SHIELDS:
-                shields.append((x, order[k - 1], net))
-            x += PLATE_SPACE
+    for net in order:
         x += QUIET_GAP if net in QUIET_NETS else 0
         spine_x[net] = x
         x += SPINE_PITCH + (QUIET_GAP if net in QUIET_NETS else 0)
-    wire_spines(canvas, spine_x, NETWORK_PORTS, shields)
+    wire_spines(canvas, spine_x, NETWORK_PORTS)
     canvas.report["_cell"] = {"bbox_um": [v / 1000 for v in (top.bbox().left, top.bbox().bottom,
                                                              top.bbox().right, top.bbox().top)]}
     return layout, canvas.report

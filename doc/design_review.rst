@@ -496,9 +496,12 @@ network's part of 27 come with the drawn network and are listed in
        and fails lf_loop_gain_cm (-0.003 dB at ff_hot, 85 C, 1.62 V, against
        at least 40 dB). ota_load_gate_on_drain patches the layout script
        alone and fails the op-amp's LVS in ``signoff run signoff/ota.toml``.
-       rx_same_side still patches analog/lf_net.spice alone, since lf_net is
-       not drawn; it is listed in ``signoff/pending``
-       (review_fault_carry_network) until the network is drawn.
+       rx_same_side (fault rx_same_side_alias) patches analog/lf_net.spice
+       and the network's device table in layout/lf_core.py and rebuilds the
+       GDS. The layout fault rtp_segment_shorted straps xrtpa in the layout
+       script alone; ``signoff run signoff/lf_net.toml`` at commit fca7009
+       caught it by ratio_code15 (1.9216 to 1.9385 against 2.0937 to
+       2.1792).
    * - 28
      - The ratio k2^2/k1 of lf_net moves with the trim code, because every
        unselected trim unit leaves its plate on the T-node (+1.68% at code 0,
@@ -515,8 +518,10 @@ network's part of 27 come with the drawn network and are listed in
        0.51% above code 15, because the plate and well estimates have left
        the schematic and come back with the extraction
        (``signoff sim signoff/lf_net.toml lf_ratio --corner tt --schematic
-       --at code=0``). The row waits for the drawn network in
-       ``signoff/pending`` (review_ratio_code15).
+       --at code=0``). On the drawn network the same run at commit fca7009
+       reads 2.1582 to 2.1772, the worst at ff_hot, 0.09% inside the upper
+       limit; the T-node's wiring and the wells of its shunt switches make
+       up the difference (doc/failures.rst, entry 36).
    * - 29
      - When res_unit leaves the cell list, lf_net instantiates a subcircuit
        that no listed file defines, so the first extraction of lf_net fails;
@@ -540,4 +545,13 @@ network's part of 27 come with the drawn network and are listed in
      - ``make tone CORNER=ff_hot SAMPLES=512 FREQ=46875`` on the schematic
        at commit 71c106c is the third recorded attempt of
        review_transistor_hd2. It had not finished after 4.3 CPU hours and
-       gave no figure yet, so the row stays in ``signoff/pending``.
+       gave no figure. A repeat of the same run was stopped after 112 CPU
+       minutes to free its core for the drawn network's runs, so the row
+       stays in ``signoff/pending`` without a figure.
+
+The drawn network departs from the plan's table in two places, both
+recorded in doc/failures.rst, entry 36. Each switch has its own well or
+deep n-well pocket instead of one pocket per body net, because a pocket
+along a 300 to 380 um row put about 400 fF of junction on each T-node. The
+trim plates do not reach the shared met3 field; each has its own line beside
+its MIM unit, above the switch rows of its bank.

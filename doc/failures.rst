@@ -717,3 +717,65 @@ time-out, so ``power`` has the same 30-minute hang guard. That run passed in
 46 min 43 s, over the 30-minute aim; the 19a6637 run took 25 min 38 s with
 the same benches on the schematic. The drawn op-amp accounts for about 8% of
 the CPU time of ``dc_quarter``. The rest of the difference was not traced.
+
+36. Trim plates routed on the shared met3 lines
+================================================
+
+The first drawing of lf_net took every net, the 60 trim plates included, to
+one field of met3 lines between the resistor array and the capacitor and
+switch rows. Its extraction passed LVS, but the ratio row read 1.865 to
+1.908 against 2.094 to 2.179, and k1 and k2 both fell by about 13% at tt.
+Removing capacitors from the extracted netlist located the cause: a C1
+plate line beside a C2 plate line adds 1.2 pF per side from the op-amp's
+output to its virtual ground once both units are selected, and that
+capacitance detunes the resonator. With the C1 and C2 families kept apart
+the ratio was met, but the largest k1 step read 9.05% at tt (limit 7.5%):
+neighbouring plate lines coupled by about 65 fF, which joins C1 only while
+one plate of the pair is selected, so it adds to the first step and takes
+from the last. VSS shields between the plate lines brought that step to
+8.15% but put about 190 fF of fixed capacitance on every plate, which an
+unselected plate leaves on the T-node, and k2 rose by 27% at code 0.
+
+Each bank now has its switches in rows directly under its own MIM units,
+with each device's drain strip on a met3 line that stands beside its unit's
+bottom-plate tab, so a plate's wiring is a few um of met2 and one vertical
+line (0.3 fF to the other plates, 15 fF to fixed nets). The shunt sources
+and pocket bodies join a T-node line per unit that meets the row's top-plate
+bar, each switch has its own well or deep n-well pocket, and the reset
+switch leads its series row. One pocket per body net, as the plan drew it,
+spanned the whole 300 to 380 um row and put 400 fF of well junction on each
+T-node. With these changes the extracted ratio reads 2.1582 to 2.1772 and
+the k1 steps 7.49% to 7.59% with an ideal op-amp (7.53% to 7.62% on the
+schematic); ``signoff sim`` runs of commit fca7009.
+
+37. Operating point of the extracted network under hsa
+=======================================================
+
+The ratio bench holds the output differential at DC through a 1 TH servo
+around an ideal amplifier of gain 1e6. With the extracted network, ngspice's
+hsa mode failed its gmin and source stepping at some trim codes and corners,
+and its transient fallback settled with the output differential at 2.5 V.
+More Newton iterations, KLU or a shunt conductance each mended one case and
+not another. The bench now uses KLU, 500 iterations and a fixture gain of
+1e4, which converges at every code at tt and at code 15 at the three
+corners; the schematic's ratio moves by under 0.02% with the lower gain.
+
+38. dc_quarter's CPU time on the extracted network
+===================================================
+
+On the extracted op-amp and network, ``dc_quarter`` at tt took 1462 s of CPU
+(``signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0`` at
+commit fca7009, trim search included, beside other runs), against 871 s with
+the schematic network and a budget of 600 s; its codes and mean code (9.5)
+meet the rows. Two shortened copies of the same deck (2.3 us of the run)
+located part of the cost. Without the 354 dummy resistor segments the copy
+took 441 s against 460 s (4%). With every coupling capacitor of the
+extraction lumped to ground at both ends it took 358 s (22% less), so the
+3537 coupling capacitors, most of them between lines of the shared met3
+field, cost more than the dummies. Neither change is made: the dummies are
+drawn for matching, and the coupling capacitors are part of the extracted
+netlist that signoff simulates. A smaller layout with fewer shared met3
+lines is the open remedy, and the budget is still missed. The hang guards
+of ``dc_quarter``, ``wake``, ``supply_ramp`` and ``power`` are now 60
+minutes, of ``pd_current`` 20 and of the model bench 30, well above their
+normal time; no row changed.

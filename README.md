@@ -43,7 +43,7 @@ The leaf blocks are listed in the table below, one SPICE subcircuit a file.
 |---|---|---|
 | bias_gen | analog/bias_gen.spice | beta-multiplier core on res_high_po, start-up, BIAS_OK, VCM and VDD/2 dividers cut in PD |
 | ota | analog/ota.spice, layout/lf_core.py | two-stage Miller, fully differential, CT CMFB to VDD/2, CM sense and CMFB gate on ports CMS and CMG; drawn |
-| lf_net | analog/lf_net.spice | R_in, cross-coupled R_x, 2R_T, C1, C2 = 2 C1 with 15 geometric trim units decoded from TRIM[3:0], integrator reset, and the 30 DAC unit resistors (res_unit, 640 kohm in 16 segments) |
+| lf_net | analog/lf_net.spice, layout/lf_core.py | R_in, cross-coupled R_x, 2R_T, C1, C2 = 2 C1 with 15 geometric trim units decoded from TRIM[3:0], integrator reset, and the 30 DAC unit resistors (res_unit, 640 kohm in 16 segments); drawn |
 | fb_dac | analog/fb_dac.spice | NRZ unit switches to VREFP and VREFN, open when EN is low |
 | sar_cdac | analog/sar_cdac.spice | main and k0 arrays, top-plate switches, reference decoupling |
 | boot_switch | analog/boot_switch.spice | bootstrapped gate drive of the tracking switches |
@@ -63,17 +63,42 @@ and Magic's DRC and LVS in `signoff run signoff/ota.toml`, whose row holds the
 op-amp's open-loop gain with 2 pF loads at 50 dB or more (72.0 dB extracted at
 ff_hot, the worst corner, against 71.8 dB on the schematic). Magic's extraction adds
 517 fF of wiring capacitance, of which VBC carries 36 fF, S1P and S1N 55 and 47 fF,
-and OUTP and OUTN 50 and 53 fF. Every locked row of signoff/adc.toml now simulates
-the extracted op-amp; the network lf_net is not drawn yet and runs as its schematic.
-Its own configuration, signoff/lf_net.toml, holds the ratio (k2/2)^2/(k1/2) of the
-network with an ideal op-amp at trim code 15 to the schematic's 2.1364 at tt +-2%. In
-`signoff run signoff/lf_net.toml -j 3` at commit 4a7ad53 the schematic reads 2.1327
-to 2.1425 over the three corners, and the row is open until the network is drawn.
-The picture below is made from the GDS by scripts/render_gds.py with the kit's layer
-properties. `make all` takes 0.2 s for the script, and Magic's extraction of the
-cell about 1 s.
+and OUTP and OUTN 50 and 53 fF. The picture below is made from the GDS by
+scripts/render_gds.py with the kit's layer properties. `make all` takes 0.2 s for
+the script, and Magic's extraction of the cell about 1 s.
 
 ![Drawn op-amp](doc/ota_layout.png)
+
+The same script draws the network (build/gds/lf_net.gds) from a device table that
+mirrors analog/lf_net.spice. All 496 resistor segments (per side R_in 1, R_x 3, R_T 4
+and the DAC units 15 x 16) are identical vertical 39.23 um res_high_po bodies in
+three rows, with a dummy at each row end and a dummy row above and below (354
+dummies). The DAC pairs fill a 3 x 5 grid in row order, each slot holding P unit s
+beside N unit 14 - s, so slot s and slot 14 - s mirror each other through the
+array's centre and a linear gradient in either direction leaves g_Pi + g_Ni
+constant; `make gradient` shows the model's HD2 at its floor of -91 dBc in the
+drawn placement against -65.6 dBc for the old pairing under a 0.5% gradient (doc/design_review.rst,
+finding 24). The network segments sit at the row ends next to the met3 field. Each
+trim bank is one row of MIM units with its series and shunt switches in rows
+directly under it: every device's drain strip lies on the met3 line of its own
+plate, every switch has its own n-well or deep n-well pocket, the shunts' sources
+join a T-node line per unit that meets the row's top-plate bar, and the reset
+switch leads its series row. The fixed C2 C1 C2 units of each side form one row,
+the two sides mirrored about the middle. The decoder and gate drivers are the
+kit's standard cells, stacked with their own taps. The cell measures 749.1 x 609.5
+um (456,590 um2, against the plan's estimate of 350 x 350 um) and holds 17.6 pF of
+extracted wiring capacitance, 760 fF of it on each T-node, 605 fF on each virtual
+ground and 303 fF on each output (doc/failures.rst, entry 36).
+
+`signoff run signoff/lf_net.toml` passes KLayout's and Magic's DRC, LVS, the
+extraction and its row, the ratio (k2/2)^2/(k1/2) of the network with an ideal
+op-amp at trim code 15 held to the schematic's value at tt +-2% (2.0937 to 2.1792):
+the schematic reads 2.1327 to 2.1425 over the three corners and the extracted
+network 2.1582 to 2.1772, the worst at ff_hot 0.09% inside the limit. The planted
+short of the first R_T segment in the layout script moves it to 1.92. Every locked
+row of signoff/adc.toml now simulates the extracted op-amp and network.
+
+![Drawn network](doc/lf_net_layout.png)
 
 The macro's pins are listed below.
 
@@ -145,6 +170,33 @@ corners. The model's SNDR is one tone phase a corner, and it spreads by about
 | Active power | 325.9 uW | 335.9 uW |
 | Op-amp open-loop gain, 2 pF loads (`signoff run signoff/ota.toml` at commit 5c83b1a) | 71.76 dB, ff_hot | 72.04 dB, ff_hot |
 
+The next table sets the figures that the network's layout moves beside those of
+the schematic network, both with the extracted op-amp. The schematic column comes
+from the sign-off run of commit 5c83b1a (worst over the three corners, with the
+supply and temperature points and mismatch samples of each row). The extracted
+column comes from `signoff sim signoff/adc.toml BENCH --corner C --samples 0` at
+commit fca7009, without mismatch samples: lf_coeff and lf_loop at tt, ss_cold and
+ff_hot, and wake, dc_quarter and the model at tt alone. The sign-off run of every
+row at the three corners on the extracted network is CI's run of this commit.
+
+| Row | Schematic network (5c83b1a) | Extracted network (fca7009) |
+|---|---|---|
+| k1 after trim | 0.949 to 1.067 | 0.9246 to 1.0481 |
+| k2 after trim | 1.926, ss_cold, 85 C, 1.62 V | 1.9387 to 2.0461 |
+| Largest k1 step between adjacent trim codes | 7.42%, ss_cold | 7.443%, ss_cold |
+| Differential phase margin | 78.5 deg, ff_hot, -20 C, 1.62 V | 72.5 deg, ff_hot, -20 C, 1.62 V |
+| Common-mode phase margin | 62.2 deg, ff_hot, -20 C, 1.98 V | 56.4 deg, ff_hot, -20 C, 1.98 V |
+| Wake-up from PD release | 1.2335 us, ss_cold | 1.1553 us, tt |
+| Mean code at +FS/4, tt | 9.4375 | 9.5 (model 9.625) |
+| Model SNDR at -6 dBFS | 66.74 dB, tt | 67.10 dB, tt |
+| Alias rejection near 4 MHz (model) | 59.55 dB, ss_cold | 59.08 dB, tt |
+| Loop filter area | op-amp 11,223 um2 | op-amp 11,223 um2 and network 456,590 um2 |
+
+The common-mode margin loses about 6 deg to the network's wiring: 303 fF on each
+output, 605 fF on each virtual ground and 760 fF on each T-node, most of it from the
+met3 field that carries every net between the two columns and from the switches'
+wells. It stays 1.4 deg above its limit at ff_hot.
+
 The main run converts +FS/4 from power-down release at tt with trim code 7 and
 gives the codes 8 7 8 7 9 8 10 10 9 9 10 9 10 10 9 9 10 10 9 9 10 9. The first
 four are the code register's reset value and the three held samples, and the
@@ -201,10 +253,13 @@ The CPU time of the longest runs is recorded in the table below.
 |---|---|---|---|
 | dc_quarter at tt, 22 samples, RTL logic, extracted op-amp | 871 s | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit 5c83b1a, trim search included, run beside the schematic's copy and a tone run; the same 22 codes |
 | dc_quarter at tt, 22 samples, RTL logic, schematic | 808 s | 600 s | the same command with `--schematic`, run at the same time; 526 s for the ngspice deck alone on a free core (tt deck of commit f0e9d51 with `.options klu` as in commit 19a6637) |
+| dc_quarter at tt, 22 samples, RTL logic, extracted op-amp and network | 1462 s, over its budget | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit fca7009, trim search included, run beside wake, the model and two shortened copies of the same deck (doc/failures.rst, entry 38) |
+| wake at tt, extracted op-amp and network | 942 s | none | user time of `signoff sim signoff/adc.toml wake model --corner tt --samples 0 -j 2` at commit fca7009, the model bench included |
 | power at tt, transistor copy of the logic | 894 s, over its budget | 600 s | ngspice's analysis time in the sign-off run of commit 5c83b1a, seven runs on 8 cores beside a tone run (657 s in the run of commit 19a6637 on the schematic) |
 | pd_current at ff_hot, transistor logic | 295 s | 300 s | ngspice's analysis time in the sign-off run of commit 5c83b1a (208 s in the run of commit 19a6637) |
 | Sign-off run of signoff/adc.toml | 50 min 50 s wall on 7 jobs | outside CI | commit 5c83b1a beside a tone run |
 | Layout script and Magic's extraction of the op-amp | 0.2 s and about 1 s | none | `make all` and `signoff run signoff/ota.toml` at commit 5c83b1a |
+| Layout script and Magic's extraction of the network | 15 to 17 s and about 8 s | none | `make all` and `signoff run signoff/lf_net.toml` at commit fca7009; the script redraws the left column at up to 40 heights until the met3 lines can be ordered |
 | Whole `.ci/run` on a clean clone | 46 min 43 s wall on 8 cores, over the aim | 30 min | commit 38977a7 with the extracted op-amp, beside a tone run; `power` at tt took 1083 s of analysis time and `dc_quarter` 18 to 19 min of wall time at each corner there (doc/failures.rst, entry 35); 25 min 38 s for commit 19a6637 on the schematic |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
 | `make tone` at ss_cold, 256 codes | 12495 s (10741 to 12679 s over the seven trace runs) | outside CI | `make tone CORNER=ss_cold SAMPLES=256 FREQ=46875` at commit 3bcfb52, user and system time of the run with nine runs on 8 cores |

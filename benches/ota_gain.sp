@@ -9,6 +9,9 @@ ota_gain: loaded DC gain of the op-amp alone
 vdd    vdd     0  {vdd}
 vpd    pd      0  0
 vhalf  vhalf   0  {vdd/2}
+* The op-amp's bias current comes from an ideal 4 uA source, the value that
+* bias_gen delivers at tt, so the gain row judges the op-amp alone; bias_gen's
+* spread over the corners is in the whole-circuit benches.
 iib    vdd     ib 4u
 vcm    cm      0  {(vrefp + vrefn)/2}
 

@@ -779,3 +779,20 @@ lines is the open remedy, and the budget is still missed. The hang guards
 of ``dc_quarter``, ``wake``, ``supply_ramp`` and ``power`` are now 60
 minutes, of ``pd_current`` 20 and of the model bench 30, well above their
 normal time; no row changed.
+
+39. Planted common-mode joint on the extracted network
+=======================================================
+
+In ``.ci/run`` on a clean clone of commit bd7797c every row of
+signoff/adc.toml passed on the extracted op-amp and network, but the fault
+cm_joint_inside_ota was not caught. Ten of its twelve lf_loop runs read a
+common-mode loop gain of -0.002 dB against at least 40 dB; the two at 85 C
+and 1.98 V (tt and ss_cold) had not finished after 30 minutes, so the row
+gave no value and signoff counts no catch. With the joint inside the
+op-amp, ngspice's hsa mode fails its gmin and source stepping and falls back
+to a transient operating point, which on the extracted network did not end.
+A copy of the tt run with ``.option itl1=500`` (or KLU) ended in 238 s once,
+and the same run repeated had not ended after 9 CPU minutes, so the cause is
+not settled and the bench is unchanged. The clean lf_loop runs with
+``.option itl1=500`` gave the same figures (``signoff sim`` at tt and ff_hot).
+The fault stays listed in ``signoff/pending`` until it is caught.

@@ -176,8 +176,10 @@ from the sign-off run of commit 5c83b1a (worst over the three corners, with the
 supply and temperature points and mismatch samples of each row). The extracted
 column comes from `signoff sim signoff/adc.toml BENCH --corner C --samples 0` at
 commit fca7009, without mismatch samples: lf_coeff and lf_loop at tt, ss_cold and
-ff_hot, and wake, dc_quarter and the model at tt alone. The sign-off run of every
-row at the three corners on the extracted network is CI's run of this commit.
+ff_hot, and wake, dc_quarter and the model at tt alone. In `.ci/run` on a clean
+clone of commit bd7797c every row of signoff/adc.toml passed at the three corners on
+the extracted op-amp and network (37 of 37), while its fault check missed
+cm_joint_inside_ota, which stays in signoff/pending (doc/failures.rst, entry 39).
 
 | Row | Schematic network (5c83b1a) | Extracted network (fca7009) |
 |---|---|---|
@@ -260,6 +262,7 @@ The CPU time of the longest runs is recorded in the table below.
 | Sign-off run of signoff/adc.toml | 50 min 50 s wall on 7 jobs | outside CI | commit 5c83b1a beside a tone run |
 | Layout script and Magic's extraction of the op-amp | 0.2 s and about 1 s | none | `make all` and `signoff run signoff/ota.toml` at commit 5c83b1a |
 | Layout script and Magic's extraction of the network | 15 to 17 s and about 8 s | none | `make all` and `signoff run signoff/lf_net.toml` at commit fca7009; the script redraws the left column at up to 40 heights until the met3 lines can be ordered |
+| Whole `.ci/run` on a clean clone, extracted network | 83 min 38 s wall on 8 cores, over the aim, and failed | 30 min | commit bd7797c with an empty HOME: the spec check of signoff/adc.toml passed 37 of 37 rows in 2632 s, signoff/lf_net.toml and signoff/ota.toml gave SIGNOFF PASS, and the fault check of signoff/adc.toml took 2249 s and failed on cm_joint_inside_ota (doc/failures.rst, entry 39) |
 | Whole `.ci/run` on a clean clone | 46 min 43 s wall on 8 cores, over the aim | 30 min | commit 38977a7 with the extracted op-amp, beside a tone run; `power` at tt took 1083 s of analysis time and `dc_quarter` 18 to 19 min of wall time at each corner there (doc/failures.rst, entry 35); 25 min 38 s for commit 19a6637 on the schematic |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |
 | `make tone` at ss_cold, 256 codes | 12495 s (10741 to 12679 s over the seven trace runs) | outside CI | `make tone CORNER=ss_cold SAMPLES=256 FREQ=46875` at commit 3bcfb52, user and system time of the run with nine runs on 8 cores |

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from test_layout import ROOT, SCRIPT, klayout_python
+from test_layout import ROOT, SCRIPT, klayout_python, patched
 
 SCHEMATIC = os.path.join(ROOT, "analog", "lf_net.spice")
 DUMMY_SEGMENTS = 354    # two full dummy rows of 170, two row ends in each of three rows, eight in the middle row
@@ -20,14 +20,6 @@ def draw(tmp_path, script=SCRIPT):
     command = [klayout_python(), script, "lf_net", "--out", str(out), "--report", str(report)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=300)
     return result, out, report
-
-
-def patched(tmp_path, old, new):
-    text = open(SCRIPT).read()
-    assert text.count(old) == 1, f"patch context not found once: {old}"
-    path = tmp_path / "lf_core.py"
-    path.write_text(text.replace(old, new))
-    return str(path)
 
 
 @pytest.fixture(scope="module")

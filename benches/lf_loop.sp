@@ -98,6 +98,12 @@ xrbc   cmy     cmg  0  sky130_fd_pr__res_high_po_1p41 l=1.85
 + v(gp)={(vrefp + vrefn)/2} v(gn)={(vrefp + vrefn)/2} v(cms)={vdd/2} v(cmy)={vdd/2} v(cmg)={vdd/2}
 + v(vhalf)={vdd/2} v(vcm)={(vrefp + vrefn)/2} v(ibota)=0.6 v(xbias.ng)=0.58 v(xbias.pg)={vdd - 1}
 
+* Convergence only: ngspice's dynamic gmin stepping divides gmin by 3 a step
+* in place of 10. With the common-mode joint inside the extracted op-amp the
+* default steps failed, and the fallback transient operating point never ended,
+* since the 1 TH hold and boost inductors leave the loop open in a transient.
+.option gminfactor=3
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -792,7 +792,18 @@ gave no value and signoff counts no catch. With the joint inside the
 op-amp, ngspice's hsa mode fails its gmin and source stepping and falls back
 to a transient operating point, which on the extracted network did not end.
 A copy of the tt run with ``.option itl1=500`` (or KLU) ended in 238 s once,
-and the same run repeated had not ended after 9 CPU minutes, so the cause is
-not settled and the bench is unchanged. The clean lf_loop runs with
-``.option itl1=500`` gave the same figures (``signoff sim`` at tt and ff_hot).
-The fault stays listed in ``signoff/pending`` until it is caught.
+and the same run repeated had not ended after 9 CPU minutes.
+
+Cause: the transient operating point cannot end on this deck. The 1 TH
+inductors of the DM hold and of the boost gates keep their zero current in a
+transient, so the hold that fixes the integrators' DC stays open and the
+loop has no operating point to settle to. The operating point must therefore
+come from gmin stepping, and the default dynamic steps (gmin divided by 10 a
+step) failed by a small margin: the clean deck also needs them, since its
+direct Newton iteration fails at tt, 85 C and 1.98 V. Fix: benches/lf_loop.sp
+sets ``.option gminfactor=3``, a convergence option only. In copies of the two
+stuck runs (faulty op-amp, extracted network) dynamic gmin stepping then
+completed and each run ended in 48 and 59 s. ``signoff sim signoff/adc.toml
+lf_loop --samples 0`` on the clean circuit gave the same twelve figures as
+before the change (PM 72.527 and 56.398 deg), and on a patched copy all
+twelve runs ended and read -0.003 to -0.002 dB, so the fault is caught.

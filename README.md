@@ -179,7 +179,10 @@ commit fca7009, without mismatch samples: lf_coeff and lf_loop at tt, ss_cold an
 ff_hot, and wake, dc_quarter and the model at tt alone. In `.ci/run` on a clean
 clone of commit bd7797c every row of signoff/adc.toml passed at the three corners on
 the extracted op-amp and network (37 of 37), while its fault check missed
-cm_joint_inside_ota, which stays in signoff/pending (doc/failures.rst, entry 39).
+cm_joint_inside_ota, since two of its runs found no operating point in 30
+minutes. lf_loop now sets a finer gmin stepping, and `signoff sim signoff/adc.toml
+lf_loop --samples 0` on a patched copy ended all twelve runs and read -0.003 dB
+(doc/failures.rst, entry 39).
 
 | Row | Schematic network (5c83b1a) | Extracted network (fca7009) |
 |---|---|---|

@@ -259,6 +259,7 @@ The CPU time of the longest runs is recorded in the table below.
 | dc_quarter at tt, 22 samples, RTL logic, extracted op-amp | 871 s | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit 5c83b1a, trim search included, run beside the schematic's copy and a tone run; the same 22 codes |
 | dc_quarter at tt, 22 samples, RTL logic, schematic | 808 s | 600 s | the same command with `--schematic`, run at the same time; 526 s for the ngspice deck alone on a free core (tt deck of commit f0e9d51 with `.options klu` as in commit 19a6637) |
 | dc_quarter at tt, 22 samples, RTL logic, extracted op-amp and network | 1462 s, over its budget | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit fca7009, trim search included, run beside wake, the model and two shortened copies of the same deck (doc/failures.rst, entry 38) |
+| dc_quarter at tt, 22 samples, RTL logic, extracted op-amp and network | 1294 s, over its budget (971 s on the schematic) | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0 -j 1`, with and without `--schematic`, at commit 9ea60f2, run beside each other and up to four shortened copies, trim search of 45 s included; the same timepoints and iterations in both, 74% of the time in device loading (doc/failures.rst, entry 38) |
 | wake at tt, extracted op-amp and network | 942 s | none | user time of `signoff sim signoff/adc.toml wake model --corner tt --samples 0 -j 2` at commit fca7009, the model bench included |
 | power at tt, transistor copy of the logic | 894 s, over its budget | 600 s | ngspice's analysis time in the sign-off run of commit 5c83b1a, seven runs on 8 cores beside a tone run (657 s in the run of commit 19a6637 on the schematic) |
 | pd_current at ff_hot, transistor logic | 295 s | 300 s | ngspice's analysis time in the sign-off run of commit 5c83b1a (208 s in the run of commit 19a6637) |

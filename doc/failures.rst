@@ -827,4 +827,6 @@ stuck runs (faulty op-amp, extracted network) dynamic gmin stepping then
 completed and each run ended in 48 and 59 s. ``signoff sim signoff/adc.toml
 lf_loop --samples 0`` on the clean circuit gave the same twelve figures as
 before the change (PM 72.527 and 56.398 deg), and on a patched copy all
-twelve runs ended and read -0.003 to -0.002 dB, so the fault is caught.
+twelve runs ended and read -0.003 to -0.002 dB, so the fault is caught. In
+``.ci/run`` on a clean clone of commit ef27db0 the fault check of
+signoff/adc.toml caught all four planted faults in 449 s.

@@ -775,7 +775,10 @@ extraction lumped to ground at both ends it took 358 s (22% less), so the
 field, cost more than the dummies. Neither change is made: the dummies are
 drawn for matching, and the coupling capacitors are part of the extracted
 netlist that signoff simulates. A smaller layout with fewer shared met3
-lines is the open remedy, and the budget is still missed.
+lines is the open remedy, and the budget is still missed. The hang guards of
+``dc_quarter``, ``wake``, ``supply_ramp`` and ``power`` are now 60 minutes, of
+``pd_current`` 20 and of the model bench 30, well above their normal time; no
+row changed.
 
 A second look at commit 9ea60f2, with ngspice's ``rusage all`` after the
 transient, used four copies of the tt deck cut to 1.8 us (the release and six
@@ -787,19 +790,20 @@ with the schematic op-amp and network (8042 equations), 264 s with the
 extracted op-amp and the schematic network (8399), 334 s with both extracted
 (8913), 298 s with the extracted network's 3382 coupling capacitors between
 signal nets removed (a copy for the count only). Device loading is 74 to 75%
-of every copy and matrix factoring 8%. So the drawn network adds 26% (its
-coupling capacitors 11%, the dummies about 4%, the rest its extra nodes and
-split devices), the drawn op-amp 7%, and the rest is the whole circuit's
-1,400 MOSFETs loaded about 105,000 times in the full run: the schematic deck
-alone is over the budget. The full runs beside each other took 1294 s of CPU
+of every copy and matrix factoring 7 to 8%. So the drawn network adds 26%:
+its coupling capacitors 11% (the lumped copy of the first paragraph, run
+beside other jobs, read 22%), the dummies about 4% (first paragraph), and by
+difference the rest for its extra nodes and split devices. The drawn op-amp
+adds 7%. The rest is the whole circuit's 1,400 MOSFETs loaded at every
+iteration, about 105,000 iterations in the full run if the 31,500 of the copy
+scale with its 5.95 us (an estimate, not counted), so the schematic deck alone
+is over the budget. The full runs beside each other took 1294 s of CPU
 extracted and 971 s on the schematic (``signoff sim signoff/adc.toml
 dc_quarter --corner tt --samples 0``, with and without ``--schematic``, trim
-search of 45 s included). ``.options bypass=1`` cut the copy to 280 s but moved
-the op-amp's output swing at 1.8 us from 0.204 to 0.136 V, so it is not used.
-The budget stays missed and is listed in ``signoff/pending``. The hang guards
-of ``dc_quarter``, ``wake``, ``supply_ramp`` and ``power`` are now 60
-minutes, of ``pd_current`` 20 and of the model bench 30, well above their
-normal time; no row changed.
+search of 45 s included). ``.options bypass=1`` cut the extracted copy to
+280 s but moved the largest differential output of the op-amp over the copy
+(reached at its end, 1.8 us) from 0.204 to 0.136 V, so it is not used. The
+budget stays missed and is listed in ``signoff/pending``.
 
 39. Planted common-mode joint on the extracted network
 =======================================================

@@ -181,7 +181,8 @@ clone of commit bd7797c every row of signoff/adc.toml passed at the three corner
 the extracted op-amp and network (37 of 37), while its fault check missed
 cm_joint_inside_ota, since two of its runs found no operating point in 30
 minutes. lf_loop now sets a finer gmin stepping, and `signoff sim signoff/adc.toml
-lf_loop --samples 0` on a patched copy ended all twelve runs and read -0.003 dB
+lf_loop --samples 0` with the bench of commit 9ea60f2 on a patched copy ended
+all twelve runs and read -0.003 to -0.002 dB
 (doc/failures.rst, entry 39). `.ci/run` on a clean clone of commit ef27db0 then
 gave SIGNOFF PASS for all three configurations: 37 of 37 rows on the extracted
 op-amp and network, and 4 of 4 planted faults caught.
@@ -261,7 +262,7 @@ The CPU time of the longest runs is recorded in the table below.
 | dc_quarter at tt, 22 samples, RTL logic, extracted op-amp | 871 s | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit 5c83b1a, trim search included, run beside the schematic's copy and a tone run; the same 22 codes |
 | dc_quarter at tt, 22 samples, RTL logic, schematic | 808 s | 600 s | the same command with `--schematic`, run at the same time; 526 s for the ngspice deck alone on a free core (tt deck of commit f0e9d51 with `.options klu` as in commit 19a6637) |
 | dc_quarter at tt, 22 samples, RTL logic, extracted op-amp and network | 1462 s, over its budget | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit fca7009, trim search included, run beside wake, the model and two shortened copies of the same deck (doc/failures.rst, entry 38) |
-| dc_quarter at tt, 22 samples, RTL logic, extracted op-amp and network | 1294 s, over its budget (971 s on the schematic) | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0 -j 1`, with and without `--schematic`, at commit 9ea60f2, run beside each other and up to four shortened copies, trim search of 45 s included; the same timepoints and iterations in both, 74% of the time in device loading (doc/failures.rst, entry 38) |
+| dc_quarter at tt, 22 samples, RTL logic, extracted op-amp and network | 1294 s, over its budget (971 s on the schematic) | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0 -j 1`, with and without `--schematic`, at commit 9ea60f2, run beside each other and up to four shortened copies, trim search of 45 s included; 1.8 us copies of both decks with `rusage all` took the same timepoints and iterations, 74 to 75% of their time in device loading (doc/failures.rst, entry 38) |
 | wake at tt, extracted op-amp and network | 942 s | none | user time of `signoff sim signoff/adc.toml wake model --corner tt --samples 0 -j 2` at commit fca7009, the model bench included |
 | power at tt, transistor copy of the logic | 894 s, over its budget | 600 s | ngspice's analysis time in the sign-off run of commit 5c83b1a, seven runs on 8 cores beside a tone run (657 s in the run of commit 19a6637 on the schematic) |
 | pd_current at ff_hot, transistor logic | 295 s | 300 s | ngspice's analysis time in the sign-off run of commit 5c83b1a (208 s in the run of commit 19a6637) |

@@ -269,7 +269,7 @@ The CPU time of the longest runs is recorded in the table below.
 | Sign-off run of signoff/adc.toml | 50 min 50 s wall on 7 jobs | outside CI | commit 5c83b1a beside a tone run |
 | Layout script and Magic's extraction of the op-amp | 0.2 s and about 1 s | none | `make all` and `signoff run signoff/ota.toml` at commit 5c83b1a |
 | Layout script and Magic's extraction of the network | 15 to 17 s and about 8 s | none | `make all` and `signoff run signoff/lf_net.toml` at commit fca7009; the script redraws the left column at up to 40 heights until the met3 lines can be ordered |
-| Whole `.ci/run` on a clean clone, extracted network | 52 min 38 s wall on 8 cores, over the aim, passed | 30 min | commit ef27db0 with an empty HOME, nothing else running: 262 tests passed; signoff/adc.toml SIGNOFF PASS with its spec check 37 of 37 rows in 2588 s on the extracted op-amp and network and its fault check 4 of 4 in 449 s; signoff/lf_net.toml and signoff/ota.toml SIGNOFF PASS |
+| Whole `.ci/run` on a clean clone, extracted network | 52 min 38 s wall on 8 cores, over the aim, passed | 30 min | commit ef27db0 with an empty HOME, nothing else running: 262 tests passed; signoff/adc.toml SIGNOFF PASS with its spec check 37 of 37 rows in 2588 s on the extracted op-amp and network and its fault check 4 of 4 in 449 s; signoff/lf_net.toml and signoff/ota.toml SIGNOFF PASS; commit 81890c3 (documents only since ef27db0) passed the same way in 56 min 13 s, spec check 2592 s, fault check 641 s |
 | Whole `.ci/run` on a clean clone, extracted network | 83 min 38 s wall on 8 cores, over the aim, and failed | 30 min | commit bd7797c with an empty HOME: the spec check of signoff/adc.toml passed 37 of 37 rows in 2632 s, signoff/lf_net.toml and signoff/ota.toml gave SIGNOFF PASS, and the fault check of signoff/adc.toml took 2249 s and failed on cm_joint_inside_ota (doc/failures.rst, entry 39) |
 | Whole `.ci/run` on a clean clone | 46 min 43 s wall on 8 cores, over the aim | 30 min | commit 38977a7 with the extracted op-amp, beside a tone run; `power` at tt took 1083 s of analysis time and `dc_quarter` 18 to 19 min of wall time at each corner there (doc/failures.rst, entry 35); 25 min 38 s for commit 19a6637 on the schematic |
 | `make crossings`, seven benches at five crossings | 27 min 0 s wall on 6 jobs | outside CI | commit 8a9b87c |

@@ -38,9 +38,14 @@ XB6   OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160
 * regular-Vt pair at the core's density (0.25 uA/um) so gm1 follows the bias
 XM1   S1P  INP TAIL VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.2 ps=129.2
 XM2   S1N  INN TAIL VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=129.2 ps=129.2
-* loads take their gate from the CMFB diode XC3, ratio 2
-XM3   S1P  VBC VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=129.2 ps=129.2
-XM4   S1N  VBC VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=129.2 ps=129.2
+* Each load is split. The fixed half mirrors XB4 (8 uA), and only the other
+* half takes its gate from the CMFB diode XC3 (ratio 1). That halves the CM
+* loop's gain and the gate load on VBC, so the CM crossover falls to about
+* 9 MHz, below the output pole that the network's capacitors set for CM.
+XM3   S1P  VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM4   S1N  VBC VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM7   S1P  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM8   S1N  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---------------------------------------------------------------------------
 * Second stage and compensation

@@ -31,8 +31,10 @@ OTA_DEVICES = [
     ("XB6",     "sky130_fd_pr__pfet_01v8",          "OUTN VBP VDD VDD",         80,    0.5,    "source/10"),
     ("XM1",     "sky130_fd_pr__nfet_01v8",          "S1P INP TAIL VSS",         64,    1,      "pair/4"),
     ("XM2",     "sky130_fd_pr__nfet_01v8",          "S1N INN TAIL VSS",         64,    1,      "pair/4"),
-    ("XM3",     "sky130_fd_pr__pfet_01v8",          "S1P VBC VDD VDD",          64,    0.5,    "load/4"),
-    ("XM4",     "sky130_fd_pr__pfet_01v8",          "S1N VBC VDD VDD",          64,    0.5,    "load/4"),
+    ("XM3",     "sky130_fd_pr__pfet_01v8",          "S1P VBC VDD VDD",          32,    0.5,    "load/2"),
+    ("XM4",     "sky130_fd_pr__pfet_01v8",          "S1N VBC VDD VDD",          32,    0.5,    "load/2"),
+    ("XM7",     "sky130_fd_pr__pfet_01v8",          "S1P VBP VDD VDD",          16,    0.5,    "source/2"),
+    ("XM8",     "sky130_fd_pr__pfet_01v8",          "S1N VBP VDD VDD",          16,    0.5,    "source/2"),
     ("XM5",     "sky130_fd_pr__nfet_01v8",          "OUTP S1P VSS VSS",         48,    0.5,    "second/4"),
     ("XM6",     "sky130_fd_pr__nfet_01v8",          "OUTN S1N VSS VSS",         48,    0.5,    "second/4"),
     ("XCC1",    "sky130_fd_pr__cap_mim_m3_1",       "S1P ZP",                   23.5,  23.5,   "mim/0"),
@@ -57,7 +59,7 @@ OTA_ROWS = [
     ("pair",    "p",  "TAIL",      "XM2",       True,           "d XM1:1 XM2:2 XM1:2 XM2:2 XM1:1 d"),
     ("cmfb",    "p",  "TLC",       "",          False,          "d XC1 XC2 d"),
     ("load",    "n",  "VDD",       "",          False,          "d XM3 XC3 XM4 d"),
-    ("source",  "n",  "VDD",       "",          False,          "d XB5 XB4 XB6 d | XPD1 | XPD2"),
+    ("source",  "n",  "VDD",       "",          False,          "d XB5 XM7 XB4 XM8 XB6 d | XPD1 | XPD2"),
 ]
 
 # Passives and the kit cell, stacked from the bottom up above the rows and

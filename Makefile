@@ -87,13 +87,17 @@ crossings: all $(SETUP)
 
 # Transistor-level tone run at one corner, outside CI (about 5 CPU hours for
 # 512 samples): make tone CORNER=ss_cold SAMPLES=256 FREQ=46875 TRACE=NAME
+# The run builds the RTL image and the drawn cells' GDS in its copy of the tree.
+# CHECK=1 stops once ngspice has solved the whole deck's operating point on the
+# extracted cells (about 20 CPU seconds).
 CORNER  ?= tt
 SAMPLES ?= 512
 FREQ    ?= 39062.5
 TRACE   ?=
+CHECK   ?=
 tone: all $(SETUP)
 	$(PYTHON) scripts/tone_run.py --corner $(CORNER) --samples $(SAMPLES) --freq $(FREQ) \
-	    $(if $(TRACE),--trace $(TRACE))
+	    $(if $(TRACE),--trace $(TRACE)) $(if $(CHECK),--check)
 
 # Model run of a 0.5% linear gradient over the DAC array in both placements,
 # about 20 CPU seconds. BLAS is held to one thread, since its idle threads

@@ -2,6 +2,7 @@
 # test_tone.py  spectrum of the tone runs, their decks and trace patches
 # ----------------------------------------------------------------------------
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -247,3 +248,110 @@ def test_a_patch_without_files_fails(tmp_path):
     (tmp_path / "empty.patch").write_text("# Trace change with no diff\n")
     with pytest.raises(tone_run.RunError, match="names no file"):
         tone_run.apply_patch(tmp_path, tmp_path / "empty.patch")
+
+
+# ----------------------------------------------------------------------------
+# drawn cells in the copy
+# ----------------------------------------------------------------------------
+def test_the_copy_builds_the_layouts_that_the_bench_extracts():
+    assert tone_run.drawn_layouts(ROOT) == {"ota": "build/gds/ota.gds",
+                                            "lf_net": "build/gds/lf_net.gds"}
+
+
+def test_a_library_layout_pattern_covers_the_cells_without_their_own(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "base.toml").write_text(
+        '[library]\nlayout = "gds/{cell}.gds"\n[[cell]]\nname = "b"\nlayout = ""\n'
+        '[[cell]]\nname = "c"\nlayout = "c.mag"\n')
+    (tmp_path / "benches" / "tone.toml").write_text(
+        'include = "base.toml"\n[[bench]]\nname = "tone"\ncell = ["a", "b", "c"]\n')
+    assert tone_run.drawn_layouts(tmp_path) == {"a": "gds/a.gds", "c": "c.mag"}
+
+
+def test_the_check_deck_finds_the_operating_point_in_place_of_the_run():
+    text = tone_bench.check_deck((ROOT / "benches" / "tone.sp").read_text())
+    control = text[text.index(".control"):]
+    assert "\nop\n" in control and "print all" in control
+    assert "\nrun\n" not in control and "wrdata" not in control
+    assert ".tran" in text and ".options klu" in text
+
+
+@pytest.fixture(scope="module")
+def project_copy(tmp_path_factory):
+    """A git work tree holding the project's files, without build/, for tone_run to copy.
+
+    Its benches/trace/ also holds the deliberate test bug gds_bug.patch, so
+    that --trace gds_bug applies it to tone_run's own copy.
+    """
+    root = tmp_path_factory.mktemp("project")
+    subprocess.run(["git", "init", "-q", str(root)], check=True)
+    for name in tone_run.tree_files(ROOT):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, root / name)
+    shutil.copy2(CASES / "gds_bug.patch", root / "benches" / "trace" / "gds_bug.patch")
+    assert not (root / "build").exists()
+    return root
+
+
+def run_tone(root, *args):
+    return subprocess.run([sys.executable, str(root / "scripts" / "tone_run.py"), *args],
+                          capture_output=True, text=True, timeout=600)
+
+
+def extracted_only_nets(extracted, schematic):
+    """Net names of the Magic netlist that the schematic does not have."""
+    def nets(path):
+        words = set()
+        for line in path.read_text().lower().splitlines():
+            if line[:1] in "xrcm" and not line.startswith(".") and len(line.split()) > 2:
+                words.update(line.split()[1:-1])
+        return words
+    return {net for net in nets(extracted) - nets(schematic) if re.fullmatch(r"[a-z]\w*", net)}
+
+
+def test_a_checked_copy_simulates_magics_netlists_of_the_drawn_cells(project_copy):
+    # The whole path of make tone up to ngspice: the copy builds its RTL image
+    # and both GDS files, signoff extracts them with Magic, and ngspice reads
+    # the whole-circuit deck on those netlists and solves its operating point.
+    result = run_tone(project_copy, "--corner", "tt", "--samples", "256", "--freq", "46875",
+                      "--check")
+    assert result.returncode == 0, result.stderr
+    assert "drawn cells built and extracted in the copy: ota lf_net" in result.stdout
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert int(figures["deck_nodes"]) > 1000
+
+    folder = project_copy / "build" / "tone" / "tt_256_check"
+    tree, sim = folder / "tree", folder / "sim"
+    assert not (project_copy / "build" / "gds").exists()
+    for cell in ("ota", "lf_net"):
+        assert (tree / "build" / "gds" / f"{cell}.gds").stat().st_size > 0
+        assert (sim / "cells" / cell / "extract.log").is_file()
+        assert (sim / "netlists" / f"{cell}.spice").read_text().startswith(
+            f"* {cell}, extracted by Magic")
+
+    run = sim / "spec" / "tone" / "tt"
+    cells = (run / "cells.spice").read_text()
+    deck = (run / "tone_check.sp").read_text()
+    log = (run / "tone_check.log").read_text().lower()
+    assert f'.include {run / "cells.spice"}' in deck
+    assert ".param n_live = 256" in deck
+    assert "circuit: tone: whole modulator" in log and "check_op_done" in log
+    solved = set(re.findall(r"(?m)^(\S+) = ", log))
+    core = (tree / "analog" / "adc_core.spice").read_text().lower()
+    for cell in ("ota", "lf_net"):
+        assert (sim / "netlists" / f"{cell}.spice").read_text() in cells
+        instance = re.search(rf"(?m)^(x\w+)\s[^\n]*(?:\n\+[^\n]*)*\s{cell}\s*$", core).group(1)
+        own = extracted_only_nets(sim / "netlists" / f"{cell}.spice",
+                                  tree / "analog" / f"{cell}.spice")
+        assert own, cell
+        assert any(f"xcore.{instance}.{net}" in solved for net in own), cell
+
+
+def test_a_copy_whose_layout_does_not_build_stops_before_signoff(project_copy):
+    result = run_tone(project_copy, "--corner", "tt", "--trace", "gds_bug")
+    assert result.returncode == 1
+    assert "the drawn cell ota does not build in the copy (make build/gds/ota.gds" in result.stderr
+    assert "lf_core: row pair: unknown device XBUG" in result.stderr
+    folder = project_copy / "build" / "tone" / "tt_512_gds_bug"
+    assert not (folder / "signoff.log").exists() and not (folder / "sim").exists()
+    assert not (folder / "tree" / "build" / "gds" / "lf_net.gds").exists()

@@ -286,7 +286,10 @@ Two commands do all set-up and runs on a fresh machine with the tools named belo
 Longer runs outside CI: `make crossings` (block benches at five crossings of the
 ranges) and `make tone CORNER=tt SAMPLES=512` (the whole circuit with a -6 dBFS
 tone, one ngspice thread; TRACE=NAME applies benches/trace/NAME.patch to a copy
-of the tree). `make gradient` runs the model with a planted 0.5% gradient over
+of the tree). The tone run builds the drawn op-amp's and network's GDS in its
+copy, where signoff extracts them with Magic and simulates those netlists, and
+CHECK=1 stops once ngspice has solved the whole deck's operating point on them.
+`make gradient` runs the model with a planted 0.5% gradient over
 the DAC array in both placements in about 20 s.
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow

@@ -58,12 +58,15 @@ The input pair is an ABBA common centroid with end dummies inside a substrate ri
 the loads, second stage and bias mirrors lie in rows on one centre line, each 400
 kohm CM sense leg is eight 50 um segments, and the Miller and sense-bypass
 capacitors are MIM units in a column beside the rows. The PD inverter is the kit's
-standard cell. The cell measures 78.05 x 143.79 um (11,223 um2) and passes KLayout's
+standard cell. Each first-stage load is split into a fixed half on VBP (XM7, XM8,
+in the source row beside the bias diode XB4) and a half on the CMFB diode's VBC
+(XM3, XM4), which sets the common-mode crossover near 9 MHz (doc/failures.rst,
+entry 40). The cell measures 81.81 x 144.99 um (11,862 um2) and passes KLayout's
 and Magic's DRC and LVS in `signoff run signoff/ota.toml`, whose row holds the
-op-amp's open-loop gain with 2 pF loads at 50 dB or more (72.0 dB extracted at
-ff_hot, the worst corner, against 71.8 dB on the schematic). Magic's extraction adds
-517 fF of wiring capacitance, of which VBC carries 36 fF, S1P and S1N 55 and 47 fF,
-and OUTP and OUTN 50 and 53 fF. The picture below is made from the GDS by
+op-amp's open-loop gain with 2 pF loads at 50 dB or more (72.15 dB extracted at
+ff_hot, the worst corner, in that run at commit 7420590). Magic's extraction adds
+543 fF of wiring capacitance, of which VBC carries 31 fF, VBP 46 fF, S1P and S1N 62
+and 53 fF, and OUTP and OUTN 51 and 56 fF. The picture below is made from the GDS by
 scripts/render_gds.py with the kit's layer properties. `make all` takes 0.2 s for
 the script, and Magic's extraction of the cell about 1 s.
 

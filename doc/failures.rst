@@ -834,3 +834,47 @@ before the change (PM 72.527 and 56.398 deg), and on a patched copy all
 twelve runs ended and read -0.003 to -0.002 dB, so the fault is caught. In
 ``.ci/run`` on a clean clone of commit ef27db0 the fault check of
 signoff/adc.toml caught all four planted faults in 449 s.
+
+40. Common-mode margin of the op-amp at its trimmed code
+=========================================================
+
+The stability bench tied the trim pins to code 8 at every corner, while
+ff_hot trims to code 14, and it placed the blocks without adc_core's wire
+loads. A plain ngspice copy of the sign-off's lf_loop deck at ff, -20 C and
+1.98 V on the extracted op-amp and network of commit 42296a5 read a
+common-mode margin of 56.40 deg at code 8 as built and 54.47 deg at code 15
+with adc_core's loads (25 fF on each output) and 150 fF more on each output
+for the quantizer's drawing, against the row's 55 deg and the 58 deg that
+the reserve needs. The differential margin read 70.66 deg there.
+
+Cause: the CM loop closed at 16.8 MHz through the CMFB diode XC3 and all
+128 um of first-stage load gates on VBC. For CM the outputs see the
+network's integrating capacitors to virtual grounds whose CM the op-amp does
+not hold, so the second stage's CM pole lies far below its DM pole, and the
+VBC pole added its own lag near the crossover.
+
+Fix: each first-stage load is split into a fixed half (XM7, XM8, w=16 um,
+mirrored 2:1 from the second stage's bias diode XB4, 8 uA) and a
+CMFB-controlled half (XM3, XM4, w=32 um on VBC, 1:1 with XC3). The CM loop
+gain halves and VBC carries 96 um of gate in place of 160 um, so the CM
+crossover falls to 9.0 MHz. The fixed halves sit in the source row beside
+XB4 in layout/lf_core.py; the cell grows from 78.05 x 143.79 um to 81.81 x
+144.99 um and passes DRC, LVS and its gain row in ``signoff run
+signoff/ota.toml`` (72.15 dB at the worst corner, 72.04 dB before). The same
+copy of the deck on the extracted op-amp of commit 7420590 reads 68.03 deg
+CM and 71.49 deg DM at code 15 with adc_core's loads of that commit, and
+67.40 and 70.49 deg with the 150 fF reserve; ``signoff sim signoff/adc.toml
+lf_loop --corner ff_hot --at temp=-20 --at vdd=1.98`` with the bench of that
+commit (code 8) reads 68.70 and 74.37 deg. The op-amp's supply current is unchanged (122.7 uA at that
+point), and the CM loop gain at 1 Hz falls from 79.0 to 73.1 dB.
+
+The cost was read from runs of commits 42296a5 and 7420590 made side by
+side. ``signoff sim signoff/adc.toml wake --corner ss_cold,ff_hot`` gives
+the same wake-up times (1.2335 and 1.1241 us, trim codes 1 and 14); the
+biases settle 18 ns later at ss_cold (0.882 us) and 165 ns earlier at ff_hot
+(0.394 us). ``signoff sim signoff/adc.toml model --corner
+tt,ss_cold,ff_hot`` reads the .noise estimate 1.4 to 1.7% higher (2.103e-5
+against 2.073e-5 V rms at tt), since the fixed halves add their own drain
+noise, and the model's SNDR 67.01, 67.04 and 66.15 dB against 67.10, 67.46
+and 65.95 dB, changes inside the 0.4 dB spread over tone phases (review
+finding 22), so not resolved.

@@ -17,7 +17,7 @@ OTA_GDS   := $(BUILD)/gds/ota.gds
 NET_GDS   := $(BUILD)/gds/lf_net.gds
 SETUP     := $(BUILD)/.setup
 
-.PHONY: all setup tools test convert signoff check crossings tone gradient clean
+.PHONY: all setup tools test convert signoff check crossings tone gradient clean cpu-compare
 
 all: $(VVP) $(LOGIC_NET) $(OTA_GDS) $(NET_GDS)
 
@@ -103,3 +103,13 @@ gradient: $(SETUP)
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# CPU comparison of two commits, side by side
+# ----------------------------------------------------------------------------
+CPU_OLD ?= 42296a5
+CPU_NEW ?= HEAD
+CPU_JOBS ?= 8
+
+cpu-compare: $(SETUP)
+	$(PYTHON) scripts/cpu_compare.py $(CPU_OLD) $(CPU_NEW) --jobs $(CPU_JOBS)

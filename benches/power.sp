@@ -136,7 +136,10 @@ clcopy_strobe  cstrobe   0  12.3f
 * KLU solves the large matrix of the two logic views faster than the
 * default solver. This bench runs no .noise, which KLU would break.
 .options klu
-.tran 0.5n {t_stop}
+
+* The step is capped at 2 ns, not at the 0.5 ns print step, as in the
+* whole-circuit decks. The edges set the step through most of a sample.
+.tran 0.5n {t_stop} 0 2n
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -150,7 +153,7 @@ save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vddl) i(vrp) i(vrn)
 + v(bias_ok) v(rst_int) v(crst_int) v(strobe)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(cdout0) v(cdout1) v(cdout2) v(cdout3)
 run
-rusage time
+rusage all
 
 * Window of two samples
 let t_end = time[length(time) - 1]

@@ -22,12 +22,17 @@ vpd     pd      0       0
 * KLU solves the whole circuit's matrix faster than the default solver.
 * This bench runs no .noise, which KLU would break.
 .options klu
-.tran 0.5n {t_stop}
+
+* The step is capped at 2 ns, not at the 0.5 ns print step. The clock and
+* logic edges set the step through most of a sample, so the codes and the
+* swing stay put and a quarter of the time points go.
+.tran 0.5n {t_stop} 0 2n
 
 .control
 set num_threads=1
 save v(vdd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
 run
+rusage all
 wrdata waves.txt v(vdd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
 .endc
 .end

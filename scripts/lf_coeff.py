@@ -14,6 +14,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -204,13 +205,24 @@ def header_at(text, temp, vdd):
     return text
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime, usage.ru_stime
+
+
+def cpu_line(before, after):
+    user, system = after[0] - before[0], after[1] - before[1]
+    return f"ngspice cpu: {user + system:.2f} s (user {user:.2f} s, system {system:.2f} s)"
+
+
 def run_ngspice(deck, log):
+    before = child_cpu()
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice not found") from None
     output = result.stdout + result.stderr
-    pathlib.Path(log).write_text(output)
+    pathlib.Path(log).write_text(output + "\n" + cpu_line(before, child_cpu()) + "\n")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
     for line in output.splitlines():
@@ -374,33 +386,99 @@ def fitted(path, label):
     return k1, k2, c1, c2, residual
 
 
-def trim_table(header, cells, directory):
-    """k1 of every trim code at 27 C and 1.8 V, as (code, k1) pairs."""
-    # Every code goes into one deck. Parsing costs about 3 s and each code's
-    # operating point and sweep about 0.5 s, so a bisection over separate
-    # decks would take longer.
+def trim_deck(header, cells, directory, codes, name, operating_point=True):
+    """k1 of the given trim codes at 27 C and 1.8 V, from one deck, as (code, k1) pairs."""
     trim_header = directory / "header_trim.spice"
     trim_header.write_text(header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
-    lines = operating_point_lines()
-    for code in range(TRIM_CODES):
+    lines = operating_point_lines() if operating_point else []
+    for code in codes:
         lines += trim_lines(code, TRIM_VDD) + dac_lines(f"trim{code:02d}", directory)
-    deck = directory / "lf_coeff_trim.sp"
+    deck = directory / f"{name}.sp"
     deck.write_text(netlist(trim_header, cells) + control_block(lines))
-    log = directory / "lf_coeff_trim.log"
+    log = directory / f"{name}.log"
     run_ngspice(deck, log)
-    check_operating_point(read_operating_point(log), TRIM_VDD)
+    if operating_point:
+        check_operating_point(read_operating_point(log), TRIM_VDD)
     trim = []
-    for code in range(TRIM_CODES):
+    for code in codes:
         k1, k2, _, _, residual = fitted(directory / f"trim{code:02d}.txt", f"trim code {code}")
         trim.append((code, k1))
         print(f"  code {code:2d}  k1 {k1:.4f}  k2 {k2:.4f}  residual {residual:.4f}", file=sys.stderr)
     return trim
 
 
+def trim_table(header, cells, directory):
+    """k1 of every trim code at 27 C and 1.8 V, as (code, k1) pairs."""
+    # Every code goes into one deck. Parsing costs about 3 s and each code's
+    # operating point and sweep about 0.5 s, so a bisection over separate
+    # decks would take longer.
+    return trim_deck(header, cells, directory, range(TRIM_CODES), "lf_coeff_trim")
+
+
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+COARSE_CODES = (0, 5, 10, 15)
+
+
+def falling(results):
+    """The (code, k1) pairs sorted by code, or None where k1 does not fall strictly with the code."""
+    pairs = sorted((int(code), float(k1)) for code, k1 in results)
+    if any(later >= earlier for (_, earlier), (_, later) in zip(pairs, pairs[1:])):
+        return None
+    return pairs
+
+
+def predicted_code(results, target=K1_TARGET):
+    """Code at which k1 meets the target, interpolated in log k1 between measured codes."""
+    pairs = falling(results)
+    if pairs is None or len(pairs) < 2:
+        raise BenchError("k1 does not fall with the trim code")
+    if target >= pairs[0][1]:
+        return float(pairs[0][0])
+    for (code0, k0), (code1, k1) in zip(pairs, pairs[1:]):
+        if k0 >= target >= k1:
+            return code0 + (code1 - code0) * math.log(k0 / target) / math.log(k0 / k1)
+    return float(pairs[-1][0])
+
+
+def window_codes(results, target=K1_TARGET):
+    """Codes next to the predicted one that are not yet measured."""
+    centre = int(round(predicted_code(results, target)))
+    measured = {int(code) for code, _ in results}
+    return [code for code in (centre - 1, centre, centre + 1)
+            if 0 <= code < TRIM_CODES and code not in measured]
+
+
+def search_settled(results, target=K1_TARGET):
+    """The picked code, where k1 falls over every measured code and both its neighbours are measured."""
+    if falling(results) is None:
+        return None
+    code = pick_trim_code(results, target)
+    measured = {int(done) for done, _ in results}
+    if any(0 <= other < TRIM_CODES and other not in measured for other in (code - 1, code + 1)):
+        return None
+    return code
+
+
 def trim_search(header, cells, directory):
-    """Trim code chosen at 27 C and 1.8 V, and its k1."""
-    trim = trim_table(header, cells, directory)
-    code = pick_trim_code(trim)
+    """Trim code chosen at 27 C and 1.8 V, and its k1.
+
+    k1 falls with the code, since each unit adds capacitance, so four coarse
+    codes place the target and a second deck measures the codes around it.
+    Where k1 does not fall over the measured codes, or the pick's neighbours
+    are not both measured, every other code is measured too.
+    """
+    trim = trim_deck(header, cells, directory, COARSE_CODES, "trim_coarse")
+    if falling(trim) is not None:
+        window = window_codes(trim)
+        if window:
+            trim += trim_deck(header, cells, directory, window, "trim_fine", operating_point=False)
+    code = search_settled(trim)
+    if code is None:
+        rest = [code for code in range(TRIM_CODES) if code not in dict(trim)]
+        trim += trim_deck(header, cells, directory, rest, "trim_rest", operating_point=False)
+        code = pick_trim_code(trim)
     return code, dict(trim)[code]
 
 

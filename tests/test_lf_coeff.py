@@ -2,6 +2,7 @@
 # test_lf_coeff.py  known answers for the loop filter trim and fit
 # ----------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 import types
@@ -272,7 +273,9 @@ def test_failed_simulation_raises(tmp_path, monkeypatch, code, output):
     monkeypatch.setattr(lc.subprocess, "run", fake_run)
     with pytest.raises(lc.BenchError):
         lc.run_ngspice(tmp_path / "deck.sp", tmp_path / "deck.log")
-    assert (tmp_path / "deck.log").read_text() == output
+    text = (tmp_path / "deck.log").read_text()
+    assert text.startswith(output)
+    assert re.search(r"\nngspice cpu: \d+\.\d\d s \(user \S+ s, system \S+ s\)\n$", text)
 
 
 def run_script(tmp_path, **environment):
@@ -298,3 +301,63 @@ def test_script_with_missing_header_exits_non_zero(tmp_path):
     assert result.returncode != 0
     assert "missing file" in result.stderr
     assert "k1 =" not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Trim search over a part of the bank
+# ----------------------------------------------------------------------------
+def table_tt():
+    """(code, k1) of every code, from a trim sweep of the extracted network at tt."""
+    with open(os.path.join(HERE, "cases", "lf_coeff_trim_tt.txt")) as handle:
+        rows = handle.read().split("\n")
+    return [(int(row.split()[1]), float(row.split()[3])) for row in rows if row.strip()]
+
+
+def search_on(table, monkeypatch, tmp_path):
+    asked = []
+
+    def fake_deck(header, cells, directory, codes, name, operating_point=True):
+        codes = list(codes)
+        asked.append(codes)
+        return [(code, dict(table)[code]) for code in codes]
+
+    monkeypatch.setattr(lc, "trim_deck", fake_deck)
+    return lc.trim_search(tmp_path / "h", tmp_path / "c", tmp_path), asked
+
+
+def test_search_known_answer_at_tt(monkeypatch, tmp_path):
+    (code, k1), asked = search_on(table_tt(), monkeypatch, tmp_path)
+    assert (code, k1) == (7, 0.9922)
+    assert asked == [[0, 5, 10, 15], [6, 7, 8]]
+
+
+@pytest.mark.parametrize("scale", [0.52, 0.62, 0.70, 0.80, 0.93, 1.0, 1.07, 1.2, 1.4, 1.55, 1.75, 1.8, 2.2])
+def test_search_equals_full_table(monkeypatch, tmp_path, scale):
+    table = [(code, k1 * scale) for code, k1 in table_tt()]
+    (code, k1), asked = search_on(table, monkeypatch, tmp_path)
+    assert code == lc.pick_trim_code(table)
+    assert sum(len(codes) for codes in asked) <= 7
+
+
+def test_search_falls_back_where_k1_rises(monkeypatch, tmp_path):
+    table = dict(table_tt())
+    table[8] = 1.2
+    table = sorted(table.items())
+    (code, _), asked = search_on(table, monkeypatch, tmp_path)
+    assert code == lc.pick_trim_code(table) == 7
+    assert sorted(sum(asked, [])) == list(range(16))
+
+
+def test_prediction_is_log_linear():
+    assert lc.predicted_code([(0, 2.0), (10, 0.5)], target=1.0) == pytest.approx(5.0)
+    assert lc.predicted_code([(0, 2.0), (10, 0.5)], target=3.0) == 0
+    assert lc.predicted_code([(0, 2.0), (10, 0.5)], target=0.1) == 10
+    with pytest.raises(lc.BenchError):
+        lc.predicted_code([(0, 0.5), (10, 2.0)], target=1.0)
+
+
+def test_settled_needs_both_neighbours():
+    assert lc.search_settled([(5, 1.2), (6, 1.0), (7, 0.9)], target=1.0) == 6
+    assert lc.search_settled([(5, 1.2), (6, 1.0)], target=1.0) is None
+    assert lc.search_settled([(0, 1.0), (1, 0.9)], target=1.0) == 0
+    assert lc.search_settled([(5, 1.2), (6, 1.0), (7, 1.1)], target=1.0) is None

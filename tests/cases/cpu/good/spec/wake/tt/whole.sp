@@ -1,0 +1,2 @@
+wake: stand-in deck
+.end

@@ -1,0 +1,2 @@
+lf_coeff: stand-in deck
+.end

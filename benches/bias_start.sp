@@ -127,5 +127,6 @@ if ok_after gt v_mid
   let wake_ok_us = (t_wake-t_pd_off)*1e6
   echo "pd_release_us = $&wake_ok_us"
 end
+rusage time
 .endc
 .end

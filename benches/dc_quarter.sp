@@ -5,7 +5,8 @@ dc_quarter: whole modulator at +FS/4 from power-down release, RTL logic
 
 .param tclk      = 15.625n
 .param t_release = 0.3u
-* The run ends 129 ns after STROBE of sample 21, the last that the figures read.
+* The run ends 129 ns after STROBE of sample 21 falls, the last sample that
+* the figures read. Sample 22 was run and never read.
 .param t_stop    = {t_release + 21*250n + 50n}
 .param vcm_in    = {(vrefp + vrefn)/2}
 .param u_in      = {(vrefp - vrefn)/4}
@@ -23,11 +24,7 @@ rpd     pd_s    pd      50
 * KLU solves the whole circuit's matrix faster than the default solver.
 * This bench runs no .noise, which KLU would break.
 .options klu
-
-* The step is capped at 2 ns, not at the 0.5 ns print step. The clock and
-* logic edges set the step through most of a sample, so the codes and the
-* swing stay put and a quarter of the time points go.
-.tran 0.5n {t_stop} 0 2n
+.tran 0.5n {t_stop}
 
 .control
 set num_threads=1

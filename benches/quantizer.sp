@@ -132,5 +132,6 @@ repeat 10
   let n = n + 1
 end
 echo "code_errors = $&errors"
+rusage time
 .endc
 .end

@@ -105,5 +105,6 @@ let settle_worst = max(abs(settle0), max(abs(settle1), abs(settle2)))
 echo "array_gain = $&g0"
 echo "sample_error_pct = $&sample_worst"
 echo "edge1_error_pct = $&settle_worst"
+rusage time
 .endc
 .end

@@ -121,5 +121,6 @@ save $nodes
 
 tran 0.05n 1500n
 wrdata stress.txt $nodes
+rusage time
 .endc
 .end

@@ -90,5 +90,6 @@ let rdacn_max = vecmax(rdacn)
 let rdacp_max = vecmax(rdacp)
 echo "ron_dac_vrefn_max_ohm = $&rdacn_max"
 echo "ron_dac_vrefp_max_ohm = $&rdacp_max"
+rusage time
 .endc
 .end

@@ -22,11 +22,7 @@ rpd     pd_s    pd      50
 * KLU solves the whole circuit's matrix faster than the default solver.
 * This bench runs no .noise, which KLU would break.
 .options klu
-
-* The step is capped at 2 ns, not at the 0.5 ns print step. The clock and
-* logic edges set the step through most of a sample, so the codes and the
-* swing stay put and a quarter of the time points go.
-.tran 0.5n {t_stop} 0 2n
+.tran 0.5n {t_stop}
 
 .control
 set num_threads=1

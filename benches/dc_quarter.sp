@@ -5,9 +5,9 @@ dc_quarter: whole modulator at +FS/4 from power-down release, RTL logic
 
 .param tclk      = 15.625n
 .param t_release = 0.3u
-* The run ends 129 ns after STROBE of sample 21 falls, the last sample that
-* the figures read. Sample 22 was run and never read.
-.param t_stop    = {t_release + 21*250n + 50n}
+* Sample 21 is the last that the figures read. Its STROBE falls 5.55 us into
+* the run at ss_cold, where BIAS_OK comes last, 150 ns before the end.
+.param t_stop    = {t_release + 21*250n + 150n}
 .param vcm_in    = {(vrefp + vrefn)/2}
 .param u_in      = {(vrefp - vrefn)/4}
 .param u_amp     = 0

@@ -5,7 +5,9 @@ supply_ramp: whole modulator from a supply ramp with PD low, RTL logic
 
 .param tclk      = 15.625n
 .param t_ramp    = 1u
-.param t_stop    = {t_ramp + 13*250n}
+* The twelfth code after BIAS_OK is strobed 2.80 us after it, 3.85 us into
+* the run at ss_cold, where BIAS_OK comes last, 250 ns before the end.
+.param t_stop    = {t_ramp + 12*250n + 100n}
 .param vcm_in    = {(vrefp + vrefn)/2}
 .param u_in      = 0
 .param u_amp     = 0

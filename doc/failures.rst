@@ -834,3 +834,48 @@ before the change (PM 72.527 and 56.398 deg), and on a patched copy all
 twelve runs ended and read -0.003 to -0.002 dB, so the fault is caught. In
 ``.ci/run`` on a clean clone of commit ef27db0 the fault check of
 signoff/adc.toml caught all four planted faults in 449 s.
+
+40. Sign-off CPU time
+=====================
+
+The clean-clone run of commit 42296a5 took about 197 CPU minutes over its
+single-thread runs, against an aim of at most three quarters of that. Every
+change below was checked against 42296a5 with ``signoff sim signoff/adc.toml
+BENCH --corner C --samples 0 -j 1`` in clean copies of both commits, the two
+runs of a pair made at the same time on a machine shared with other runs. Only
+ratios of such pairs are quoted, because one deck's CPU time moved by up to
+40% with the load.
+
+Profile. A 1.8 us copy of the tt deck of ``dc_quarter`` (extracted op-amp and
+network, commit 42296a5) with ngspice's ``rusage all`` took 8,447 accepted and
+1,015 rejected time points in 31,516 iterations. 34% of its steps were at the
+0.5 ns cap and 51% of its time points lay within 1 ns of a clock edge, where
+the 0.2 ns clock ramps and the 0.15 ns logic edges restart the step. The trim
+search of the whole-circuit benches took 50 s of its 54 s in 17 operating
+points, 15 of them by dynamic gmin stepping (5,213 iterations), and 2 s in its
+AC sweeps.
+
+The changes that were taken are listed in the following table.
+
+=============================  ======================================================  ============================
+Change                         Reason                                                  Check
+=============================  ======================================================  ============================
+dc_quarter ends after          the figures read samples 1 to 21; the deck ran 22        codes 1 to 21 are the same
+sample 21                      samples and 0.23 us more; t_stop = t_release +           at every corner by
+                               21*250n + 50n ends 129 ns after STROBE of sample 21      construction, table 40.1
+                               falls
+trim search from four          k1 falls with the code (each unit adds capacitance),    same trim code at tt,
+coarse codes                   so codes 0, 5, 10 and 15 place the target and a         ss_cold and ff_hot, tests
+                               second deck measures the codes next to it, 7 or 6       in tests/test_lf_coeff.py
+                               operating points in place of 17; where k1 does not
+                               fall over the measured codes, or the pick's
+                               neighbours are not both measured, every code is
+                               measured
+supply_ramp and power step     @@
+capped at 2 ns
+CPU lines in the logs          lf_coeff.run_ngspice ends each deck's log with the       tests/test_cpu_sum.py
+                               child's CPU time, and the plain decks print rusage,
+                               for scripts/cpu_sum.py
+=============================  ======================================================  ============================
+
+@@

@@ -280,7 +280,7 @@ The CPU time of the longest runs is recorded in the table below.
 
 Two commands do all set-up and runs on a fresh machine with the tools named below.
 
-    make convert     # 22-sample conversion at +FS/4 at tt, prints the codes and their mean
+    make convert     # 21-sample conversion at +FS/4 at tt, prints the codes and their mean
     make check       # build, tests and the whole sign-off, as CI runs it (.ci/run)
 
 Longer runs outside CI: `make crossings` (block benches at five crossings of the
@@ -288,6 +288,14 @@ ranges) and `make tone CORNER=tt SAMPLES=512` (the whole circuit with a -6 dBFS
 tone, one ngspice thread; TRACE=NAME applies benches/trace/NAME.patch to a copy
 of the tree). `make gradient` runs the model with a planted 0.5% gradient over
 the DAC array in both placements in about 20 s.
+
+`python3 scripts/cpu_sum.py build/signoff/adc` sums the ngspice CPU time of a
+finished sign-off run (or of a `signoff sim` folder given by `--out`) for each
+bench, for the rows and for the planted faults, and stops on a log without a
+CPU line. `make cpu-compare CPU_OLD=A CPU_NEW=B` exports both commits into clean
+copies under build/cpu_compare, builds each, runs dc_quarter, wake, supply_ramp
+and power at tt in both at the same time, and prints each run's CPU, the ratio
+and the time points and iterations where ngspice prints them.
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow
 scripts, Python 3 with the packages of requirements.txt, and `signoff`. sky130A must

@@ -136,10 +136,7 @@ clcopy_strobe  cstrobe   0  12.3f
 * KLU solves the large matrix of the two logic views faster than the
 * default solver. This bench runs no .noise, which KLU would break.
 .options klu
-
-* The step is capped at 2 ns, not at the 0.5 ns print step, as in the
-* whole-circuit decks. The edges set the step through most of a sample.
-.tran 0.5n {t_stop} 0 2n
+.tran 0.5n {t_stop}
 
 * ----------------------------------------------------------------------------
 * Measurement

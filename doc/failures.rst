@@ -839,43 +839,147 @@ signoff/adc.toml caught all four planted faults in 449 s.
 =====================
 
 The clean-clone run of commit 42296a5 took about 197 CPU minutes over its
-single-thread runs, against an aim of at most three quarters of that. Every
-change below was checked against 42296a5 with ``signoff sim signoff/adc.toml
-BENCH --corner C --samples 0 -j 1`` in clean copies of both commits, the two
-runs of a pair made at the same time on a machine shared with other runs. Only
-ratios of such pairs are quoted, because one deck's CPU time moved by up to
-40% with the load.
+single-thread runs, and the aim is at most three quarters of that on the same
+machine. A 1.8 us copy of the tt deck of ``dc_quarter`` (commit 42296a5,
+extracted op-amp and network) with ngspice's ``rusage all`` took 8,447
+accepted and 1,015 rejected time points in 31,516 iterations. 34% of its steps
+were at the 0.5 ns cap, and 51% of its time points lay within 1 ns after a
+clock edge, where the clock ramps and the logic edges restart the step. The
+trim search that every whole-circuit bench and the model bench repeat spent
+50 s in 17 operating points, 15 of them reached by dynamic gmin stepping
+(5,213 iterations), and 2 s in its AC sweeps.
 
-Profile. A 1.8 us copy of the tt deck of ``dc_quarter`` (extracted op-amp and
-network, commit 42296a5) with ngspice's ``rusage all`` took 8,447 accepted and
-1,015 rejected time points in 31,516 iterations. 34% of its steps were at the
-0.5 ns cap and 51% of its time points lay within 1 ns of a clock edge, where
-the 0.2 ns clock ramps and the 0.15 ns logic edges restart the step. The trim
-search of the whole-circuit benches took 50 s of its 54 s in 17 operating
-points, 15 of them by dynamic gmin stepping (5,213 iterations), and 2 s in its
-AC sweeps.
+Every change was checked in clean copies of commit 42296a5 and of the new
+design with ``signoff sim signoff/adc.toml BENCH --corner C --samples 0 -j 1``:
+the decks of commit 59b349e for ``supply_ramp`` (ending at 4.25 us) and those
+of commit d954e96 for ``dc_quarter`` and ``power`` at tt.
+The CPU time of a run is the user time of signoff and its children. It moved
+by up to 40% with the load of the shared machine, so only ratios of runs made
+at the same time are quoted as savings.
 
-The changes that were taken are listed in the following table.
+40.1 Changes
+------------
 
-=============================  ======================================================  ============================
-Change                         Reason                                                  Check
-=============================  ======================================================  ============================
-dc_quarter ends after          the figures read samples 1 to 21; the deck ran 22        codes 1 to 21 are the same
-sample 21                      samples and 0.23 us more; t_stop = t_release +           at every corner by
-                               21*250n + 50n ends 129 ns after STROBE of sample 21      construction, table 40.1
-                               falls
-trim search from four          k1 falls with the code (each unit adds capacitance),    same trim code at tt,
-coarse codes                   so codes 0, 5, 10 and 15 place the target and a         ss_cold and ff_hot, tests
-                               second deck measures the codes next to it, 7 or 6       in tests/test_lf_coeff.py
-                               operating points in place of 17; where k1 does not
-                               fall over the measured codes, or the pick's
-                               neighbours are not both measured, every code is
-                               measured
-supply_ramp and power step     @@
-capped at 2 ns
-CPU lines in the logs          lf_coeff.run_ngspice ends each deck's log with the       tests/test_cpu_sum.py
-                               child's CPU time, and the plain decks print rusage,
-                               for scripts/cpu_sum.py
-=============================  ======================================================  ============================
+The changes taken are listed in the following table.
 
-@@
+================  ================================================================
+Change            Reason
+================  ================================================================
+dc_quarter end    The figures read samples 1 to 21, and the deck ran 22 samples
+                  and 0.15 us more. STROBE of sample 21 falls at 5.55 us at
+                  ss_cold, where BIAS_OK comes last, and the run now ends at
+                  5.70 us in place of 5.95 us. Up to its end the run takes the
+                  same time steps as before, so no code can move.
+supply_ramp end   The figures read the twelve codes after BIAS_OK. The last one
+                  is strobed 2.80 us after BIAS_OK, 3.85 us into the run at
+                  ss_cold, and the run now ends at 4.10 us in place of 4.25 us.
+supply_ramp step  The step is capped at 2 ns, not at the 0.5 ns print step.
+trim search       k1 falls with the code, since each unit adds capacitance. A
+                  first deck measures codes 0, 5, 10 and 15, the target is placed
+                  between them in log k1, and a second deck measures the codes
+                  next to it, so 6 or 7 operating points are solved in place of
+                  17. Where k1 does not fall over the measured codes, or the
+                  pick's neighbours are not both measured, the rest of the bank
+                  is measured and the pick is made over every code. lf_coeff
+                  still measures every code for its step row.
+CPU records       lf_coeff.run_ngspice ends each deck's log with the CPU time of
+                  its ngspice run, and the plain decks print ``rusage``, so that
+                  scripts/cpu_sum.py can add up a finished run.
+================  ================================================================
+
+The savings measured side by side are given in the following table.
+
+=======================  ==========  ==========  =====  ===========================
+Run                      Before      After       Ratio  Note
+=======================  ==========  ==========  =====  ===========================
+trim search at tt        30.2 s      15.5 s      0.51   ngspice CPU, one after the
+                                                        other on one core
+supply_ramp at ss_cold   638 s       543 s       0.85   step and trim search, 4.25 us
+supply_ramp at ff_hot    632 s       525 s       0.83   as above, runs overlapped
+=======================  ==========  ==========  =====  ===========================
+
+The end of ``dc_quarter`` removes 4.2% of its transient, and that of
+``supply_ramp`` 3.5%, both by the length of the run alone.
+
+40.2 Checks
+-----------
+
+The figures of ``supply_ramp`` before and after the step cap and the new trim
+search are given in the following table. The codes are the twelve after
+BIAS_OK, and the end of the run moves none of them.
+
+=========  ==========  ====================================  ==========  ==========
+Corner     Trim code   Codes before and after                BIAS_OK us  BIAS_OK us
+                                                             before      after
+=========  ==========  ====================================  ==========  ==========
+tt         7, 7        8 7 8 7 8 8 7 7 8 8 7 7 (both)        0.91474     0.914968
+ss_cold    1, 1        8 7 8 7 8 8 7 7 8 8 7 7 (both)        1.04642     1.04769
+ff_hot     14, 14      8 7 8 7 8 8 7 7 8 8 7 7 (both)        0.799055    0.799417
+=========  ==========  ====================================  ==========  ==========
+
+The idle code error reads 0.5 at every corner before and after, and BIAS_OK
+moves by at most 0.12%.
+
+The trim code of the new search equals the pick over all 16 codes in the full
+tables of ``dc_quarter`` at tt, ss_cold and ff_hot (codes 7, 1 and 14), and in
+the whole-circuit runs above. ``dc_quarter`` and ``wake`` keep their decks and
+their time steps, so their figures at the three corners and the five mismatch
+samples of ``wake`` follow from the same trim code. The tt run of the new
+``dc_quarter`` deck is given in the following table. Samples 1 to 21 read
+8 8 7 8 7 9 10 10 9 9 10 9 10 10 9 9 10 9 10 10 9 in both runs, and the run of
+42296a5 adds a 22nd code (9).
+
+=====================  ====================  ====================
+Figure                 Before (42296a5)      After
+=====================  ====================  ====================
+mean_code              9.5                   9.5
+mean_code_first16      8.875                 8.875
+model_error            0.125                 0.125
+out_diff_max, V        0.256661              0.256661
+out_diff_min, V        -0.0434447            -0.0434447
+CPU, s                 1112                  968
+=====================  ====================  ====================
+
+The two ``dc_quarter`` runs were not made at the same time, so their CPU
+times give no saving.
+
+40.3 Tried and not taken
+------------------------
+
+The following table lists the levers that were measured and not taken.
+
+=======================  =============================================================
+Lever                    Finding
+=======================  =============================================================
+2 ns step, whole decks   The 1.8 us copy took 6,424 accepted time points and 26,674
+                         iterations (15% fewer). ``dc_quarter`` at ss_cold (decks
+                         of commit edc79dd, ending at 5.60 us) took 0.83 of the
+                         CPU of 42296a5 side by side, with the same mean code (9.4375)
+                         and model error, but samples 17 to 19 read 10 10 9 in
+                         place of 11 8 10. One comparator decision near its
+                         threshold moved, so the codes are not the same.
+4 ns step                6,269 time points and 26,336 iterations, 2% below 2 ns.
+itl4 = 40                The same counts as itl4 = 10, so every rejected time
+                         point is rejected for its truncation error.
+digital clock (d_osc)    The Icarus shim of d_cosim reported 'time reversal'
+                         errors from 0.47 us on, and such errors void a run.
+KLU in the trim deck     7,148 iterations against 5,213, gmin stepping at all 17
+                         operating points.
+noopiter, itl1 = 400     5,142 and 7,738 iterations against 5,213.
+2 ns step, power         907 s against 972 s side by side (0.93), and
+                         active_power_uw read 337.374 against 337.296 uW
+                         (+0.023%), a move in the printed digits for a saving
+                         of under a minute.
+=======================  =============================================================
+
+The coupling capacitors and dummy segments of the drawn network (entry 38)
+are part of the extraction that signoff simulates and were left alone.
+
+With these changes the sum is estimated at about 187 CPU minutes against 197:
+the trim search saves about 15 s in each of 20 runs (8 ``wake``, 3
+``dc_quarter``, 3 ``supply_ramp``, 3 model runs and the 3 of the planted
+alias fault), the end of ``dc_quarter`` 1.6 minutes and the step and end of
+``supply_ramp`` 3.8 minutes more. The aim of three quarters is missed. The
+2 ns step in ``dc_quarter`` and ``wake`` would save about 15 minutes more, and
+it needs either a check that accepts the moved codes above or a step that
+leaves every code in place at every corner and sample.

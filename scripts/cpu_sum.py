@@ -7,6 +7,10 @@
 A plain deck's run.log holds ngspice's 'Total analysis time', which its
 rusage line prints. A command bench leaves its own decks in the run folder,
 and lf_coeff.run_ngspice ends each deck's log with the child's CPU time.
+
+ngspice 45 takes its analysis time from the wall clock (436 s against 304 s
+of user time for one deck on a loaded machine), so a plain deck reads high
+beside other runs and leaves out parsing.
 """
 
 import argparse

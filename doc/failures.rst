@@ -918,7 +918,10 @@ ff_hot     14, 14      8 7 8 7 8 8 7 7 8 8 7 7 (both)        0.799055    0.79941
 =========  ==========  ====================================  ==========  ==========
 
 The idle code error reads 0.5 at every corner before and after, and BIAS_OK
-moves by at most 0.12%.
+moves by at most 0.12%. The deck of commit b35b950, which ends at 4.10 us,
+read the same codes and BIAS_OK (1.04769 us) at ss_cold. The plain decks that
+now print ``rusage`` (bias_start, quantizer, sample_diff, stress and
+switch_ron) met their rows at tt with that commit.
 
 The trim code of the new search equals the pick over all 16 codes in the full
 tables of ``dc_quarter`` at tt, ss_cold and ff_hot (codes 7, 1 and 14), and in

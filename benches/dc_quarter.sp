@@ -5,7 +5,9 @@ dc_quarter: whole modulator at +FS/4 from power-down release, RTL logic
 
 .param tclk      = 15.625n
 .param t_release = 0.3u
-.param t_stop    = {t_release + 22*250n + 150n}
+* Sample 21 is the last that the figures read. Its STROBE falls 5.55 us into
+* the run at ss_cold, where BIAS_OK comes last, 150 ns before the end.
+.param t_stop    = {t_release + 21*250n + 150n}
 .param vcm_in    = {(vrefp + vrefn)/2}
 .param u_in      = {(vrefp - vrefn)/4}
 .param u_amp     = 0
@@ -29,6 +31,7 @@ set num_threads=1
 save v(pd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(xcore.outp) v(xcore.outn)
 run
+rusage all
 wrdata waves.txt v(pd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
 
 * Output swing of the op-amp

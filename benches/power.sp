@@ -150,7 +150,7 @@ save v(vdd) v(vrefp) v(vrefn) i(vdd) i(vddl) i(vrp) i(vrn)
 + v(bias_ok) v(rst_int) v(crst_int) v(strobe)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(cdout0) v(cdout1) v(cdout2) v(cdout3)
 run
-rusage time
+rusage all
 
 * Window of two samples
 let t_end = time[length(time) - 1]

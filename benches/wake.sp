@@ -29,6 +29,7 @@ set num_threads=1
 save v(pd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(vcm) v(vhalf) v(xcore.ibota)
 run
+rusage all
 wrdata waves.txt v(pd) v(bias_ok) v(rst_int) v(strobe) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(vcm) v(vhalf) v(xcore.ibota)
 .endc

@@ -17,7 +17,7 @@ OTA_GDS   := $(BUILD)/gds/ota.gds
 NET_GDS   := $(BUILD)/gds/lf_net.gds
 SETUP     := $(BUILD)/.setup
 
-.PHONY: all setup tools test convert signoff check crossings tone gradient clean
+.PHONY: all setup tools test convert signoff check crossings tone gradient lf_reserve clean
 
 all: $(VVP) $(LOGIC_NET) $(OTA_GDS) $(NET_GDS)
 
@@ -84,6 +84,14 @@ crossings: all $(SETUP)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 	@cat $(BUILD)/crossings/spec/table.md
+
+# lf_loop with RESERVE_FF more on each op-amp output, outside CI and never in
+# the sign-off rows (12 runs at the three corners, about 5 CPU minutes each)
+RESERVE_FF ?= 150
+lf_reserve: all $(SETUP)
+	@signoff sim signoff/adc.toml lf_loop --corner tt,ss_cold,ff_hot --samples 0 \
+	    --at reserve_ff=$(RESERVE_FF) -j $(JOBS) --out $(BUILD)/lf_reserve; status=$$?; \
+	cat $(BUILD)/lf_reserve/spec/table.md; exit $$status
 
 # Transistor-level tone run at one corner, outside CI (about 5 CPU hours for
 # 512 samples): make tone CORNER=ss_cold SAMPLES=256 FREQ=46875 TRACE=NAME

@@ -24,7 +24,10 @@ rpd     pd_s    pd      50
 * KLU solves the whole circuit's matrix faster than the default solver.
 * This bench runs no .noise, which KLU would break.
 .options klu
-.tran 0.5n {t_stop}
+
+* The step is capped at 2 ns, not at the 0.5 ns print step, since the clock
+* and logic edges set the step through most of a sample.
+.tran 0.5n {t_stop} 0 2n
 
 .control
 set num_threads=1

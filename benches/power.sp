@@ -136,7 +136,8 @@ clcopy_strobe  cstrobe   0  12.3f
 * KLU solves the large matrix of the two logic views faster than the
 * default solver. This bench runs no .noise, which KLU would break.
 .options klu
-.tran 0.5n {t_stop}
+* The step is capped at 2 ns, not at the 0.5 ns print step.
+.tran 0.5n {t_stop} 0 2n
 
 * ----------------------------------------------------------------------------
 * Measurement

@@ -382,9 +382,19 @@ def read_node_voltages(path):
 
 
 def with_nodeset(deck, values):
-    """The deck with every node's voltage as a .nodeset before its control block."""
+    """The deck with the voltage of every top-level net as a .nodeset before its
+    control block.
+
+    Nets inside the blocks are left out. A .nodeset on every node made each
+    operating point of the clean circuit about three times slower (105 s
+    against 33 s for one code at tt, -20 C, 1.62 V), while the top-level nets
+    alone let it converge without gmin stepping.
+    """
     netlist, control = split_control(deck)
-    lines = ["* every node of the operating point at the trim code, from %s" % SEED_FILE]
+    values = [(name, value) for name, value in values if "." not in name]
+    if not values:
+        raise LoopError("%s holds no top-level net" % SEED_FILE)
+    lines = ["* top-level nets of the operating point at the trim code, from %s" % SEED_FILE]
     for start in range(0, len(values), NODESET_PER_LINE):
         lines.append(".nodeset " + " ".join("v(%s)=%.10g" % pair for pair in values[start:start + NODESET_PER_LINE]))
     return netlist + "\n".join(lines) + "\n" + control

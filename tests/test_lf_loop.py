@@ -490,8 +490,9 @@ def test_failed_ngspice_run_fails(environment, tmp_path, monkeypatch, capsys, bo
     assert "pm_dm_deg" not in figures(output.out)
     deck = (environment / "lf_loop.sp").read_text()
     assert "set lf_codes = ( 14 0 15 )" in deck
-    # the loop deck starts from the seed's nodes, branch currents left out
-    assert ".nodeset v(outp)=0.99 v(xnet.t1)=0.9" in deck
+    # the loop deck starts from the seed's top-level nets, branch currents and
+    # nets inside the blocks left out
+    assert ".nodeset v(outp)=0.99" in deck and "xnet.t1" not in deck
     seed = (environment / "lf_loop_op.sp").read_text()
     assert "alter vtr1 dc = 1.8" in seed and "alter vtr0 dc = 0" in seed
     assert "print all > lf_loop_op.txt" in seed and not re.search(r"(?m)^\s*(ac|wrdata)\b", seed)

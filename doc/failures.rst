@@ -1029,3 +1029,41 @@ alias fault), the end of ``dc_quarter`` 1.6 minutes and the step and end of
 2 ns step in ``dc_quarter`` and ``wake`` would save about 15 minutes more, and
 it needs either a check that accepts the moved codes above or a step that
 leaves every code in place at every corner and sample.
+
+42. Stability judged at a code the circuit never runs
+=====================================================
+
+benches/lf_loop.sp tied the trim pins to code 8 at every corner and placed
+the op-amp without adc_core's wire loads, while ff_hot trims to code 14 and
+the margins fall with the code. adc_core's own loads (25 fF on each output)
+had been estimated for a 350 x 350 um loop filter, where the drawn network
+measures 749 x 610 um, so the row was read neither at the circuit's code
+nor with its wiring.
+
+Cause: the bench was written before the trim bank and the drawing, as a
+plain deck with no trim search.
+
+Fix: lf_loop is a command bench (scripts/lf_loop.py). It chooses the trim
+code at 27 C and 1.8 V with lf_coeff's trim search, as the whole-circuit
+benches do, then runs benches/lf_loop.sp at that code and at codes 0 and 15
+in one ngspice session and prints the worst margin and gain over the three
+with the code each came from. The op-amp's wire loads are counted by
+scripts/wire_loads.py from the port lines of the drawn cells in a plain
+floorplan of adc_core, and sit in one subcircuit, ota_wires, that adc_core
+and lf_loop both instantiate (OUTP 34.8 fF, OUTN 57.1 fF, VGP 49.7 fF, VGN
+19.2 fF). ``--at reserve_ff=N`` adds N fF on each output for a recorded run
+outside the rows (``make lf_reserve``). The planted fault's operating point
+at code 15 failed gmin and source stepping in one sweep of two, so each run
+first solves the operating point at the trim code alone and starts the loop
+deck from its top-level nets; a .nodeset on every node of the extracted
+cells made each operating point about three times slower, and the top-level
+nets alone converge without gmin stepping.
+
+``signoff sim signoff/adc.toml lf_loop --samples 0`` at commit 0061816 reads
+the worst margins at code 15 at every corner and supply and temperature
+point: 69.10 deg DM and 67.35 deg CM at ff_hot, -20 C, 1.62 V (trim code 14),
+70.01 deg CM at tt and 72.34 deg CM at ss_cold. The same run with the
+planted cm_joint_inside_ota reads -0.005 to -0.004 dB of CM loop gain at all
+twelve points. Each point takes 8 s of trim search and about 100 s for the
+three codes, 22.5 CPU minutes for the twelve (9 at commit 42296a5 for one
+code and no trim search).

@@ -422,7 +422,7 @@ def simulate(header, cells, directory, codes, reserve, vdd):
     A first, short session solves the operating point at the trim code and
     prints every node; the loop deck starts every operating point from it.
     Without that seed, the planted fault's operating point at code 15 failed
-    gmin and source stepping in one sweep of two (doc/failures.rst, entry 40).
+    gmin and source stepping in one sweep of two (doc/failures.rst, entry 42).
     """
     for stale in [*directory.glob("lf_loop_c*.txt"), directory / SEED_FILE]:
         if stale.exists():

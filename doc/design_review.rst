@@ -9,7 +9,7 @@ Design review of the plan
 1. Method
 =========
 
-The plan was read four times by reviewers with no part in it, against the
+The plan was read six times by reviewers with no part in it, against the
 specification only. They worked concrete cases by hand (headroom, range,
 stability and start-up at the worst corner, the logic's sequences, the CPU time
 of the longest run) and reported faults that they could show. The first two
@@ -555,3 +555,115 @@ deep n-well pocket instead of one pocket per body net, because a pocket
 along a 300 to 380 um row put about 400 fF of junction on each T-node. The
 trim plates do not reach the shared met3 field; each has its own line beside
 its MIM unit, above the switch rows of its bank.
+
+7. Sixth round
+==============
+
+The sixth round read the landed commit 42296a5, whose clean clone passed
+``.ci/run`` in 34 min 37 s on a free 8-core machine with every row of
+signoff/adc.toml on the extracted op-amp and network. The plan, the README's
+tables, the leaf netlists, the benches, the extracted netlists and the run's
+logs were read, plain ngspice copies of the lf_loop deck ran at ff, -20 C and
+1.98 V with the trim pins and loads changed, the wake transient at ss_cold was
+read from its waveforms, and ``scripts/tone_run.py`` was run in a clean clone.
+Its findings are listed in the table below. Finding 34 belongs to the routed
+logic, which the last column names, and stays in ``signoff/pending`` until it
+is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 31
+     - benches/lf_loop.sp tied the trim pins to code 8 at every corner and
+       placed the blocks without adc_core's wire loads, while ff_hot trims
+       to code 14. At ff, -20 C, 1.98 V the common-mode margin read 56.34
+       deg as built, 55.41 deg at code 14 with adc_core's loads and 55.31 deg
+       at code 15, falling 0.63 deg per 100 fF on each output, and adc_core's
+       25 fF assumed a 350 x 350 um loop filter where the drawn network
+       measures 749 x 610 um.
+     - the stability row breaks when the quantizer is drawn
+     - lf_loop is a command bench that trims at 27 C as the whole-circuit
+       benches do and runs the deck at the corner's own code and at codes 0
+       and 15, printing the worst margin with its code. The op-amp's wire
+       loads come from a floorplan of the drawn cells
+       (scripts/wire_loads.py) in one subcircuit, ota_wires, that adc_core
+       and lf_loop share. Each first-stage load of the op-amp is split into a
+       fixed half on VBP and a half on the CMFB diode, so the CM crossover
+       falls from 16.8 to 9 MHz (doc/failures.rst, entry 40).
+     - ``signoff sim signoff/adc.toml lf_loop --samples 0`` at commit 0061816
+       on the extracted op-amp and network: the worst margins are at code
+       15 at every corner and point, 69.10 deg DM and 67.35 deg CM at
+       ff_hot, -20 C, 1.62 V (trim code 14). ``make lf_reserve`` (150 fF
+       more on each output) reads 68.12 and 66.73 deg at the same point, so
+       both margins hold 58 deg with the reserve. The planted
+       cm_joint_inside_ota reads -0.005 to -0.004 dB of CM loop gain at all
+       twelve points.
+   * - 32
+     - ``make tone`` failed on the drawn core: scripts/tone_run.py built only
+       the RTL image in its copy, so ``signoff sim`` stopped with "layout of
+       ota: there is no file build/gds/ota.gds".
+     - every tone figure of the datasheet
+     - The copy builds the GDS of every drawn cell of the tone bench with the
+       Makefile's rules and stops with the cell's name and the build's error
+       where one does not build. ``make tone CHECK=1`` stops once ngspice has
+       solved the whole deck's operating point on the extracted cells.
+     - tests/test_tone.py runs ``tone_run.py --check`` in a fresh copy of the
+       tree: both GDS files are built there, signoff extracts both cells with
+       Magic, and ngspice solves nets that only the extracted netlists hold
+       (about 20 CPU seconds). A copy patched by a deliberate test bug that
+       stops the op-amp's GDS exits 1 with the cell's name before signoff
+       starts. No transistor tone run of the drawn core has been made yet.
+   * - 33
+     - The sign-off's runs summed about 197 CPU minutes at commit 42296a5
+       (wake 60, dc_quarter 40, supply_ramp 24, lf_coeff 13, power 12,
+       lf_loop 9, faults 20), about 99 minutes on two cores before the build
+       and tests, and CPU seconds of one deck differ 1.6 to 2.3 times between
+       two machines here.
+     - CI past its limit on a 2-core machine
+     - CPU is compared as ratios of runs made side by side and as counts.
+       The trim search measures 6 or 7 codes in place of 17, dc_quarter,
+       supply_ramp and power cap their step at 2 ns, and dc_quarter and
+       supply_ramp end after the last code they read (doc/failures.rst,
+       entry 41).
+     - ``make cpu-compare CPU_OLD=42296a5 CPU_NEW=909a3b5`` ran the tt decks
+       of both commits at the same time on one machine (eight ngspice runs
+       on 8 cores, beside other runs that loaded both sides alike). The CPU ratios are 0.799 for
+       dc_quarter, 0.932 for wake, 0.774 for supply_ramp and 0.935 for
+       power, 0.856 for the four together, with the same codes, wake-up time
+       and idle codes. wake keeps its 0.5 ns step, since the 2 ns cap moved
+       its wake-up time by one clock period at tt. lf_loop grows with its
+       trim search and three codes (22.5 CPU minutes for its twelve points
+       at commit 0061816, against about 9), and its planted fault as much
+       again, so the cut to three quarters is not reached and
+       review_cpu_budget stays in ``signoff/pending`` with these figures.
+   * - 34
+     - The planned clock-gate fix cannot meet the 0.2 uA stretch row: at
+       ff_hot 0.241 uA of the 0.255 uA is the logic's, and the routed logic
+       leaks about 0.42 uA by the kit's tables.
+     - stretch row out of reach by the named fix
+     - The clock gate becomes a NAND of CLK and PD_N with an inverter; the
+       stretch row then needs the logic's supply switched off in power-down,
+       after the specification stands.
+     - Not built. It belongs to the overload flag and routed-logic work and
+       stays in ``signoff/pending`` (logic_flow_netlist) with the stretch
+       row's figure.
+   * - 35
+     - The README's results table quoted the run of commit 5c83b1a (the
+       op-amp drawn, the network schematic), so its worst common-mode margin
+       read 62.2 deg where every run since the network was drawn read 56.4
+       deg.
+     - the results table misstates the design
+     - The results table comes from the sign-off run of the commit it
+       describes, and each figure says which cells were extracted.
+     - The README's results table quotes the spec table of the clean-clone
+       run of commit ca0e5a7, in which every bench holding the op-amp or
+       the network simulates their extracted layouts, and names the blocks
+       still schematic and the source of every other row. The
+       tables that set the schematic beside the extracted cells keep their
+       own runs.

@@ -1030,6 +1030,31 @@ alias fault), the end of ``dc_quarter`` 1.6 minutes and the step and end of
 it needs either a check that accepts the moved codes above or a step that
 leaves every code in place at every corner and sample.
 
+41.4 The 2 ns step on the final design
+--------------------------------------
+
+On the design with the op-amp's split loads (commit 7409242), ``signoff sim
+signoff/adc.toml dc_quarter wake power --corner tt,ss_cold,ff_hot --samples 0``
+ran with and without the 2 ns cap at the same time. ``dc_quarter`` gave the
+same trim codes and the same 21 or 22 codes at all three corners (mean codes
+9.5, 9.4375 and 9.4375, model errors 0.125, 0.1875 and 0.1875), and
+``power`` at tt read 337.429 against 337.393 uW (+0.011%, below the 0.1 uW that
+the README quotes). Both now cap their step at 2 ns. ``wake`` gave the same
+codes and the same wake-up times at ss_cold and ff_hot, but 1.17095 against
+1.15533 us at tt, one clock period later, because BIAS_OK crosses the logic's
+synchroniser in another clock cycle. That is beyond the 1% of a time figure,
+so ``wake`` keeps its 0.5 ns step.
+
+``make cpu-compare CPU_OLD=42296a5 CPU_NEW=909a3b5`` then ran the tt decks of
+both commits side by side: dc_quarter 0.799, wake 0.932, supply_ramp 0.774
+and power 0.935 of the old CPU, 0.856 for the four, with the same codes. The
+clean-clone ``.ci/run`` of commit ca0e5a7 summed 277.3 CPU minutes in
+``scripts/cpu_sum.py`` (rows 254.3, faults 23.0), lf_loop 35.0 of them and
+its fault 21.6, but that run shared the machine with other runs for its first
+20 minutes, so its sum is not comparable with the 197 minutes of commit
+42296a5. The cut to three quarters is not shown, and review_cpu_budget stays
+in ``signoff/pending``.
+
 42. Stability judged at a code the circuit never runs
 =====================================================
 

@@ -118,43 +118,59 @@ The macro's pins are listed below.
 
 ## 2. Results
 
-Every figure below comes from the sign-off run of commit 5c83b1a
-(`signoff run signoff/adc.toml -j 7`, corners tt, ss_cold and ff_hot, with the
-supply and temperature points and mismatch samples that each row names). The
-op-amp is simulated from its extracted layout in every bench that holds it
-(source "extracted op-amp"), and the other blocks from their schematics. The
-worst value over those runs is given. The verdict of that run is SIGNOFF PASS;
-the open items of `signoff/pending` are not rows of that configuration.
+Every figure below comes from the sign-off run of commit ca0e5a7 in `.ci/run` on a
+clean clone with an empty HOME (`signoff run signoff/adc.toml -j 8`, corners tt,
+ss_cold and ff_hot, with the supply and temperature points and mismatch samples
+that each row names). Every bench that holds the op-amp or the network simulates
+Magic's extraction of their drawn layouts; bias_gen, fb_dac, sar_cdac, boot_switch
+and comparator are schematics with the wire loads of analog/adc_core.spice.
+signoff's own table calls each row "met on the schematic", its word for a
+configuration of kind models. The model rows come from the model bench's block
+simulations of the same cells. The worst value over those runs is given. The spec
+check passed 37 of 37 rows in 2634 s. The run's verdicts and CPU time are given
+in the CPU table at the end of this section, and the open items of
+`signoff/pending` are not rows of that configuration.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.4375 | tt | extracted op-amp |
-| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.375 | ff_hot | extracted op-amp |
-| Transistor minus model mean code | at most 0.5 | 0.1875 | tt | extracted op-amp and model |
-| k1 after trim | 0.9 to 1.1 | 0.949 to 1.067 | all | extracted op-amp |
-| k2 after trim | 1.854 to 2.266 | 1.926 | ss_cold, 85 C, 1.62 V | extracted op-amp |
-| k1, k2 over 10 mismatch samples | as above | 1.006 to 1.023, 1.979 to 2.013 | tt | extracted op-amp |
-| Largest k1 step between adjacent trim codes | at most 7.5% | 7.42% | ss_cold | extracted op-amp |
-| Trim code chosen at 27 C | 1 to 14 | 1 to 14 | ss_cold, ff_hot | extracted op-amp |
-| Differential phase margin, loaded | at least 55 deg | 78.5 deg | ff_hot, -20 C, 1.62 V | extracted op-amp |
-| Common-mode phase margin, loaded | at least 55 deg | 62.2 deg | ff_hot, -20 C, 1.98 V | extracted op-amp |
-| Op-amp DM gain and CM loop gain at 1 Hz in the loop-gain bench | at least 40 dB | 71.4 dB, 76.2 dB | ff_hot, 85 C, 1.62 V | extracted op-amp |
-| Bias start-up from a supply ramp | at most 2 us | 1.42 us | ss_cold | extracted op-amp |
-| Start-up device current after BIAS_OK, share of the core current | at most 1% | 1.4e-4 % | ff_hot, 85 C, 1.98 V | extracted op-amp |
-| Wake-up from PD release | at most 2 us | 1.23 us | ss_cold | extracted op-amp |
-| Idle codes after 12 samples | at most 3 codes | 0.5 | all | extracted op-amp |
-| Idle codes over 5 mismatch samples | at most 3 codes | 0.5 | tt | extracted op-amp |
-| Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | extracted op-amp |
-| Power-down current, clock running | at most 1 uA | 0.255 uA | ff_hot | extracted op-amp, unrouted logic |
-| Active power | at most 900 uW | 335.9 uW | tt | extracted op-amp, unrouted logic |
-| SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.7 dB | tt | model from block simulations with the extracted op-amp |
-| Alias rejection near 4 MHz | at least 40 dB | 59.55 dB | ss_cold | model from block simulations with the extracted op-amp |
+| Mean code at +FS/4, samples 6 to 21, tt | 9.0 to 10.0 | 9.5 | tt | extracted op-amp and network |
+| Mean code at +FS/4, every corner | 9.0 to 10.0 | 9.4375 | ss_cold | extracted op-amp and network |
+| Transistor minus model mean code | at most 0.5 | 0.125 | tt | extracted op-amp and network and model |
+| k1 after trim | 0.9 to 1.1 | 0.9248 to 1.0486 | ff_hot, 85 C, 1.62 V (lowest) | extracted op-amp and network |
+| k2 after trim | 1.854 to 2.266 | 1.9393 to 2.0476 | ff_hot, 85 C, 1.62 V (lowest) | extracted op-amp and network |
+| k1, k2 over 10 mismatch samples | as above | 0.9863 to 0.9958, 1.9907 to 2.0185 | tt | extracted op-amp and network |
+| Largest k1 step between adjacent trim codes | at most 7.5% | 7.444% | ss_cold, -20 C, 1.62 V | extracted op-amp and network |
+| Trim code chosen at 27 C | 1 to 14 | 1 to 14 | ss_cold, ff_hot | extracted op-amp and network |
+| Differential phase margin, loaded, worst of the trim code and codes 0 and 15 | at least 55 deg | 69.10 deg (code 15) | ff_hot, -20 C, 1.62 V | extracted op-amp and network |
+| Common-mode phase margin, loaded, worst of the trim code and codes 0 and 15 | at least 55 deg | 67.35 deg (code 15) | ff_hot, -20 C, 1.62 V | extracted op-amp and network |
+| Op-amp DM gain and CM loop gain at 1 Hz in the loop-gain bench | at least 40 dB | 71.49 dB, 70.40 dB | ff_hot, 85 C, 1.62 V | extracted op-amp and network |
+| Bias start-up from a supply ramp | at most 2 us | 1.4236 us | ss_cold | extracted op-amp and network |
+| Start-up device current after BIAS_OK, share of the core current | at most 1% | 1.4e-4 % | ff_hot, 85 C, 1.98 V | extracted op-amp and network |
+| Wake-up from PD release | at most 2 us | 1.2335 us | ss_cold | extracted op-amp and network |
+| Idle codes after 12 samples | at most 3 codes | 0.5 | all | extracted op-amp and network |
+| Idle codes over 5 mismatch samples | at most 3 codes | 1.5 | tt, sample 2 | extracted op-amp and network |
+| Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | extracted op-amp and network |
+| Power-down current, clock running | at most 1 uA | 0.255 uA | ff_hot | extracted op-amp and network, unrouted logic |
+| Active power | at most 900 uW | 337.98 uW | tt | extracted op-amp and network, unrouted logic |
+| SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.15 dB | ff_hot | model from block simulations of the extracted op-amp and network |
+| Alias rejection near 4 MHz | at least 40 dB | 58.71 dB | ss_cold | model from block simulations of the extracted op-amp and network |
 | Logic bench mismatches, unknown outputs after reset | 0 | 0, 0 | RTL | Icarus |
 | Routing violations, slack slow and fast with 5% derate | 0, at least 0 ns | 0, 0.51 ns, 0.126 ns | flow | OpenROAD |
-| Device stress of the boot and tracking switches, over the supply | at most 20 mV | 13.9 mV | ss_cold | schematic |
-| Gap between each plate's tracking switch and its reference drivers | at least 0.2 ns | 0.296 ns | ff_hot | schematic |
-| Power-down current, stretch | at most 0.2 uA | 0.255 uA (missed) | ff_hot | extracted op-amp, unrouted logic |
-| SNDR, stretch | at least 63 dB | 66.7 dB | tt | model |
+| Switch on-resistance: trim series, integrator reset, DAC to VREFN and VREFP | 5000, 1000, 1280, 1280 ohm | 3010.5, 532.1, 907.5, 720.4 ohm | ss_cold | extracted op-amp and network |
+| Sampled top-plate difference | at most 1% | 0.055% | ff_hot | schematic of sar_cdac and boot_switch |
+| SAR codes against the quantizer equation | 0 | 0 | tt | schematic quantizer, RTL logic |
+| Device stress of the boot and tracking switches, over the supply | at most 20 mV | 13.9 mV | ss_cold | schematic of sar_cdac and boot_switch |
+| Gap between each plate's tracking switch and its reference drivers | at least 0.2 ns | 0.296 ns | ff_hot | schematic of sar_cdac and boot_switch |
+| Power-down current, stretch | at most 0.2 uA | 0.255 uA (missed) | ff_hot | extracted op-amp and network, unrouted logic |
+| SNDR, stretch | at least 63 dB | 66.15 dB | ff_hot | model |
+
+The op-amp's split first-stage loads cost nothing measurable in power or wake-up.
+Run side by side with commit 42296a5 at tt, active power reads 337.98 against
+337.30 uW (the recounted wire loads included) and the wake-up time and codes are
+the same at tt, ss_cold and ff_hot; the open-loop gain reads 72.15 dB at ff_hot
+(72.04 dB before), the model's noise estimate rises 1.4 to 1.7%, and the model's
+SNDR moves by less than its 0.4 dB spread over tone phases (doc/failures.rst,
+entry 40).
 
 The table below sets the figures that the op-amp's layout can move beside
 those of the schematic, from the sign-off run of commit 19a6637 (schematic)
@@ -203,10 +219,16 @@ op-amp and network, and 4 of 4 planted faults caught.
 | Alias rejection near 4 MHz (model) | 59.55 dB, ss_cold | 59.08 dB, tt |
 | Loop filter area | op-amp 11,223 um2 | op-amp 11,223 um2 and network 456,590 um2 |
 
-The common-mode margin loses about 6 deg to the network's wiring: 303 fF on each
-output, 605 fF on each virtual ground and 760 fF on each T-node, most of it from the
-met3 field that carries every net between the two columns and from the switches'
-wells. It stays 1.4 deg above its limit at ff_hot.
+The common-mode margin lost about 6 deg to the network's wiring (303 fF on each
+output, 605 fF on each virtual ground and 760 fF on each T-node), and read 56.4 deg
+at ff_hot with the trim pins at code 8. lf_loop now trims each corner as the
+whole-circuit benches do and reads the corner's code and codes 0 and 15, with the
+op-amp's wire loads counted from a floorplan of the drawn cells (ota_wires in
+analog/adc_core.spice, 34.8 and 57.1 fF on the outputs). Code 15 is the worst at
+every corner. With the op-amp's split loads the worst margins read 69.10 deg DM and
+67.35 deg CM at ff_hot, -20 C, 1.62 V, and 68.12 and 66.73 deg with 150 fF more on
+each output for the quantizer's drawing (`make lf_reserve` at commit 0061816,
+extracted op-amp and network; doc/failures.rst, entries 40 and 42).
 
 The main run converts +FS/4 from power-down release at tt with trim code 7 and
 gives the codes 8 7 8 7 9 8 10 10 9 9 10 9 10 10 9 9 10 10 9 9 10 9. The first
@@ -262,6 +284,9 @@ The CPU time of the longest runs is recorded in the table below.
 
 | Run | CPU time | Budget | Source |
 |---|---|---|---|
+| Whole `.ci/run` on a clean clone, extracted op-amp and network | 57 min 47 s wall on 8 cores, passed | 30 min | commit ca0e5a7 with an empty HOME, sharing the machine with `make cpu-compare` and `make lf_reserve` for its first 20 minutes: 342 tests passed; signoff/adc.toml SIGNOFF PASS with its spec check 37 of 37 rows in 2634 s and its fault check 4 of 4 in 680 s; signoff/lf_net.toml and signoff/ota.toml SIGNOFF PASS; `scripts/cpu_sum.py` sums 277.3 CPU minutes (rows 254.3, faults 23.0: wake 88.5, dc_quarter 50.3, lf_loop 35.0 and its fault 21.6, supply_ramp 30.4, power 16.7, lf_coeff 13.0), inflated by the shared machine |
+| dc_quarter, wake, supply_ramp and power at tt, side by side | 0.799, 0.932, 0.774 and 0.935 of commit 42296a5's CPU, 0.856 for the four | three quarters of 42296a5's sum | `make cpu-compare CPU_OLD=42296a5 CPU_NEW=909a3b5`, the eight runs at once on 8 cores beside `make lf_reserve` and, for their last 20 minutes, the clean-clone `.ci/run` (37.6 min wall); 1363.8 against 1089.4 s for dc_quarter, 761.6 against 709.8 s for wake, 880.5 against 681.3 s for supply_ramp, 1146.5 against 1072.6 s for power; the same codes and wake-up time (doc/failures.rst, entry 41) |
+| lf_loop, twelve points, extracted op-amp and network | 22.5 CPU min, up from about 9 | none | user time of `signoff sim signoff/adc.toml lf_loop --samples 0 -j 4` at commit 0061816: trim search of about 8 s and three codes of about 100 s a point (doc/failures.rst, entry 42) |
 | dc_quarter at tt, 22 samples, RTL logic, extracted op-amp | 871 s | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit 5c83b1a, trim search included, run beside the schematic's copy and a tone run; the same 22 codes |
 | dc_quarter at tt, 22 samples, RTL logic, schematic | 808 s | 600 s | the same command with `--schematic`, run at the same time; 526 s for the ngspice deck alone on a free core (tt deck of commit f0e9d51 with `.options klu` as in commit 19a6637) |
 | dc_quarter at tt, 22 samples, RTL logic, extracted op-amp and network | 1462 s, over its budget | 600 s | user time of `signoff sim signoff/adc.toml dc_quarter --corner tt --samples 0` at commit fca7009, trim search included, run beside wake, the model and two shortened copies of the same deck (doc/failures.rst, entry 38) |
@@ -293,7 +318,9 @@ of the tree). The tone run builds the drawn op-amp's and network's GDS in its
 copy, where signoff extracts them with Magic and simulates those netlists, and
 CHECK=1 stops once ngspice has solved the whole deck's operating point on them.
 `make gradient` runs the model with a planted 0.5% gradient over
-the DAC array in both placements in about 20 s.
+the DAC array in both placements in about 20 s. `make lf_reserve` runs lf_loop at
+the three corners with RESERVE_FF (150 by default) more femtofarads on each op-amp
+output, a margin check for blocks not yet drawn that no row holds.
 
 `python3 scripts/cpu_sum.py build/signoff/adc` sums the ngspice CPU time of a
 finished sign-off run (or of a `signoff sim` folder given by `--out`) for each

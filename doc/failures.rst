@@ -1084,6 +1084,11 @@ deck from its top-level nets; a .nodeset on every node of the extracted
 cells made each operating point about three times slower, and the top-level
 nets alone converge without gmin stepping.
 
+The loads were counted on the op-amp of commit 42296a5. ``scripts/wire_loads.py``
+on the op-amp with split loads (81.81 x 144.99 um, commit 7420590) gives the
+same lengths to within 2 um and every load within 0.2 fF, so ota_wires was
+kept.
+
 ``signoff sim signoff/adc.toml lf_loop --samples 0`` at commit 0061816 reads
 the worst margins at code 15 at every corner and supply and temperature
 point: 69.10 deg DM and 67.35 deg CM at ff_hot, -20 C, 1.62 V (trim code 14),

@@ -231,12 +231,13 @@ each output for the quantizer's drawing (`make lf_reserve` at commit 0061816,
 extracted op-amp and network; doc/failures.rst, entries 40 and 42).
 
 The main run converts +FS/4 from power-down release at tt with trim code 7 and
-gives the codes 8 7 8 7 9 8 10 10 9 9 10 9 10 10 9 9 10 10 9 9 10 9. The first
-four are the code register's reset value and the three held samples, and the
-model on the same input gives a mean of 9.625 over samples 6 to 21.
+gives the codes 8 8 7 8 7 9 10 10 9 9 10 9 10 10 9 9 10 9 10 10 9 (`make
+cpu-compare` at commit 909a3b5, the same deck and cells as commit ca0e5a7). The
+first codes are the code register's reset value and the held samples, the mean
+over samples 6 to 21 is 9.5, and the model on the same input gives 9.625.
 
-Active power splits into 239.6 uW of analog supply, 22.9 uW from the references
-and 73.3 uW of logic. The model's noise is an estimate from .noise, since ngspice has no
+Active power splits into 241.5 uW of analog supply, 23.7 uW from the references
+and 72.8 uW of logic (power at tt in `make cpu-compare` at commit 909a3b5). The model's noise is an estimate from .noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The model bench
 computes the alias rejection from the loop's transfer functions with the measured
 coefficients. The project's own rows (switch on-resistance, sampling error,

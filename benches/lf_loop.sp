@@ -144,7 +144,7 @@ set wr_vecnames
 save v(vgp) v(vgn) v(gp) v(gn) v(outp) v(outn) v(cms) v(cmy)
 + i(vbp) i(vbn) i(vbc) i(vdda)
 
-* The trim codes to run, set by scripts/lf_loop.py. One session runs them all,
+* The trim codes to run, set by scripts/lf_loop.py. One ngspice run takes them all,
 * so the kit's library is read once.
 set lf_codes = ( 8 )
 

@@ -1071,7 +1071,7 @@ plain deck with no trim search.
 Fix: lf_loop is a command bench (scripts/lf_loop.py). It chooses the trim
 code at 27 C and 1.8 V with lf_coeff's trim search, as the whole-circuit
 benches do, then runs benches/lf_loop.sp at that code and at codes 0 and 15
-in one ngspice session and prints the worst margin and gain over the three
+in one ngspice run and prints the worst margin and gain over the three
 with the code each came from. The op-amp's wire loads are counted by
 scripts/wire_loads.py from the port lines of the drawn cells in a plain
 floorplan of adc_core, and sit in one subcircuit, ota_wires, that adc_core

@@ -417,9 +417,9 @@ def run_in(directory, deck, log):
 
 
 def simulate(header, cells, directory, codes, reserve, vdd):
-    """Run the deck over all the codes in one ngspice session. Returns its log's text.
+    """Run the deck over all the codes in one ngspice run. Returns its log's text.
 
-    A first, short session solves the operating point at the trim code and
+    A first, short ngspice run solves the operating point at the trim code and
     prints every node; the loop deck starts every operating point from it.
     Without that seed, the planted fault's operating point at code 15 failed
     gmin and source stepping in one sweep of two (doc/failures.rst, entry 42).

@@ -150,8 +150,8 @@ in the CPU table at the end of this section, and the open items of
 | Idle codes after 12 samples | at most 3 codes | 0.5 | all | extracted op-amp and network |
 | Idle codes over 5 mismatch samples | at most 3 codes | 1.5 | tt, sample 2 | extracted op-amp and network |
 | Idle codes 12 samples after a supply ramp with PD low | at most 3 codes | 0.5 | all | extracted op-amp and network |
-| Power-down current, clock running | at most 1 uA | 0.255 uA | ff_hot | extracted op-amp and network, unrouted logic |
-| Active power | at most 900 uW | 337.98 uW | tt | extracted op-amp and network, unrouted logic |
+| Power-down current, clock running | at most 1 uA | 0.255 uA | ff_hot | extracted op-amp and network, unrouted logic on the kit's plain cell netlists, which carry no junction areas or cell wiring, so the logic's switching reads low |
+| Active power | at most 900 uW | 337.98 uW | tt | extracted op-amp and network, unrouted logic on the kit's plain cell netlists, which carry no junction areas or cell wiring, so the logic's switching reads low |
 | SNDR at -6 dBFS over 125 kHz | at least 60 dB | 66.15 dB | ff_hot | model from block simulations of the extracted op-amp and network |
 | Alias rejection near 4 MHz | at least 40 dB | 58.71 dB | ss_cold | model from block simulations of the extracted op-amp and network |
 | Logic bench mismatches, unknown outputs after reset | 0 | 0, 0 | RTL | Icarus |
@@ -161,7 +161,7 @@ in the CPU table at the end of this section, and the open items of
 | SAR codes against the quantizer equation | 0 | 0 | tt | schematic quantizer, RTL logic |
 | Device stress of the boot and tracking switches, over the supply | at most 20 mV | 13.9 mV | ss_cold | schematic of sar_cdac and boot_switch |
 | Gap between each plate's tracking switch and its reference drivers | at least 0.2 ns | 0.296 ns | ff_hot | schematic of sar_cdac and boot_switch |
-| Power-down current, stretch | at most 0.2 uA | 0.255 uA (missed) | ff_hot | extracted op-amp and network, unrouted logic |
+| Power-down current, stretch | at most 0.2 uA | 0.255 uA (missed) | ff_hot | extracted op-amp and network, unrouted logic on the kit's plain cell netlists, which carry no junction areas or cell wiring, so the logic's switching reads low |
 | SNDR, stretch | at least 63 dB | 66.15 dB | ff_hot | model |
 
 The op-amp's split first-stage loads cost nothing measurable in power or wake-up.
@@ -237,7 +237,10 @@ first codes are the code register's reset value and the held samples, the mean
 over samples 6 to 21 is 9.5, and the model on the same input gives 9.625.
 
 Active power splits into 241.5 uW of analog supply, 23.7 uW from the references
-and 72.8 uW of logic (power at tt in `make cpu-compare` at commit 909a3b5). The model's noise is an estimate from .noise, since ngspice has no
+and 72.8 uW of logic (power at tt in `make cpu-compare` at commit 909a3b5), with the
+logic and the standard cells inside the other blocks on the kit's plain cell
+netlists, which carry no junction areas or cell wiring, so the logic's switching
+reads low. The model's noise is an estimate from .noise, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The model bench
 computes the alias rejection from the loop's transfer functions with the measured
 coefficients. The project's own rows (switch on-resistance, sampling error,
